@@ -1,0 +1,57 @@
+cupfir fir_taps: tap currents into the first virtual ground and their settling
+.include $ROOT/build/taps.spice
+.include $ROOT/spice/fir_dac.spice
+.include $ROOT/spice/int1.spice
+.include $ROOT/benches/int1_servo.inc
+
+* Fast mode: the tap ratios do not depend on the mode, and settling matters most against the short period.
+.param mode = 1
+.param tclk = 78.125n
+.param window = {1.5 * tclk}
+.param tstart = 200n
+.param tflip0 = {tstart}
+.param tflip1 = {tstart + window}
+.param tflip2 = {tstart + 2 * window}
+.param tflip3 = {tstart + 3 * window}
+
+* STATIC CODE 1 0 1 0, THE SERVO CARRIES ITS NET DAC CURRENT
+
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref}
+iibias vdd ibias {ibias}
+vmode mode 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 0
+xbias vdd 0 ibias mode vref vcm ib1 ib2 bias
+rib2 vdd ib2 20k
+
+* TAP DATA THROUGH KIT BUFFERS, EACH TAP FLIPS ONE WINDOW AFTER THE LAST
+bd0 d0s 0 v = {vdd} * abs(1 - min(max((time - tflip0) / 100p, 0), 1))
+bd1 d1s 0 v = {vdd} * abs(0 - min(max((time - tflip1) / 100p, 0), 1))
+bd2 d2s 0 v = {vdd} * abs(1 - min(max((time - tflip2) / 100p, 0), 1))
+bd3 d3s 0 v = {vdd} * abs(0 - min(max((time - tflip3) / 100p, 0), 1))
+xb0 d0 d0s vdd 0 sg13g2_buf_4
+xb1 d1 d1s vdd 0 sg13g2_buf_4
+xb2 d2 d2s vdd 0 sg13g2_buf_4
+xb3 d3 d3s vdd 0 sg13g2_buf_4
+xi0 d0b d0 vdd 0 sg13g2_inv_4
+xi1 d1b d1 vdd 0 sg13g2_inv_4
+xi2 d2b d2 vdd 0 sg13g2_inv_4
+xi3 d3b d3 vdd 0 sg13g2_inv_4
+
+xdut vdd 0 vref vcm ib1 mode t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b x1p x1n int1
+xservo x1p x1n inp inn servo 0 int1_servo mode=1
+.nodeset v(x1p)=0.4 v(x1n)=0.4
+
+.control
+set num_threads=1
+op
+echo "x1p_v = $&v(x1p)"
+echo "x1n_v = $&v(x1n)"
+tran 0.1n 700n 0 0.2n
+set wr_singlescale
+set wr_vecnames
+wrdata fir_taps_wave.txt v(x1p)-v(x1n) v(d0) v(d1) v(d2) v(d3)
+.endc
+.end

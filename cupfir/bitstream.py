@@ -1,0 +1,105 @@
+import argparse
+import sys
+
+import numpy as np
+
+WINDOW = 128
+
+
+def triangular_weights(length=WINDOW):
+    if length < 2 or length % 2:
+        raise ValueError(f"triangular window needs an even length of at least 2, got {length}")
+    half = np.arange(1, length // 2 + 1, dtype=float)
+    weights = np.concatenate([half, half[::-1]])
+    return weights / weights.sum()
+
+
+def triangular_mean(bits):
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or len(bits) != WINDOW:
+        raise ValueError(f"expected {WINDOW} samples, got shape {bits.shape}")
+    if not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise ValueError("bitstream samples must be -1 or +1")
+    return float(triangular_weights(WINDOW) @ bits)
+
+
+def falling_edges(time, clock, threshold):
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    above = clock > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(index) == 0:
+        raise ValueError("no falling clock edge found")
+    # linear interpolation of each crossing
+    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_bits(time, clock, bitstream, supply):
+    """Samples bs at each falling clock edge, half a period after it was launched."""
+    edges = falling_edges(time, clock, supply / 2)
+    levels = np.interp(edges, time, bitstream)
+    margin = np.abs(levels - supply / 2)
+    if np.any(margin < 0.2 * supply):
+        raise ValueError("bitstream is not at a logic level at a sampling instant")
+    return edges, np.where(levels > supply / 2, 1.0, -1.0)
+
+
+def level_windows(edges, input_at_edges, step=0.01):
+    """Last WINDOW samples of every plateau of the input, found where it steps."""
+    change = np.nonzero(np.abs(np.diff(input_at_edges)) > step)[0]
+    starts = np.concatenate([[0], change + 1])
+    ends = np.concatenate([change + 1, [len(edges)]])
+    windows = []
+    for start, end in zip(starts, ends):
+        if end - start >= WINDOW:
+            windows.append((end - WINDOW, end))
+    return windows
+
+
+def dc_errors(time, clock, bitstream, differential_input, reference, supply, levels_expected=3):
+    edges, bits = sample_bits(time, clock, bitstream, supply)
+    ratio = np.interp(edges, time, differential_input) / np.interp(edges, time, reference)
+    windows = level_windows(edges, ratio)
+    if len(windows) != levels_expected:
+        raise ValueError(f"expected {levels_expected} input levels with {WINDOW} samples each, found {len(windows)}")
+    results = []
+    for start, end in windows:
+        reading = triangular_mean(bits[start:end])
+        applied = float(np.mean(ratio[start:end]))
+        results.append((applied, reading, abs(reading - applied) * 100.0))
+    return results
+
+
+def read_wave(path):
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 6 or len(data) < 10:
+        raise ValueError(f"{path}: expected columns time clk bs vin vref vdd")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite values")
+    return data.T
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DC reading of the adc bench")
+    parser.add_argument("wave", help="wrdata file of the adc bench")
+    args = parser.parse_args(argv)
+    time, clock, bitstream, vin, vref, vdd = read_wave(args.wave)
+    supply = float(np.median(vdd[len(vdd) // 2:]))
+    results = dc_errors(time, clock, bitstream, vin, vref, supply)
+    for number, (applied, reading, error) in enumerate(results, 1):
+        print(f"level{number}_applied = {applied:.5f}")
+        print(f"level{number}_reading = {reading:.5f}")
+        print(f"level{number}_error_pct = {error:.4f}")
+    print(f"dc_error_pct = {max(error for _, _, error in results):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

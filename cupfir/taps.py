@@ -1,0 +1,365 @@
+import argparse
+import itertools
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from cupfir import loopsim
+from cupfir.loopsim import design_taps
+
+# LOOP TARGET
+TARGET = np.array([0.0, 2.0, -1.0])  # 1/NTF - 1 = (2 z^-1 - z^-2) / (1 - z^-1)^2
+SOLVE_LIMIT = 1e-9
+UNITS = 10
+RESIDUAL_LIMIT = 1e-3  # quantised sets further off than this lose SQNR
+
+# OPERATING POINT
+PERIOD = {"fast": 78.125e-9, "slow": 312.5e-9}
+BANK_UNITS = {"fast": 16, "slow": 64}  # capacitor units at trim code 4
+FULL_SCALE = 0.8  # V differential peak, equal to the DAC level
+STATE_LIMIT = 0.5  # V differential peak
+TRIM_GAINS = (0.97, 1.03)
+DUTIES = (0.48, 0.5, 0.52)
+R_MAX = 300e3
+UNIT_RESISTANCE = R_MAX  # largest unit the rule allows, so the capacitor banks stay smallest
+FIR_FLOOR = 1 / UNITS  # one unit resistor
+
+# R2 loads OTA1's output, so the compensation tap uses no more units than keep R2 above this.
+R2_MIN = 40e3
+
+# Beyond 0.8 of full scale the SQNR falls steeply and the y peak grows, so the states are scaled there.
+LARGEST_INPUT = 0.8
+
+# IDEAL MODEL RUNS
+SAMPLES = 2 ** 15
+SIGNAL_BINS = (37, 53, 71, 89, 109, 131, 151, 173)
+PHASES = 4
+OSR = 64
+
+# KIT at the typical corner
+SHEET = 260.0  # rppd, ohm/sq
+CONTACT = 35e-6  # rppd, ohm m at each end
+# The kit model widens rppd by 6 nm twice (its weff and the r3_cmc xw), so ngspice sees w + 12 nm.
+WIDTH_GROWTH = 12e-9
+HEAD_LENGTH = 0.86e-6
+AREA_CAP = 90e-18 / 1e-12  # F/m^2
+EDGE_CAP = 25e-18 / 1e-6  # F/m
+SEGMENTS = 8
+UNIT_WIDTH = 0.5e-6
+SHORT_SEGMENT = 2e-6
+MIM_AREA = 1.5e-3  # F/m^2
+MIM_EDGE = 40e-12  # F/m
+
+
+# SOLVE
+
+def check_taps(taps):
+    for tap in taps:
+        if tap.integrator not in (1, 2) or not math.isfinite(tap.delay) or tap.delay < 0.0:
+            raise ValueError(f"tap {tap.name} has integrator {tap.integrator} and delay {tap.delay}")
+    fir = [tap.delay for tap in taps if tap.integrator == 1]
+    if any(later <= earlier for earlier, later in zip(fir, fir[1:])):
+        raise ValueError(f"FIR tap delays {fir} are not in increasing order")
+
+
+def loop_matrix(taps, theta, tau=0.0):
+    """B_CT: numerator coefficients of each tap's loop gain, one column a tap."""
+    check_taps(taps)
+    lags = np.arange(loopsim.support(tau))
+    rows = [loopsim.pulse_response(tap, lags, theta, tau=tau)[1] for tap in taps]
+    return loopsim.loop_numerators(rows).T
+
+
+def _target(rows):
+    target = np.zeros(rows)
+    target[:TARGET.size] = TARGET
+    return target
+
+
+def solve(matrix):
+    """Least-squares taps for B_CT f = b_DT, and the residual."""
+    target = _target(matrix.shape[0])
+    coefficients = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    return coefficients, np.linalg.norm(matrix @ coefficients - target)
+
+
+def residual(taps, coefficients, theta):
+    matrix = loop_matrix(taps, theta)
+    return np.linalg.norm(matrix @ np.asarray(coefficients, dtype=float) - _target(matrix.shape[0]))
+
+
+def check_solution(taps, coefficients, theta, limit=SOLVE_LIMIT):
+    error = residual(taps, coefficients, theta)
+    if not error <= limit:
+        raise ValueError(f"taps {np.round(coefficients, 4).tolist()} miss the target loop gain "
+                         f"by {error:.3g} (limit {limit:g})")
+    return error
+
+
+# FREE CHOICES
+
+def edge_steps(fir):
+    """Largest step of int1's DAC current at the falling and rising edge, in full NRZ taps."""
+    history = np.array(list(itertools.product((-1, 1), repeat=3)))
+    newer = history[:, 0] - history[:, 1]
+    older = history[:, 1] - history[:, 2]
+    falling = np.abs(fir[0] * newer + fir[2] * older).max() / 2
+    rising = np.abs(fir[1] * newer + fir[3] * older).max() / 2
+    return falling, rising
+
+
+def largest_step(fir):
+    return max(edge_steps(fir))
+
+
+def best_on_line(theta):
+    """Lowest largest step along the line of exact solutions at one theta."""
+    matrix = loop_matrix(design_taps(), theta)
+    particular = solve(matrix)[0]
+    direction = np.linalg.svd(matrix)[2][-1]
+    low, high = -np.inf, np.inf
+    for start, slope in zip(particular[:4], direction[:4]):
+        if abs(slope) < 1e-12:
+            if start < FIR_FLOOR:
+                return np.inf, particular
+            continue
+        bound = (FIR_FLOOR - start) / slope
+        low, high = (max(low, bound), high) if slope > 0 else (low, min(high, bound))
+    if low > high:
+        return np.inf, particular
+    result = minimize_scalar(lambda t: largest_step(particular + t * direction),
+                             bounds=(low, high), method="bounded", options={"xatol": 1e-12})
+    return result.fun, particular + result.x * direction
+
+
+def exact_design():
+    grid = np.arange(0.05, 1.5, 0.01)
+    theta = grid[np.argmin([best_on_line(value)[0] for value in grid])]
+    theta = minimize_scalar(lambda value: best_on_line(value)[0], bounds=(theta - 0.01, theta + 0.01),
+                            method="bounded", options={"xatol": 1e-10}).x
+    step, taps = best_on_line(theta)
+    return {"theta": theta, "fir": taps[:4], "kc": taps[4], "step": step,
+            "residual": check_solution(design_taps(), taps, theta)}
+
+
+# QUANTISATION
+
+def refit(counts, tau=0.0, duty=0.5):
+    """theta and kc that bring a quantised FIR set closest to the target loop gain."""
+    fir = np.asarray(counts, dtype=float) / UNITS
+
+    def misfit(theta):
+        matrix = loop_matrix(design_taps(duty), theta, tau)
+        rest = _target(matrix.shape[0]) - matrix[:, :4] @ fir
+        column = matrix[:, 4]
+        kc = column @ rest / (column @ column)
+        return np.linalg.norm(rest - kc * column), kc
+
+    grid = np.arange(0.0, 1.5, 0.05)
+    theta = grid[np.argmin([misfit(value)[0] for value in grid])]
+    theta = minimize_scalar(lambda value: misfit(value)[0], bounds=(max(theta - 0.05, 0.0), theta + 0.05),
+                            method="bounded", options={"xatol": 1e-12}).x
+    error, kc = misfit(theta)
+    return {"counts": [int(count) for count in counts], "fir": fir, "theta": theta, "kc": kc,
+            "residual": error, "step": largest_step(fir), "tau": tau, "duty": duty}
+
+
+def quantised_design():
+    candidates = [refit(counts) for counts in itertools.product(range(1, UNITS), repeat=4)
+                  if sum(counts) == UNITS]
+    close = [candidate for candidate in candidates if candidate["residual"] <= RESIDUAL_LIMIT]
+    return min(close, key=lambda candidate: (round(candidate["step"], 9), candidate["residual"]))
+
+
+# SCALING AND COMPONENTS
+
+def settling_time(resistance, width, length):
+    """First-order equivalent delay of a segmented rppd into a virtual ground.
+
+    The kit lumps each segment's body capacitance at its ends, so the far-end current of the
+    ladder lags by R C (N^2 - 1) / (6 N^2).
+    """
+    segment_length = length + HEAD_LENGTH
+    capacitance = SEGMENTS * (AREA_CAP * segment_length * width + 2 * EDGE_CAP * (segment_length + width))
+    return resistance * capacitance * (SEGMENTS ** 2 - 1) / (6 * SEGMENTS ** 2)
+
+
+def segment_length(resistance, width):
+    length = (resistance / SEGMENTS - 2 * CONTACT / width) * (width + WIDTH_GROWTH) / SHEET
+    if length <= 0.0:
+        raise ValueError(f"{resistance:.4g} ohm cannot be built of {SEGMENTS} segments {width:.3g} m wide")
+    return length
+
+
+def short_resistor(resistance):
+    """Narrowest width on a 0.5 um step that keeps each segment at least 2 um long."""
+    for steps in range(1, 41):
+        width = steps * UNIT_WIDTH
+        length = (resistance / SEGMENTS - 2 * CONTACT / width) * (width + WIDTH_GROWTH) / SHEET
+        if length >= SHORT_SEGMENT:
+            return width, length
+    raise ValueError(f"no segment width gives {resistance:.4g} ohm")
+
+
+def square_capacitor(capacitance):
+    side = (-4 * MIM_EDGE + math.sqrt(16 * MIM_EDGE ** 2 + 4 * MIM_AREA * capacitance)) / (2 * MIM_AREA)
+    return side
+
+
+def unit_settling():
+    """Unit resistor geometry and its settling time constant in seconds."""
+    length = segment_length(UNIT_RESISTANCE, UNIT_WIDTH)
+    return length, settling_time(UNIT_RESISTANCE, UNIT_WIDTH, length)
+
+
+def state_peaks(design, amplitude, gains, phases, samples, tau):
+    x1, y = 0.0, 0.0
+    for gain, phase in itertools.product(gains, phases):
+        x1_peak, y_peak = loopsim.simulate(design["fir"], design["kc"], design["theta"], amplitude,
+                                           SIGNAL_BINS[0] * samples // SAMPLES, samples, gain=gain,
+                                           tau=tau, phase=phase)[1:]
+        x1, y = max(x1, x1_peak), max(y, y_peak)
+    return x1, y
+
+
+def _resistor(resistance):
+    length = segment_length(resistance, UNIT_WIDTH)
+    return (UNIT_WIDTH, length) if length >= SHORT_SEGMENT else short_resistor(resistance)
+
+
+def components(built):
+    unit_length, tau = unit_settling()
+    taus = {mode: tau / PERIOD[mode] for mode in PERIOD}
+
+    phases = 2 * np.pi * np.arange(PHASES) / PHASES
+    x1_peak, y_peak = state_peaks(built, LARGEST_INPUT, TRIM_GAINS, phases, SAMPLES, taus["fast"])
+    k1 = STATE_LIMIT / (FULL_SCALE * x1_peak)
+    rin = UNIT_RESISTANCE / UNITS
+    capacitance = PERIOD["fast"] / (k1 * rin)
+
+    # C2 = C1 at equal trim code, so k2 = k1 Rin / R2 = n_c / (10 kc)
+    kc = built["kc"]
+    comp_units = min(math.floor(STATE_LIMIT * UNITS * kc / (FULL_SCALE * k1 * y_peak)),
+                     math.floor(kc * k1 * UNIT_RESISTANCE / R2_MIN))
+    if comp_units < 1:
+        raise ValueError("int2 cannot be scaled with a single compensation unit")
+    k2 = comp_units / (UNITS * kc)
+    r2 = kc * k1 * UNIT_RESISTANCE / comp_units
+    rz = built["theta"] * PERIOD["fast"] / capacitance
+
+    # SEGMENTS
+    rin_width = UNITS * UNIT_WIDTH
+    rin_length = unit_length * (rin_width + WIDTH_GROWTH) / (UNITS * (UNIT_WIDTH + WIDTH_GROWTH))
+    r2_width, r2_length = _resistor(r2)
+    rz_width, rz_length = _resistor(rz)
+    cu_side = square_capacitor(capacitance / BANK_UNITS["fast"])
+
+    resistors = {"unit": UNIT_RESISTANCE, "rin": rin, "r2": r2, "rz": rz,
+                 "comp_tap": UNIT_RESISTANCE / comp_units}
+    for name, value in resistors.items():
+        if value > R_MAX * (1 + 1e-12):
+            raise ValueError(f"{name} is {value:.4g} ohm, above {R_MAX:.4g}")
+    return {
+        "resistors": resistors, "capacitance_fast": capacitance,
+        "capacitance_slow": capacitance * BANK_UNITS["slow"] / BANK_UNITS["fast"],
+        "unit_capacitance": capacitance / BANK_UNITS["fast"],
+        "k1": k1, "k2": k2, "comp_units": comp_units, "tau_seconds": tau, "tau": taus,
+        "x1_peak_volts": FULL_SCALE * k1 * x1_peak, "y_peak_volts": FULL_SCALE * k1 * k2 * y_peak,
+        "params": {"unit_seg_w": UNIT_WIDTH, "unit_seg_l": unit_length,
+                   "rin_seg_w": rin_width, "rin_seg_l": rin_length,
+                   "r2_seg_w": r2_width, "r2_seg_l": r2_length,
+                   "rz_seg_w": rz_width, "rz_seg_l": rz_length,
+                   "cu_w": cu_side, "cu_l": cu_side},
+    }
+
+
+# SQNR
+
+def textbook_sqnr(amplitude):
+    """Equation 1.9 of the higher-order reference for L = 2, N = 1, OSR 64, at a sine of this amplitude.
+
+    The formula's step is its full scale, while a one-bit DAC of +-1 steps by 2, so its full scale is
+    twice ours and the amplitude is taken relative to 2.
+    """
+    order = 2
+    peak = (6.02 + 1.76 + (20 * order + 10) * math.log10(OSR)
+            - 10 * math.log10(math.pi ** (2 * order) / (2 * order + 1)))
+    return peak + 20 * math.log10(amplitude / 2)
+
+
+def average_sqnr(design, amplitude=0.5, duty=0.5, tau=0.0, gain=1.0, samples=SAMPLES, phases=PHASES):
+    """SQNR from the signal and noise powers summed over several input bins and phases."""
+    signal = noise = 0.0
+    for signal_bin, phase in itertools.product(SIGNAL_BINS, 2 * np.pi * np.arange(phases) / phases):
+        signal_bin = signal_bin * samples // SAMPLES
+        bits = loopsim.simulate(design["fir"], design["kc"], design["theta"], amplitude, signal_bin,
+                                samples, duty=duty, gain=gain, tau=tau, phase=phase)[0]
+        powers = loopsim.band_powers(bits, signal_bin, OSR)
+        signal, noise = signal + powers[0], noise + powers[1]
+    return 10 * math.log10(signal / noise)
+
+
+def design():
+    exact = exact_design()
+
+    # Counts are chosen on the ideal loop. theta and kc are then refitted with the fast mode's tap
+    # settling and the latest falling edge, because a late edge costs far more SQNR than an early one.
+    quantised = quantised_design()
+    tau = unit_settling()[1]
+    built = refit(quantised["counts"], tau / PERIOD["fast"], max(DUTIES))
+    parts = components(built)
+
+    figures = {"exact": average_sqnr(exact)}
+    for mode, duty in itertools.product(PERIOD, DUTIES):
+        figures[f"{mode}_duty_{round(duty * 100)}"] = average_sqnr(built, duty=duty, tau=parts["tau"][mode])
+    figures["textbook"] = textbook_sqnr(0.5)
+    return {"exact": exact, "quantised": quantised, "built": built, "components": parts, "sqnr_db": figures}
+
+
+# OUTPUT
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [_plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def spice_text(result):
+    parts = result["components"]
+    quantised = result["built"]
+    params = " ".join(f"{name}={value:.6e}" for name, value in parts["params"].items())
+    resistors = parts["resistors"]
+    lines = [
+        "* Generated by python3 -m cupfir.taps, do not edit",
+        f".param {params}",
+        f"* R_u = {resistors['unit']:.6g} ohm, Rin = {resistors['rin']:.6g} ohm, "
+        f"R2 = {resistors['r2']:.6g} ohm, Rz = {resistors['rz']:.6g} ohm",
+        f"* C (fast, code 4) = {parts['capacitance_fast']:.6g} F, Cu = {parts['unit_capacitance']:.6g} F",
+        f"* theta = {quantised['theta']:.6f}, kc = {quantised['kc']:.6f}, "
+        f"n = {' '.join(str(count) for count in quantised['counts'])}, n_c = {parts['comp_units']}",
+        f"* k1 = {parts['k1']:.6f}, k2 = {parts['k2']:.6f}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cupfir.taps", description="FIR DAC taps of Cupfir")
+    parser.add_argument("--spice", type=Path, required=True)
+    parser.add_argument("--json", type=Path, required=True)
+    arguments = parser.parse_args(argv)
+    result = design()
+    for path in (arguments.spice, arguments.json):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    arguments.spice.write_text(spice_text(result))
+    arguments.json.write_text(json.dumps(_plain(result), indent=2) + "\n")
+
+
+if __name__ == "__main__":
+    main()

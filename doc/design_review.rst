@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+They worked concrete cases by hand and with small numeric loop models. Each finding below is a case
+that breaks the first plan, with the fix that the design carries and the test or run that covers it.
+Rows marked "to come" name a part that is not built yet and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The quantisation budget took the textbook bound with half the real one-bit step (79.2 dB
+       instead of 73.2 dB at -6 dBFS). The ideal loop reaches only about 70 dB, so quantisation
+       alone uses more than the whole error budget.
+     - high
+     - Budget from the simulated ideal loop, which leaves 4.7e-9 V^2 for all other error.
+     - Tap script test: ideal SQNR at -6 dBFS below 73.2 dB. The model bench is to come.
+   * - DR2
+     - Taps switched straight from the SR latch carry the comparator's overdrive-dependent delay
+       (tau ln(V0/|x2|)), 0.3 ns rms, which costs about 10 dB of SNDR.
+     - high
+     - Every tap, including kc, is launched by a delay-line flip-flop half a period or more after
+       the decision.
+     - comp_delay bench (delay at 1 mV and 100 mV), tap script tests of the retimed solve.
+   * - DR3
+     - C1 is OTA1's only feedback, so a DC or AC bench of int1 alone has no operating point and
+       reads a saturated stage.
+     - high
+     - The int1 block benches close a slow PI servo outside the IP, from x1 to the input source
+       through its source resistance, crossing over two decades below the band edge.
+     - fir_taps, int1_psrr, offset and int1_loop print the OTA1 output levels and fail outside
+       0.15 to 0.65 V.
+   * - DR4
+     - Megaohm tap resistors are RC lines with about 1 us of delay, which the kit model hides by
+       lumping the body capacitance at the terminals.
+     - high
+     - Every DAC resistor is a 300 kOhm (or smaller) unit of eight separate rppd segments. The
+       taps are whole numbers of identical units (3, 4, 2, 1), which also sets their ratios by
+       matching.
+     - Tap script test on resistor size, fir_taps settling times.
+   * - DR5
+     - rppd and cap_cmim spread 10% each, so the integrator gains run from 0.84 to 1.21 and the
+       loop loses 2 to 3 dB or clips x2.
+     - high
+     - A 3-bit trim of both capacitor banks (12 fixed units plus 1, 2 and 4), states scaled at
+       integrator gains of 0.97 and 1.03.
+     - Tap script scaling test. The trim search in the adc and model benches is to come; the
+       transistor runs use code 4 for now.
+   * - DR6
+     - With an absolute loop delay one tap set cannot be exact in both modes.
+     - medium
+     - All delays are fixed shares of the period through retiming. The built set must stay within
+       0.5 dB of the exact set in both modes and at 48 and 52% duty.
+     - Tap script tests.
+   * - DR7
+     - The noise budget left out the DAC resistors and the noise gain of 1 + sum|f| on the first
+       virtual ground.
+     - medium
+     - OTA1 at most 35 nV/rtHz white, input devices of 60 um^2 or more, resistor noise in the
+       budget.
+     - An int1 .noise run feeding the model is to come.
+   * - DR8
+     - Slow mode multiplies C1 by four while the bias falls by four, which moves OTA1's phase
+       margin by 15 degrees or more.
+     - medium
+     - OTA compensation switches with the mode.
+     - ota1_pm and ota2_pm in both modes at every corner (int1_loop, int2_loop).
+   * - DR9
+     - One transient per adc row would cost 186 to 301 CPU-minutes.
+     - medium
+     - One adc run for each corner and mode feeds every adc row, with three DC levels.
+     - CI wall time and the longest run are recorded in the README.
+   * - R2.1
+     - In slow mode the OTA bias falls by four while Rin and the taps stay the same, so a class-A
+       output stage would carry its whole quiescent current as signal and distort at 0.1%, which
+       no transistor row can see.
+     - high
+     - The OTA output stage does not scale with the mode (see the OTA notes).
+     - The model with extracted OTA nonlinearity is to come; listed as pending.
+   * - R2.2
+     - The trim code is chosen from a block simulation of RC, which a user of the chip cannot
+       repeat, so a part left at code 4 can miss 68 dB.
+     - high
+     - The trim procedure must use only the IP's ports: sweep the eight codes with a test tone and
+       keep the code with the lowest in-band noise. The model bench must pick its code the same way.
+     - To come with the model bench; listed as pending.

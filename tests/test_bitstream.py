@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from cupfir import bitstream
+
+
+def first_order_bits(level, count, start=0.0):
+    state, bits = start, []
+    for _ in range(count):
+        bit = 1.0 if state >= 0 else -1.0
+        state += level - bit
+        bits.append(bit)
+    return np.array(bits)
+
+
+def waveform(levels, cycles, period=1e-7, supply=1.2, points=40):
+    """Clock, bs launched just after each rising edge, and a stepped input."""
+    bits = np.concatenate([first_order_bits(level, cycles) for level in levels])
+    applied = np.repeat(levels, cycles)
+    time = np.arange(len(bits) * points) * period / points
+    cycle = (time // period).astype(int)
+    phase = (time % period) / period
+    clock = np.where(phase < 0.5, supply, 0.0)
+    # bs changes 5% of a period after the rising edge
+    launched = np.where(phase >= 0.05, cycle, cycle - 1)
+    bs = np.where(bits[np.clip(launched, 0, None)] > 0, supply, 0.0)
+    vin = applied[cycle] * 0.8
+    return time, clock, bs, vin, np.full_like(time, 0.8), supply
+
+
+def test_weights_are_a_symmetric_triangle():
+    weights = bitstream.triangular_weights()
+    assert len(weights) == 128
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[63] == weights[64] == weights.max()
+    assert weights[0] == pytest.approx(weights[63] / 64)
+
+
+def test_known_mean_of_a_first_order_stream():
+    for level in (0.3, -0.55):
+        bits = first_order_bits(level, 128)
+        assert bitstream.triangular_mean(bits) == pytest.approx(level, abs=0.01)
+
+
+def test_mean_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        bitstream.triangular_mean(np.ones(127))
+    with pytest.raises(ValueError):
+        bitstream.triangular_mean(np.full(128, 0.5))
+
+
+def test_samples_on_the_falling_edge():
+    time, clock, bs, vin, vref, supply = waveform([0.3], 140)
+    edges, bits = bitstream.sample_bits(time, clock, bs, supply)
+    assert np.allclose(np.diff(edges), 1e-7)
+    assert edges[0] == pytest.approx(0.5e-7, abs=3e-9)
+    assert np.array_equal(bits[:130], first_order_bits(0.3, 140)[:130])
+
+
+def test_stepped_input_gives_each_level():
+    levels = [0.25, -0.5, 0.7]
+    results = bitstream.dc_errors(*waveform(levels, 200))
+    for (applied, reading, error), level in zip(results, levels):
+        assert applied == pytest.approx(level)
+        assert reading == pytest.approx(level, abs=0.015)
+        assert error < 1.5
+
+
+def test_worst_level_is_reported_in_either_order(capsys, tmp_path):
+    for levels in ([0.25, -0.5, 0.7], [0.7, -0.5, 0.25]):
+        time, clock, bs, vin, vref, supply = waveform(levels, 200)
+        # an offset on one level only makes it the worst
+        vin = vin + np.where(np.isclose(vin, 0.7 * 0.8), 0.02 * 0.8, 0.0)
+        path = tmp_path / "wave.txt"
+        np.savetxt(path, np.column_stack([time, clock, bs, vin, vref, np.full_like(time, supply)]),
+                   header="time clk bs vin vref vdd", comments="")
+        bitstream.main([str(path)])
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert 1.5 < float(lines["dc_error_pct"]) < 3.5
+
+
+def test_missing_or_garbled_wave_fails(tmp_path):
+    with pytest.raises(ValueError):
+        bitstream.read_wave(tmp_path / "absent.txt")
+    path = tmp_path / "nan.txt"
+    path.write_text("time clk bs vin vref vdd\n" + "0 nan 0 0 0.8 1.2\n" * 20)
+    with pytest.raises(ValueError):
+        bitstream.read_wave(path)
+    time, clock, bs, vin, vref, supply = waveform([0.3, -0.3], 200)
+    with pytest.raises(ValueError, match="3 input levels"):
+        bitstream.dc_errors(time, clock, bs, vin, vref, supply)
