@@ -90,9 +90,9 @@ meas tran rise_100mv trig v(clk) val=$&half td=$&start3 rise=1 targ v(d) val=$&h
 meas tran fall_100mv trig v(clk) val=$&half td=$&start4 rise=1 targ v(d) val=$&low td=$&start4 fall=1
 
 * COMPARATOR POWER
-let power_start = -1
-meas tran power_start avg i(vcomparator) from=$&start1 to=$&start3
-let power_uw = -1e6*supply*power_start
+let comparator_current = 1
+meas tran comparator_current avg i(vcomparator) from=$&start1 to=$&start3
+let power_uw = -1e6*supply*comparator_current
 
 * KICKBACK
 let settled = start1 + 15n
@@ -124,7 +124,11 @@ if rise_100mv < 0 or fall_100mv < 0 or delay_fast > limit
 else
   echo "delay_100mv_ns = $&worst_100mv"
 end
-echo "comparator_power_uw = $&power_uw"
+if comparator_current > 0
+  echo "error: comparator current not measured"
+else
+  echo "comparator_power_uw = $&power_uw"
+end
 echo "kickback_mv = $&kickback_mv"
 .endc
 

@@ -57,7 +57,7 @@ cwx1n x1n 0 30f
 
 * LOOP BREAKS
 * Each gate and cmi takes its DC level through the inductor and its AC drive through the capacitor.
-* The break that is not being measured is shorted by alter before each run.
+* The gate breaks stay open in every run, and the cmi break is open only in the common-mode run.
 lgatep vgp gatep 1e6
 lgaten vgn gaten 1e6
 cgatep gatep drivep 1
@@ -109,17 +109,29 @@ let loop_dm = -(v(vgp) - v(vgn)) / (v(gatep) - v(gaten))
 wrdata loop_dm.txt loop_dm
 
 * COMMON-MODE LOOP
+* The gates stay opened in this run. The integrating capacitors carry the output common mode back to
+* the input pair, which passes it on with a large gain because its tail sits close to triode. With
+* cmi held that inner loop exceeds unity gain in int2, so a break at cmi alone leaves an unstable
+* network behind it and the phase margin reads wrong.
 alter lcm = 1e6
 alter ccm = 1
-alter lgatep = 1e-9
-alter lgaten = 1e-9
-alter cgatep = 1e-18
-alter cgaten = 1e-18
 alter vdrivep ac = 0
 alter vdriven ac = 0
 alter vdrivecm ac = 1
 ac dec 40 100 2g
 let loop_cm = -v(cmo) / v(cmi)
 wrdata loop_cm.txt loop_cm
+
+* INNER COMMON-MODE LOOP, CMFB CLOSED
+* Closing it last is stable while its gain stays below unity.
+alter lcm = 1e-9
+alter ccm = 1e-18
+alter vdrivecm ac = 0
+alter vdrivep ac = 0.5
+alter vdriven ac = 0.5
+ac dec 40 100 2g
+let inner_db = db((v(vgp) + v(vgn)) / (v(gatep) + v(gaten)))
+let gate_cm_loop_db = vecmax(inner_db)
+echo "gate_cm_loop_db = $&gate_cm_loop_db"
 .endc
 .end

@@ -11,8 +11,8 @@ xff2 tap2 tap2b clk_fall tap1 rst_n vdd vss sg13g2_dfrbp_1
 xff3 tap3 tap3b clk_rise tap2 rst_n vdd vss sg13g2_dfrbp_1
 
 * TAP BUFFERS
-* Both polarities are buffered from the flip-flop's own Q and Q_N through equal cells, so the
-* differential DAC sees the same buffer delay on each side.
+* Q and Q_N go through equal buffers. Inside the flip-flop Q comes one inverter after Q_N, so a
+* rising q trails the falling qb (62 ps at typ in the comp_delay testbench, schematic).
 xbuffer_q0 q0 tap0 vdd vss sg13g2_buf_4
 xbuffer_q0b q0b tap0b vdd vss sg13g2_buf_4
 xbuffer_q1 q1 tap1 vdd vss sg13g2_buf_4

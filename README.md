@@ -1,0 +1,68 @@
+# Cupfir
+
+Cupfir is a second-order continuous-time delta-sigma modulator IP for the telemetry channel of a
+power-management chip, on IHP SG13G2. Its feedback DAC is an FIR DAC whose taps are solved
+numerically, with a compensation tap for the half-period loop delay. A mode pin selects a 12.8 MHz
+clock for a 100 kHz band or 3.2 MHz for 25 kHz, both at an oversampling ratio of 64.
+
+```
+            Rin (rppd)        INT1                       R2          INT2 (Rz + C2 bank)
+ inp/inn ──/\/\/──┬──[OTA, C1 bank]── x1 ──/\/\/──┬──[OTA, Rz + C2 bank]── x2 ──> StrongARM + SR latch
+                  │                               │                               (clk rising)  │ dq
+            f0 f1 f2 f3 (3 3 3 1 units)     kc (3 units)                                         │
+                  ^                               ^                                              │
+  q0 (T/2, falling) ── f0, kc        q1 (T, rising) ── f1, bs        q2 (3T/2) ── f2     q3 (2T) ── f3
+```
+
+Every tap is a whole number of identical 300 kOhm units (`dac_unit`: eight rppd segments and a
+driver powered from VREF), launched by a flip-flop of the delay line, so no tap carries the
+comparator's decision time.
+
+## Results
+
+Figures are from the schematic (transistors, kit rppd and cap_cmim, estimated wire loads) unless
+marked otherwise. The run that made each figure is named in the last column.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up and work from a clean clone:
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds the netlists and tap values, then runs the whole modulator at the typical corner in both modes |
+| `make test` | the unit tests, then `signoff run` on each configuration in signoff/ |
+
+`signoff` is the sign-off tool that this project needs; it is installed on the design machines and
+is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+
+The project also needs ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, and Python with
+numpy, scipy and pytest (requirements.txt).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells: ota, capbank, dac_unit, comparator, bias |
+| spice/ | hand-written levels: delay_line, fir_dac, comp_dac, int1, int2, cupfir |
+| cupfir/ | tap script (taps.py, loopsim.py) and the measurements that benches use |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
+| doc/ | design review table and design notes |
+| tests/ | unit tests |
+
+## Ports of cupfir
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vref | input | 0.80 V DAC reference |
+| ibias | input | 10 uA bias current, sunk by the IP |
+| clk | input | 12.8 or 3.2 MHz |
+| mode | input | 1 fast, 0 slow |
+| trim2, trim1, trim0 | input | capacitor bank trim, code 4 is nominal |
+| rst_n | input | clears the delay line |
+| inp, inn | input | differential input, common mode 0.40 V |
+| bs | output | bitstream, valid after the rising clock edge |
