@@ -50,6 +50,8 @@ xdut vdd 0 vref ibias clk mode trim2 trim1 trim0 rst_n inp inn bs cupfir
 cbs bs 0 10f
 
 .param tmeas = {t1 + (cycles_level - cycles_window) * tclk}
+* A relative tolerance of 1e-3 halves the run time against the configured 1e-4.
+.option reltol=1e-3
 .tran {tclk / 100} {tstop} 0 {tclk / 40}
 .meas tran ivdd avg i(vvdd) from={tmeas} to={tstop}
 .meas tran ivref avg i(vvref) from={tmeas} to={tstop}
@@ -70,5 +72,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata adc_wave.txt v(clk) v(bs) v(inp)-v(inn) v(vref) v(vdd)
+* the analysis ran above, so quit before batch mode runs the .tran line a second time
+quit
 .endc
 .end

@@ -48,7 +48,7 @@ xrinn6 rinn5 rinn6 0 rppd w=rin_seg_w l=rin_seg_l m=1 b=0
 xrinn7 rinn6 rinn7 0 rppd w=rin_seg_w l=rin_seg_l m=1 b=0
 xrinn8 rinn7 vgn 0 rppd w=rin_seg_w l=rin_seg_l m=1 b=0
 xdac vref 0 d0 d0b d1 d1b d2 d2b d3 d3b vgp vgn fir_dac
-xc1 vdd 0 vgp x1n vgn x1p mode t2 t1 t0 capbank
+xc1 vdd 0 vgp x1n vgn x1p mode 0 t2 t1 t0 capbank
 xota vdd 0 gatep gaten x1p x1n vcm ib1 mode cmo cmi ota
 cwvgp vgp 0 20f
 cwvgn vgn 0 20f
@@ -73,7 +73,7 @@ vdrivecm drivecm 0 dc 0 ac 0
 * draws no differential current and int2 keeps its operating point without the modulator loop.
 vref2 vref2 0 0.4
 vdc dcs 0 0
-xnext vdd 0 vref2 vcm ib2 mode t2 t1 t0 x1p x1n dcs dcs x2p x2n int2
+xnext vdd 0 vref2 vcm ib2 mode 0 t2 t1 t0 x1p x1n dcs dcs x2p x2n int2
 
 * DC SERVO
 xservo x1p x1n inp inn servo 0 int1_servo mode={mode}

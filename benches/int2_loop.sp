@@ -53,7 +53,7 @@ xrzn5 rzn4 rzn5 0 rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xrzn6 rzn5 rzn6 0 rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xrzn7 rzn6 rzn7 0 rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xrzn8 rzn7 zn 0 rppd w=rz_seg_w l=rz_seg_l m=1 b=0
-xc2 vdd 0 zp x2n zn x2p mode t2 t1 t0 capbank
+xc2 vdd 0 zp x2n zn x2p mode 0 t2 t1 t0 capbank
 xota vdd 0 gatep gaten x2p x2n vcm ib2 mode cmo cmi ota
 cwvgp vgp 0 20f
 cwvgn vgn 0 20f

@@ -1,4 +1,4 @@
-.subckt int1 vdd vss vref vcm ib mode t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b x1p x1n
+.subckt int1 vdd vss vref vcm ib mode rst t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b x1p x1n
 
 * INPUT RESISTORS RIN
 xrinp1 inp rinp1 vss rppd w=rin_seg_w l=rin_seg_l m=1 b=0
@@ -22,7 +22,7 @@ xrinn8 rinn7 vgn vss rppd w=rin_seg_w l=rin_seg_l m=1 b=0
 xdac vref vss d0 d0b d1 d1b d2 d2b d3 d3b vgp vgn fir_dac
 
 * C1 BANK, FEEDBACK FROM EACH OUTPUT TO THE OPPOSITE VIRTUAL GROUND
-xc1 vdd vss vgp x1n vgn x1p mode t2 t1 t0 capbank
+xc1 vdd vss vgp x1n vgn x1p mode rst t2 t1 t0 capbank
 
 * OTA1, COMMON-MODE LOOP CLOSED HERE
 xota vdd vss vgp vgn x1p x1n vcm ib mode cmfb cmfb ota
