@@ -22,11 +22,13 @@ cupfir whole modulator, supply ramp, three DC levels
 .param tstop = {t3 + cycles_level * tclk}
 .param tedge = 20n
 
-* SUPPLIES FROM A RAMP
+* SUPPLIES FROM A RAMP, WITH BOARD DECOUPLING
 vvdd vdd_src 0 pwl(0 0 {cycles_ramp * tclk} {vdd})
 rvdd vdd_src vdd 0.5
+cvdd vdd 0 1n
 vvref vref_src 0 pwl(0 0 {cycles_ramp * tclk} {vref})
 rvref vref_src vref 10
+cvref vref 0 100p
 iibias vdd_bench ibias {ibias}
 vbench vdd_bench 0 {vdd}
 
