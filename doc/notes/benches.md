@@ -25,3 +25,24 @@ subset of the taps makes half of ten units. The offset testbench first read 160 
 DAC's share of code 1 0 1 0. It now takes the mean servo output over a code and its complement, in
 which the nominal DAC currents cancel. The other int1 testbenches let the servo carry the net DAC
 current (160 mV at the input) and hold the outputs at mid-rail.
+
+## The adc transient ran twice
+
+The adc testbench held its transient as a `.tran` line with `.meas` lines, and ran it from the
+control block. In batch mode ngspice runs the control block first and then the netlist's analyses, so
+every run simulated the whole transient twice, and the first runs hit the 60-minute time-out. The
+control block now ends with `quit` after writing its data. The tolerance of the adc testbench was
+also relaxed to reltol = 1e-3. In a 46-cycle comparison at typ in fast mode, the run at 1e-3
+finished both passes (7.2 us) in 193 s, while the run at 1e-4 had covered 0.74 us in the same time.
+
+## Time step too small in slow mode
+
+With reltol = 1e-3 the slow-mode run at typ stopped at 140 us with "timestep too small" at node vdd,
+which had only its 0.5 ohm source resistance. The testbench now decouples vdd with 1 nF and vref
+with 100 pF, as a board would.
+
+The decoupling did not cure it: the slow-mode run at typ stopped again at 146 us. Of three runs
+from the same deck, reltol = 5e-4 with gear and reltol = 1e-3 with a five times smaller largest step
+were both slower and were stopped before they reached 146 us, and reltol = 1e-3 with the trapezoidal rule ran through in about 15 minutes
+(dc_error_pct 0.022, power 0.376 mW, typ, slow mode, schematic). The adc testbench now uses the
+trapezoidal rule at reltol = 1e-3; the other testbenches keep gear at 1e-4.
