@@ -52,8 +52,9 @@ xdut vdd 0 vref ibias clk mode trim2 trim1 trim0 rst_n inp inn bs cupfir
 cbs bs 0 10f
 
 .param tmeas = {t1 + (cycles_level - cycles_window) * tclk}
-* A relative tolerance of 1e-3 runs several times faster than the configured 1e-4. Gear stopped
-* with a time step too small in slow mode at that tolerance, and the trapezoidal rule did not.
+* A relative tolerance of 1e-3 runs several times faster than the configured 1e-4. At typ, gear
+* stopped with a time step too small in slow mode at that tolerance and the trapezoidal rule did not.
+* At the slow and fast corners both still stop.
 .option reltol=1e-3 method=trap
 .tran {tclk / 100} {tstop} 0 {tclk / 40}
 .meas tran ivdd avg i(vvdd) from={tmeas} to={tstop}

@@ -65,7 +65,7 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - medium
      - OTA1 at most 35 nV/rtHz white, input devices of 60 um^2 or more, resistor noise in the
        budget.
-     - An int1 .noise run feeding the model is to come.
+     - An int1 .noise testbench feeding the model is to come; listed as pending with the model.
    * - DR8
      - Slow mode multiplies C1 by four while the bias falls by four, which moves OTA1's phase
        margin by 15 degrees or more.
@@ -82,8 +82,11 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        output stage would carry its whole quiescent current as signal and distort at 0.1%, which
        no transistor row can see.
      - high
-     - The OTA output stage does not scale with the mode (see the OTA notes).
-     - The model with extracted OTA nonlinearity is to come; listed as pending.
+     - The OTA's second stage keeps 40 uA a side in slow mode (60 uA in fast mode), above the
+       27 uA peak that Rin and the taps draw through C1. Whether that holds distortion below
+       0.1% is not shown yet.
+     - The model, with each OTA's virtual-ground error against output current and voltage
+       extracted at each corner and mode, is to come; listed as pending.
    * - R2.2
      - The trim code is chosen from a block simulation of RC, which a user of the chip cannot
        repeat, so a part left at code 4 can miss 68 dB.
