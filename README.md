@@ -23,7 +23,36 @@ comparator's decision time.
 Figures are from the schematic (transistors, kit rppd and cap_cmim, estimated wire loads) unless
 marked otherwise. The run that made each figure is named in the last column.
 
-RESULTS_TABLE
+| Row | Limit | Corner | Mode | Figure | From |
+|---|---|---|---|---|---|
+| function_typ, DC tracking | at most 1 %FS | typ | fast / slow | 0.155 / 0.022 %FS | schematic, adc |
+| dc_track | at most 1 %FS | slow, fast | both | not measured: the transient stops with "timestep too small" (pending) | schematic, adc |
+| power_fast | at most 1.6 mW | typ | fast | 0.757 mW | schematic, adc |
+| power_slow (stretch) | at most 0.5 mW | typ | slow | 0.376 mW | schematic, adc |
+| agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
+| sndr | at least 68 dB | all | both | not measured: the model is not built yet; the ideal loop gives 70.0 to 70.5 dB at -6 dBFS | ideal model, tap script |
+| ota1_pm | at least 55 deg | worst: fast | fast | 61.9 deg | schematic, int1_loop |
+| ota1_cm_pm | at least 45 deg | worst: fast | slow | 73.8 deg | schematic, int1_loop |
+| ota2_pm | at least 55 deg | worst: fast | fast | 60.2 deg | schematic, int2_loop |
+| ota2_cm_pm | at least 45 deg | worst: fast | slow | 74.1 deg | schematic, int2_loop |
+| comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic with estimated wire loads, comp_delay |
+| fir_tap_ratio | at most 2 % | worst: fast, 20 mismatch samples a corner | | 0.89 % | schematic, fir_taps |
+| int1_psrr | at least 55 dB | worst: slow, 20 mismatch samples a corner | slow | 65.4 dB | schematic, int1_psrr |
+| offset_sigma (stretch) | at most 3 mV | typ, 20 mismatch samples | fast | 0.80 mV | schematic, offset |
+| decimator rows | | | | not built yet | |
+
+Every figure comes from `signoff run signoff/cupfir.toml` in a clean clone (the CI job), on the
+schematic netlists with kit devices; no block is drawn yet, so nothing is extracted. Worst means the
+worst of the three corners and of the modes named. The mismatch rows draw fixed seeds.
+
+The first integrator's input-referred noise was estimated once with .noise at typ, in a testbench
+that is not in the repository yet: 5.8e-10 V^2 in the 25 kHz band (slow mode) and 6.6e-10 V^2 in the
+100 kHz band (fast mode), from 10 Hz. These are estimates from .noise; ngspice has no periodic noise
+analysis, and transistors are silent in its transients.
+
+The CI job (`.ci/run` in a clean clone, 8 cores) took 15 minutes of wall time. Its longest single
+run is the adc transient at typ, 13 minutes in each mode; the adc runs at the slow and fast corners
+stop earlier (3 to 11 minutes) with the simulator error listed on the pending list.
 
 ## Use
 
