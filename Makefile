@@ -16,7 +16,7 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-build/taps.spice: cupfir/taps.py
+build/taps.spice: cupfir/taps.py cupfir/loopsim.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m cupfir.taps --spice $@ --json build/taps.json
 

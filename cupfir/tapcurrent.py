@@ -75,6 +75,25 @@ def slope_steps(time, output, edges, window):
     return np.diff(slopes)
 
 
+def flip_times(time, lines):
+    """Time at which each tap's data line crosses mid-supply, once and in tap order."""
+    time = np.asarray(time, dtype=float)
+    lines = np.asarray(lines, dtype=float)
+    middle = (lines.max() + lines.min()) / 2
+    edges = []
+    for column in lines.T:
+        above = column > middle
+        crossings = np.nonzero(above[1:] != above[:-1])[0]
+        if len(crossings) != 1:
+            raise ValueError(f"a tap's data line should flip once, it crosses mid-supply {len(crossings)} times")
+        index = crossings[0]
+        fraction = (middle - column[index]) / (column[index + 1] - column[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("the taps do not flip one after the other")
+    return edges
+
+
 def read_log(path):
     values = {}
     for line in Path(path).read_text().splitlines():
@@ -101,12 +120,11 @@ def main(argv=None):
         if not SWING[0] <= log[name] <= SWING[1]:
             raise ValueError(f"{name} = {log[name]} V is outside the linear range {SWING}")
     data = np.loadtxt(folder / "fir_taps_wave.txt", skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
-        raise ValueError("fir_taps_wave.txt is garbled")
+    if data.ndim != 2 or data.shape[1] != 2 + len(units) or not np.all(np.isfinite(data)):
+        raise ValueError("fir_taps_wave.txt is garbled: expected time, x1 and one data line a tap")
     time, x1 = data[:, 0], data[:, 1]
-    period = 78.125e-9
-    start, window = 200e-9, 1.5 * period
-    edges = [start + tap * window for tap in range(len(units))]
+    edges = flip_times(time, data[:, 2:])
+    window = float(np.min(np.diff(edges)))
 
     # The current into the virtual ground is C1 times the slope of x1, and C1 cancels in the ratios.
     errors = ratio_errors(slope_steps(time, x1, edges, window), units)
@@ -114,11 +132,9 @@ def main(argv=None):
         print(f"tap{tap}_error_pct = {error:.4f}")
     print(f"tap_error_pct = {abs(worst(errors)):.4f}")
 
-    for tap in range(len(units)):
-        edge = start + tap * window
+    for tap, edge in enumerate(edges):
         settle = settling_time(time, x1, edge, edge + window)
         print(f"tap{tap}_settle_ns = {settle * 1e9:.3f}")
-
 
 if __name__ == "__main__":
     try:

@@ -75,3 +75,14 @@ def test_slope_steps_give_each_current():
     output = np.cumsum(slope) * (time[1] - time[0])
     steps = tapcurrent.slope_steps(time, output, edges, 100e-9)
     assert steps == pytest.approx(currents, rel=1e-3)
+
+
+def test_flip_times_from_the_data_lines():
+    time = np.linspace(0, 1e-6, 10001)
+    lines = np.column_stack([np.where(time > edge, 0.0, 1.2) if k % 2 == 0 else np.where(time > edge, 1.2, 0.0)
+                             for k, edge in enumerate([200e-9, 320e-9, 440e-9])])
+    assert tapcurrent.flip_times(time, lines) == pytest.approx([200e-9, 320e-9, 440e-9], abs=1e-10)
+    with pytest.raises(ValueError, match="one after the other"):
+        tapcurrent.flip_times(time, lines[:, ::-1])
+    with pytest.raises(ValueError, match="flip once"):
+        tapcurrent.flip_times(time, np.column_stack([lines[:, 0], np.full_like(time, 1.2)]))
