@@ -4,7 +4,13 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all build demo test unit signoff clean
+# adc runs that stop on the kit's model, each with a 'tool:' row in signoff/pending
+GATEOFF_RUNS = slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
+GATEOFF_ALL = typ_mode_0 typ_mode_1 $(GATEOFF_RUNS)
+GATEOFF_MODELS = build/models/gateoff
+
+.PHONY: all build demo test unit signoff gateoff gateoff-all stop-repro clean
+.DELETE_ON_ERROR:
 
 all: demo
 
@@ -20,6 +26,21 @@ build/taps.spice: cupfir/taps.py cupfir/loopsim.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m cupfir.taps --spice $@ --json build/taps.json
 
+# ADC TESTBENCH WITH THE SG13_LV GATE CURRENT OFF
+$(GATEOFF_MODELS)/cornerMOSlv.lib: cupfir/gateoff.py
+	$(PYTHON) -m cupfir.gateoff models --out $(@D)
+
+build/gateoff/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/adc.sp spice/*.spice cupfir/bitstream.py
+	$(PYTHON) -m cupfir.gateoff run --run $* --models $(GATEOFF_MODELS) --out $(@D)
+
+gateoff: $(GATEOFF_RUNS:%=build/gateoff/%/figures.txt)
+
+gateoff-all: $(GATEOFF_ALL:%=build/gateoff/%/figures.txt)
+
+# the comparator alone stops on the kit's cards and runs through on the copy
+stop-repro: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS)
+	$(PYTHON) -m cupfir.gateoff stop --models $(GATEOFF_MODELS) --out build/gateoff/stop
+
 demo: build
 	signoff sim signoff/cupfir.toml adc --corner typ
 
@@ -28,9 +49,12 @@ unit:
 
 signoff: build
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config"; signoff run $$config || exit 1; done
+		echo "signoff run $$config"; $(SIGNOFF_NICE) signoff run $$config || exit 1; done
 
-test: unit signoff
+# The slow-corner run with the gate current off is the longest of CI, so signoff runs beside the
+# four stand-ins at a lower priority and fills the cores that they leave.
+test: unit
+	$(MAKE) --no-print-directory -j $(words signoff $(GATEOFF_RUNS)) signoff gateoff SIGNOFF_NICE="nice -n 10"
 
 clean:
 	rm -rf build

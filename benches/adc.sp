@@ -52,9 +52,8 @@ xdut vdd 0 vref ibias clk mode trim2 trim1 trim0 rst_n inp inn bs cupfir
 cbs bs 0 10f
 
 .param tmeas = {t1 + (cycles_level - cycles_window) * tclk}
-* A relative tolerance of 1e-3 runs several times faster than the configured 1e-4. At typ, gear
-* stopped with a time step too small in slow mode at that tolerance and the trapezoidal rule did not.
-* At the slow and fast corners both still stop.
+* The trapezoidal rule at 1e-3 runs over twice as fast as the configured gear at 1e-4, which would
+* take about an hour a run. Neither runs reliably through the kit's gate-current model.
 .option reltol=1e-3 method=trap
 .tran {tclk / 100} {tstop} 0 {tclk / 40}
 .meas tran ivdd avg i(vvdd) from={tmeas} to={tstop}
@@ -71,11 +70,11 @@ cbs bs 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(bs) v(inp) v(inn) v(vref) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvref)
+save v(clk) v(bs) v(xdut.dq) v(inp) v(inn) v(vref) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvref)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata adc_wave.txt v(clk) v(bs) v(inp)-v(inn) v(vref) v(vdd)
+wrdata adc_wave.txt v(clk) v(bs) v(inp)-v(inn) v(vref) v(vdd) v(xdut.dq)
 * the analysis ran above, so quit before batch mode runs the .tran line a second time
 quit
 .endc

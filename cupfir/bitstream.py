@@ -23,16 +23,55 @@ def triangular_mean(bits):
     return float(triangular_weights(WINDOW) @ bits)
 
 
-def falling_edges(time, clock, threshold):
+def crossings(time, signal, threshold, rising):
     time = np.asarray(time, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    above = clock > threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(index) == 0:
-        raise ValueError("no falling clock edge found")
+    signal = np.asarray(signal, dtype=float)
+    above = signal > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
     # linear interpolation of each crossing
-    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, clock, threshold):
+    edges = crossings(time, clock, threshold, rising=False)
+    if len(edges) == 0:
+        raise ValueError("no falling clock edge found")
+    return edges
+
+
+def decision_times(time, clock, decision, supply, settled_from=-np.inf):
+    """Delay from each rising clock edge to the comparator's last change before the next falling edge.
+
+    The first flip-flop samples the decision on the falling edge, so a decision that is not at a
+    logic level there is a metastable one and fails the run.
+    """
+    time = np.asarray(time, dtype=float)
+    decision = np.asarray(decision, dtype=float)
+    rising = crossings(time, clock, supply / 2, rising=True)
+    falling = falling_edges(time, clock, supply / 2)
+    rising = rising[rising >= settled_from]
+    falling = falling[falling > rising[0]] if len(rising) else falling[:0]
+    if len(falling) == 0:
+        raise ValueError("no clock cycle after the supply settled")
+    levels = np.interp(falling, time, decision)
+    unsettled = np.nonzero(np.abs(levels - supply / 2) < 0.4 * supply)[0]
+    if len(unsettled):
+        instant = falling[unsettled[0]]
+        raise ValueError(f"comparator decision not at a logic level at the falling edge at {instant * 1e6:.4f} us")
+    changes = np.concatenate([crossings(time, decision, supply / 2, rising=True),
+                              crossings(time, decision, supply / 2, rising=False)])
+    delays = []
+    for start, end in zip(rising, falling):
+        inside = changes[(changes > start) & (changes < end)]
+        if len(inside):
+            delays.append(inside.max() - start)
+    if not delays:
+        raise ValueError("the comparator decision never changed")
+    return np.array(delays)
 
 
 def sample_bits(time, clock, bitstream, supply):
@@ -57,18 +96,21 @@ def level_windows(edges, input_at_edges, step=0.01):
     return windows
 
 
-def dc_errors(time, clock, bitstream, differential_input, reference, supply, levels_expected=3):
+def level_readings(time, clock, bitstream, differential_input, reference, supply):
+    """Bits, and the sample window, applied level and triangular reading of every plateau."""
     edges, bits = sample_bits(time, clock, bitstream, supply)
     ratio = np.interp(edges, time, differential_input) / np.interp(edges, time, reference)
-    windows = level_windows(edges, ratio)
-    if len(windows) != levels_expected:
-        raise ValueError(f"expected {levels_expected} input levels with {WINDOW} samples each, found {len(windows)}")
-    results = []
-    for start, end in windows:
-        reading = triangular_mean(bits[start:end])
-        applied = float(np.mean(ratio[start:end]))
-        results.append((applied, reading, abs(reading - applied) * 100.0))
-    return results
+    readings = []
+    for start, end in level_windows(edges, ratio):
+        readings.append((start, end, float(np.mean(ratio[start:end])), triangular_mean(bits[start:end])))
+    return bits, readings
+
+
+def dc_errors(time, clock, bitstream, differential_input, reference, supply, levels_expected=3):
+    _, readings = level_readings(time, clock, bitstream, differential_input, reference, supply)
+    if len(readings) != levels_expected:
+        raise ValueError(f"expected {levels_expected} input levels with {WINDOW} samples each, found {len(readings)}")
+    return [(applied, reading, abs(reading - applied) * 100.0) for _, _, applied, reading in readings]
 
 
 def read_wave(path):
@@ -76,8 +118,8 @@ def read_wave(path):
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 6 or len(data) < 10:
-        raise ValueError(f"{path}: expected columns time clk bs vin vref vdd")
+    if data.ndim != 2 or data.shape[1] != 7 or len(data) < 10:
+        raise ValueError(f"{path}: expected columns time clk bs vin vref vdd dq")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite values")
     return data.T
@@ -87,14 +129,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DC reading of the adc bench")
     parser.add_argument("wave", help="wrdata file of the adc bench")
     args = parser.parse_args(argv)
-    time, clock, bitstream, vin, vref, vdd = read_wave(args.wave)
+    time, clock, bitstream, vin, vref, vdd, decision = read_wave(args.wave)
     supply = float(np.median(vdd[len(vdd) // 2:]))
     results = dc_errors(time, clock, bitstream, vin, vref, supply)
+    settled = time[np.argmax(vdd >= 0.98 * supply)]
+    delays = decision_times(time, clock, decision, supply, settled)
     for number, (applied, reading, error) in enumerate(results, 1):
         print(f"level{number}_applied = {applied:.5f}")
         print(f"level{number}_reading = {reading:.5f}")
         print(f"level{number}_error_pct = {error:.4f}")
     print(f"dc_error_pct = {max(error for _, _, error in results):.4f}")
+    print(f"decision_worst_ns = {delays.max() * 1e9:.3f}")
 
 
 if __name__ == "__main__":

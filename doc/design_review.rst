@@ -94,3 +94,15 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - The trim procedure must use only the IP's ports: sweep the eight codes with a test tone and
        keep the code with the lowest in-band noise. The model bench must pick its code the same way.
      - To come with the model bench; listed as pending.
+   * - R3.1
+     - At the slow and fast corners the whole-modulator transient stops with a time step too small,
+       0.5 to 1.5 ns after a rising clock edge while the StrongARM regenerates, in four runs of six.
+       A sine input at typ stopped at 0.74 us. The passing typical runs are luck.
+     - high
+     - The stops come from the kit's PSP gate-current model, which no simulator setting gets
+       through. The sign-off runs keep the kit's cards, dc_track stands pending under a 'tool:'
+       reason, and the unchanged adc deck on a copy of the sg13_lv cards with swigate = 0 stands in
+       at the runs that stop. A comparator decision that is not at a logic level at the falling
+       edge fails either run, so the copy cannot hide a metastable decision.
+     - ``make gateoff`` in CI, ``make stop-repro`` (comparator alone), the adc runs at typ. The
+       sine run at typ is not run yet.

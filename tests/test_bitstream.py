@@ -28,6 +28,21 @@ def waveform(levels, cycles, period=1e-7, supply=1.2, points=40):
     return time, clock, bs, vin, np.full_like(time, 0.8), supply
 
 
+def decision_wave(delays, period=1e-7, supply=1.2, points=2000):
+    """Clock and a comparator output that flips every cycle, each flip delays[k] after the rising edge.
+
+    The clock starts low, half a period before the first rising edge.
+    """
+    time = (np.arange((len(delays) + 0.5) * points) - points // 2) * period / points
+    cycle = np.floor(time / period).astype(int)
+    phase = time - cycle * period
+    clock = np.where(phase / period < 0.5, supply, 0.0)
+    clock[cycle < 0] = 0.0
+    settled = phase >= np.concatenate([[0.0], delays])[cycle + 1]
+    level = np.where(settled, cycle % 2, (cycle - 1) % 2)
+    return time, clock, level * supply, supply
+
+
 def test_weights_are_a_symmetric_triangle():
     weights = bitstream.triangular_weights()
     assert len(weights) == 128
@@ -72,8 +87,8 @@ def test_worst_level_is_reported_in_either_order(capsys, tmp_path):
         # an offset on one level only makes it the worst
         vin = vin + np.where(np.isclose(vin, 0.7 * 0.8), 0.02 * 0.8, 0.0)
         path = tmp_path / "wave.txt"
-        np.savetxt(path, np.column_stack([time, clock, bs, vin, vref, np.full_like(time, supply)]),
-                   header="time clk bs vin vref vdd", comments="")
+        np.savetxt(path, np.column_stack([time, clock, bs, vin, vref, np.full_like(time, supply), bs]),
+                   header="time clk bs vin vref vdd dq", comments="")
         bitstream.main([str(path)])
         lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert 1.5 < float(lines["dc_error_pct"]) < 3.5
@@ -83,9 +98,47 @@ def test_missing_or_garbled_wave_fails(tmp_path):
     with pytest.raises(ValueError):
         bitstream.read_wave(tmp_path / "absent.txt")
     path = tmp_path / "nan.txt"
-    path.write_text("time clk bs vin vref vdd\n" + "0 nan 0 0 0.8 1.2\n" * 20)
+    path.write_text("time clk bs vin vref vdd dq\n" + "0 nan 0 0 0.8 1.2 0\n" * 20)
     with pytest.raises(ValueError):
         bitstream.read_wave(path)
     time, clock, bs, vin, vref, supply = waveform([0.3, -0.3], 200)
     with pytest.raises(ValueError, match="3 input levels"):
         bitstream.dc_errors(time, clock, bs, vin, vref, supply)
+
+
+def test_wave_without_the_decision_column_fails(tmp_path):
+    path = tmp_path / "six.txt"
+    path.write_text("time clk bs vin vref vdd\n" + "0 0 0 0 0.8 1.2\n" * 20)
+    with pytest.raises(ValueError, match="dq"):
+        bitstream.read_wave(path)
+
+
+def test_decision_time_known_answer():
+    time, clock, decision, supply = decision_wave([2e-9] * 20)
+    delays = bitstream.decision_times(time, clock, decision, supply)
+    assert len(delays) == 20
+    assert np.allclose(delays, 2e-9, atol=0.15e-9)
+
+
+def test_worst_decision_in_either_order():
+    for delays in ([1.5e-9] * 9 + [6e-9] + [1.5e-9] * 10, [6e-9] + [1.5e-9] * 19):
+        time, clock, decision, supply = decision_wave(delays)
+        found = bitstream.decision_times(time, clock, decision, supply)
+        assert found.max() == pytest.approx(6e-9, abs=0.15e-9)
+        assert found.min() == pytest.approx(1.5e-9, abs=0.15e-9)
+
+
+def test_decisions_before_the_supply_settled_are_left_out():
+    time, clock, decision, supply = decision_wave([8e-9] * 5 + [2e-9] * 15)
+    delays = bitstream.decision_times(time, clock, decision, supply, settled_from=5e-7 - 1e-9)
+    assert len(delays) == 15
+    assert delays.max() == pytest.approx(2e-9, abs=0.15e-9)
+
+
+def test_metastable_decision_fails():
+    time, clock, decision, supply = decision_wave([2e-9] * 20)
+    # the output hangs at mid-rail through the falling edge of cycle 12
+    hanging = (time > 12.2e-7) & (time < 12.7e-7)
+    decision = np.where(hanging, supply / 2 + 0.05, decision)
+    with pytest.raises(ValueError, match="logic level"):
+        bitstream.decision_times(time, clock, decision, supply)

@@ -1,0 +1,289 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from cupfir import bitstream
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cupfir.limits.toml"
+DECK = ROOT / "benches" / "adc.sp"
+STOP_DECK = ROOT / "benches" / "comparator_stop.sp"
+CELLS = ["bias", "capbank", "comparator", "dac_unit", "ota"]
+KIT = "ihp-sg13g2"
+OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+LV_FILES = [
+    "cornerMOSlv.lib",
+    "sg13g2_moslv_mod.lib",
+    "sg13g2_moslv_parm.lib",
+    "sg13g2_moslv_mismatch.lib",
+    "sg13g2_moslv_mod_mismatch.lib",
+    "sg13g2_moslv_stat.lib",
+]
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)", re.IGNORECASE | re.MULTILINE)
+SWIGATE = re.compile(r"(swigate\s*=\s*)1\.0\b", re.IGNORECASE)
+FAILED = re.compile(r"timestep too small|aborted|error|fatal", re.IGNORECASE)
+DESCRIPTION = "adc testbench on a copy of the sg13_lv cards with the gate current off"
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / KIT).is_dir():
+        raise ValueError(f"kit {KIT} not found under PDK_ROOT={pdk_root}")
+    return Path(pdk_root) / KIT
+
+
+# The kit's PSP cards carry swigate = 1. The gate current is picoamperes at our biases, but it makes
+# ngspice stop with 'timestep too small' while the StrongARM regenerates.
+def gate_current_off(text):
+    changed, count = SWIGATE.subn(r"\g<1>0.0", text)
+    if count == 0:
+        raise ValueError("no swigate = 1.0 in the parameter cards")
+    values = re.findall(r"swigate\s*=\s*(\S+)", changed, re.IGNORECASE)
+    if any(value != "0.0" for value in values):
+        raise ValueError("a swigate value other than 1.0 is left in the parameter cards")
+    return changed, count
+
+
+# A relative include would silently load the kit's own file through the source path.
+def absolute_includes(text, own_folder, kit_folder):
+    def target(match):
+        name = match.group(2)
+        if "/" in name:
+            raise ValueError(f"unexpected include path {name}")
+        folder = own_folder if name in LV_FILES else kit_folder
+        return match.group(1) + str(folder / name)
+    return INCLUDE.sub(target, text)
+
+
+def write_models(out):
+    kit_folder = kit_root() / "libs.tech" / "ngspice" / "models"
+    out = out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    switched = 0
+    for name in LV_FILES:
+        text = (kit_folder / name).read_text()
+        if name == "sg13g2_moslv_parm.lib":
+            text, switched = gate_current_off(text)
+        (out / name).write_text(absolute_includes(text, out, kit_folder))
+    return switched
+
+
+def corner_settings(name, limits=LIMITS):
+    with open(limits, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    if name not in corners:
+        raise ValueError(f"corner {name} is not in {limits.name}")
+    return corners[name]
+
+
+def dc_limit(limits=LIMITS):
+    with open(limits, "rb") as handle:
+        for spec in tomllib.load(handle)["spec"]:
+            if spec["name"] == "dc_track":
+                return float(spec["max"])
+    raise ValueError(f"no dc_track row in {limits.name}")
+
+
+def header(corner, mode, models):
+    kit_folder = kit_root() / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    lines = [
+        f"* {corner['name']} corner, mode {mode}, sg13_lv cards from {models.resolve()}",
+        f".lib {models.resolve() / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {kit_folder / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {kit_folder / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
+        f".lib {kit_folder / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
+        f".lib {kit_folder / 'cornerHBT.lib'} hbt_{corner.get('hbt', 'typ')}",
+        f".lib {kit_folder / 'cornerDIO.lib'} dio_{process}",
+        f".include {kit_folder / 'sg13g2_bondpad.lib'}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".param mode={mode}",
+    ]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    lines.append(f".include {kit_root() / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}")
+    for cell in CELLS:
+        netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not netlist.is_file():
+            raise ValueError(f"missing netlist {netlist.relative_to(ROOT)}; run make build")
+        lines.append(f".include {netlist}")
+    return lines
+
+
+def write_run(corner, mode, models, folder, deck=DECK):
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {osdi / name}.osdi" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    title, *body = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = [title] + header(corner, mode, models) + body
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder):
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return status.returncode, (folder / "run.log").read_text()
+
+
+def check_log(text):
+    failed = [line for line in text.splitlines() if FAILED.search(line)]
+    if failed:
+        raise ValueError("ngspice failed: " + failed[0].strip())
+
+
+def measures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(name, models, folder):
+    corner_name, _, mode = name.rpartition("_mode_")
+    if mode not in ("0", "1"):
+        raise ValueError(f"run name {name} is not CORNER_mode_0 or CORNER_mode_1")
+    write_run(corner_settings(corner_name), int(mode), models, folder)
+    status, text = simulate(folder)
+    if status != 0:
+        raise ValueError(f"ngspice exited with {status}")
+    check_log(text)
+    figures = measures(text)
+    for needed in ("power_mw", "x1p_max_v", "x2p_max_v"):
+        if needed not in figures:
+            raise ValueError(f"ngspice printed no {needed}")
+    reading = subprocess.run([sys.executable, "-m", "cupfir.bitstream", str(folder / "adc_wave.txt")],
+                             cwd=ROOT, capture_output=True, text=True)
+    if reading.returncode != 0:
+        raise ValueError("bitstream reading failed: " + reading.stderr.strip())
+    figures.update(measures(reading.stdout))
+    return figures
+
+
+def stop_time(text):
+    """Simulated time at which ngspice gave up, or None for a run that went through."""
+    match = re.search(r"timestep too small; time = ([-+0-9.eE]+)", text, re.IGNORECASE)
+    if match:
+        return float(match.group(1))
+    check_log(text)
+    if "No. of Data Rows" not in text:
+        raise ValueError("ngspice neither finished nor reported a time step too small")
+    return None
+
+
+def stimulus(period=78.125e-9, decisions=2000, seed=7):
+    """Differential input sources for the comparator alone, one 100 ps step a cycle."""
+    generator = np.random.default_rng(seed)
+    size = 0.2e-3 * 50.0 ** generator.random(decisions)
+    difference = np.where(generator.random(decisions) < 0.5, -size, size)
+    lines = []
+    for name, sign in (("vinp", 0.5), ("vinn", -0.5)):
+        points = [f"0 {0.4 + sign * difference[0]:.7f}"]
+        for cycle in range(1, decisions):
+            start = cycle * period - period / 4
+            points.append(f"{start:.5e} {0.4 + sign * difference[cycle - 1]:.7f}")
+            points.append(f"{start + 100e-12:.5e} {0.4 + sign * difference[cycle]:.7f}")
+        source = "inp_source" if name == "vinp" else "inn_source"
+        lines.append(f"{name} {source} 0 pwl(")
+        lines += [f"+ {point}" for point in points]
+        lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def reproduce(models, out):
+    """The comparator alone at the slow corner, on the kit's cards and on the copy."""
+    period = 78.125e-9
+    kit_folder = kit_root() / "libs.tech" / "ngspice" / "models"
+    stops = {}
+    for name, folder in (("kit", kit_folder), ("gate current off", models)):
+        run_folder = out / name.replace(" ", "_")
+        write_run(corner_settings("slow"), 1, folder, run_folder, deck=STOP_DECK)
+        (run_folder / "stimulus.spice").write_text(stimulus(period))
+        _, text = simulate(run_folder)
+        stops[name] = stop_time(text)
+        reached = "all 2000" if stops[name] is None else f"{int(stops[name] // period)}"
+        print(f"{name}: {reached} decisions" + ("" if stops[name] is None else f", stopped at {stops[name] * 1e6:.4f} us"))
+    return stops["kit"] is not None and stops["gate current off"] is None
+
+
+def wave_readings(path):
+    time, clock, bs, vin, vref, vdd, _ = bitstream.read_wave(path)
+    supply = float(np.median(vdd[len(vdd) // 2:]))
+    bits, readings = bitstream.level_readings(time, clock, bs, vin, vref, supply)
+    return bits, {(start, end): (applied, reading) for start, end, applied, reading in readings}
+
+
+def compare(kit_wave, copy_wave):
+    """Level readings that both runs completed over the same samples, and the first bit that differs."""
+    kit_bits, kit_levels = wave_readings(kit_wave)
+    copy_bits, copy_levels = wave_readings(copy_wave)
+    common = sorted(set(kit_levels) & set(copy_levels))
+    rows = [(window, kit_levels[window][0], kit_levels[window][1], copy_levels[window][1]) for window in common]
+    length = min(len(kit_bits), len(copy_bits))
+    differ = np.nonzero(kit_bits[:length] != copy_bits[:length])[0]
+    return rows, (int(differ[0]) if len(differ) else None), length
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
+    commands = parser.add_subparsers(dest="command", required=True)
+    models = commands.add_parser("models", help="write the sg13_lv cards with swigate = 0")
+    models.add_argument("--out", type=Path, required=True)
+    runner = commands.add_parser("run", help="run the adc deck on the copy")
+    runner.add_argument("--run", required=True, help="CORNER_mode_M")
+    runner.add_argument("--models", type=Path, required=True)
+    runner.add_argument("--out", type=Path, required=True)
+    stop = commands.add_parser("stop", help="reproduce the stop with the comparator alone")
+    stop.add_argument("--models", type=Path, required=True)
+    stop.add_argument("--out", type=Path, required=True)
+    agreement = commands.add_parser("compare", help="compare an adc wave of the kit's cards with one of the copy")
+    agreement.add_argument("kit_wave", type=Path)
+    agreement.add_argument("copy_wave", type=Path)
+    args = parser.parse_args(argv)
+
+    if args.command == "compare":
+        rows, first, length = compare(args.kit_wave, args.copy_wave)
+        for (start, end), applied, kit, copy in rows:
+            print(f"samples {start}-{end}: applied {applied:.5f}, kit {kit:.5f}, gate current off {copy:.5f}, "
+                  f"difference {abs(kit - copy) * 100:.4f} %FS")
+        same = length if first is None else first
+        print(f"bitstreams equal for the first {same} of {length} common samples")
+        return 0
+
+    if args.command == "stop":
+        reproduced = reproduce(args.models, args.out)
+        print("the kit's cards stop and the copy runs through" if reproduced else "stop NOT reproduced")
+        return 0 if reproduced else 1
+
+    if args.command == "models":
+        count = write_models(args.out)
+        print(f"{count} sg13_lv model cards with swigate = 0 in {args.out}")
+        return 0
+
+    figures = run(args.run, args.models, args.out)
+    limit = dc_limit()
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    met = figures["dc_error_pct"] <= limit
+    verdict = "met" if met else "MISSED"
+    lines.append(f"# dc_track {verdict}: {figures['dc_error_pct']:.4f} %FS (at most {limit}) at {args.run}, "
+                 "schematic, sg13_lv gate current off")
+    (args.out / "figures.txt").write_text("\n".join(lines) + "\n")
+    print(f"{args.run}: " + ", ".join(lines[:-1]))
+    print(lines[-1])
+    return 0 if met else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,150 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cupfir import gateoff
+from test_bitstream import waveform
+
+CARD = """.model sg13g2_lv_nmos_psp psp103va type = +1
++ swgeo         =  1.0                         swigate       =  1.0                         swimpact      =  1.0
+.model sg13g2_lv_pmos_psp psp103va type = -1
++ swgeo         =  1.0                         swigate       =  1.0                         swimpact      =  1.0
+"""
+
+
+def test_gate_current_off_in_every_card():
+    text, count = gateoff.gate_current_off(CARD)
+    assert count == 2
+    assert text.count("swigate       =  0.0") == 2
+    assert "swigate       =  1.0" not in text
+    assert text.count("swimpact      =  1.0") == 2
+
+
+def test_cards_without_gate_current_switch_fail():
+    with pytest.raises(ValueError, match="no swigate"):
+        gateoff.gate_current_off(".model n psp103va\n+ swgeo = 1.0\n")
+    with pytest.raises(ValueError, match="other than"):
+        gateoff.gate_current_off(CARD + "+ swigate = 2.0\n")
+
+
+def test_includes_point_at_the_copy_or_the_kit():
+    text = "  .include sg13g2_moslv_parm.lib\n.include resistors_mod.lib\n* .include sg13g2_moslv_mod.lib\n"
+    result = gateoff.absolute_includes(text, Path("/copy"), Path("/kit"))
+    assert "  .include /copy/sg13g2_moslv_parm.lib" in result
+    assert ".include /kit/resistors_mod.lib" in result
+    assert "* .include sg13g2_moslv_mod.lib" in result
+    with pytest.raises(ValueError):
+        gateoff.absolute_includes(".include ../other/cards.lib\n", Path("/copy"), Path("/kit"))
+
+
+def test_kit_copy_has_no_gate_current(tmp_path):
+    assert gateoff.write_models(tmp_path) == 6
+    parm = (tmp_path / "sg13g2_moslv_parm.lib").read_text()
+    assert "swigate       =  1.0" not in parm
+    corner = (tmp_path / "cornerMOSlv.lib").read_text()
+    assert f".include {tmp_path.resolve()}/sg13g2_moslv_mod.lib" in corner
+    assert ".include sg13g2_moslv_mod.lib" not in corner
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    with pytest.raises(ValueError, match="kit"):
+        gateoff.kit_root()
+
+
+def test_corners_come_from_the_limits():
+    slow = gateoff.corner_settings("slow")
+    assert (slow["process"], slow["vdd"], slow["temp"], slow["res"]) == ("ss", 1.08, -40, "wcs")
+    fast = gateoff.corner_settings("fast")
+    assert (fast["process"], fast["vdd"], fast["temp"], fast["cap"]) == ("ff", 1.32, 125, "bcs")
+    with pytest.raises(ValueError, match="not in"):
+        gateoff.corner_settings("nokit")
+    assert gateoff.dc_limit() == 1.0
+
+
+def test_header_of_each_corner(tmp_path):
+    slow = gateoff.header(gateoff.corner_settings("slow"), 0, tmp_path)
+    assert f".lib {tmp_path.resolve()}/cornerMOSlv.lib mos_ss" in slow
+    assert any(line.endswith("cornerRES.lib res_wcs") for line in slow)
+    assert ".temp -40" in slow and ".param mode=0" in slow and ".param vdd=1.08" in slow
+    typical = gateoff.header(gateoff.corner_settings("typ"), 1, tmp_path)
+    assert any(line.endswith("cornerCAP.lib cap_typ") for line in typical)
+    assert ".param mode=1" in typical and ".param ibias=1e-05" in typical
+
+
+def test_header_without_netlists_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(gateoff, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="make build"):
+        gateoff.header(gateoff.corner_settings("typ"), 1, tmp_path)
+
+
+def test_failed_simulation_is_found_in_the_log():
+    gateoff.check_log("Note: Transient op started\nNo. of Data Rows : 100\n")
+    with pytest.raises(ValueError, match="(?i)timestep too small"):
+        gateoff.check_log("doAnalyses: TRAN:  Timestep too small; time = 1.8556e-05\n")
+    with pytest.raises(ValueError):
+        gateoff.check_log("run simulation(s) aborted\n")
+
+
+def test_measures_are_read_by_name():
+    figures = gateoff.measures("power_mw            =  7.570000e-01\nx1p_max_v = 0.6 at= 1e-6\nnote = none\n")
+    assert figures == {"power_mw": pytest.approx(0.757), "x1p_max_v": pytest.approx(0.6)}
+
+
+def test_run_name_must_give_corner_and_mode(tmp_path):
+    with pytest.raises(ValueError, match="CORNER_mode"):
+        gateoff.run("slow_mode_2", tmp_path, tmp_path / "run")
+
+
+def test_stop_time_is_read_from_the_log():
+    text = 'doAnalyses: TRAN:  Timestep too small; time = 3.39063e-05, timestep = 9.76562e-21: trouble with node "vdd"\n'
+    assert gateoff.stop_time(text) == pytest.approx(3.39063e-05)
+    assert gateoff.stop_time("No. of Data Rows : 160986\nngspice-45 done\n") is None
+    with pytest.raises(ValueError):
+        gateoff.stop_time("ngspice-45 done\n")
+
+
+def test_comparator_stimulus_steps_once_a_cycle():
+    text = gateoff.stimulus(period=1e-7, decisions=50)
+    assert text == gateoff.stimulus(period=1e-7, decisions=50)
+    lines = text.splitlines()
+    assert lines[0] == "vinp inp_source 0 pwl(" and lines.count("+ )") == 2
+    points = [line[2:].split() for line in lines if line.startswith("+ ") and line != "+ )"]
+    assert len(points) == 2 * (1 + 2 * 49)
+    positive = np.array([float(value) for _, value in points[:99]])
+    negative = np.array([float(value) for _, value in points[99:]])
+    difference = positive - negative
+    assert np.allclose(positive + negative, 0.8)
+    assert 0.2e-3 * 0.999 <= np.abs(difference).min() and np.abs(difference).max() <= 10e-3 * 1.001
+    assert (difference > 0).any() and (difference < 0).any()
+    assert float(points[1][0]) == pytest.approx(0.75e-7)
+
+
+def write_wave(path, time, clock, bs, vin, vref, supply):
+    columns = [time, clock, bs, vin, vref, np.full_like(time, supply), bs]
+    np.savetxt(path, np.column_stack(columns), header="time clk bs vin vref vdd dq", comments="")
+
+
+def test_equal_runs_agree(tmp_path):
+    wave = waveform([0.25, -0.5, 0.7], 200)
+    write_wave(tmp_path / "kit.txt", *wave)
+    write_wave(tmp_path / "copy.txt", *wave)
+    rows, first, length = gateoff.compare(tmp_path / "kit.txt", tmp_path / "copy.txt")
+    assert len(rows) == 3 and first is None and length == 600
+    assert all(kit == copy for _, _, kit, copy in rows)
+
+
+def test_stopped_run_is_compared_where_both_ran(tmp_path):
+    time, clock, bs, vin, vref, supply = waveform([0.25, -0.5, 0.7], 200)
+    write_wave(tmp_path / "copy.txt", time, clock, bs, vin, vref, supply)
+    # the kit's run stops 60 cycles into the third level, with one bit flipped in the second
+    stop = time < 460 * 1e-7
+    flipped = bs.copy()
+    around = (time > 300.3e-7) & (time < 300.9e-7)
+    flipped[around] = supply - flipped[around]
+    write_wave(tmp_path / "kit.txt", time[stop], clock[stop], flipped[stop], vin[stop], vref[stop], supply)
+    rows, first, length = gateoff.compare(tmp_path / "kit.txt", tmp_path / "copy.txt")
+    assert [window for window, *_ in rows] == [(72, 200), (272, 400)]
+    assert first == 300
+    assert rows[0][2] == rows[0][3] and rows[1][2] != rows[1][3]

@@ -26,7 +26,8 @@ marked otherwise. The run that made each figure is named in the last column.
 | Row | Limit | Corner | Mode | Figure | From |
 |---|---|---|---|---|---|
 | function_typ, DC tracking | at most 1 %FS | typ | fast / slow | 0.155 / 0.022 %FS | schematic, adc |
-| dc_track | at most 1 %FS | slow, fast | both | not measured: the transient stops with "timestep too small" (pending) | schematic, adc |
+| dc_track | at most 1 %FS | typ | slow / fast | 0.022 / 0.155 %FS | schematic, adc |
+| dc_track | at most 1 %FS | slow, fast | both | pending (tool): the kit's model stops the transient; with the gate current off 0.050 / 0.025 %FS (slow) and 0.185 / 0.060 %FS (fast) | schematic, gateoff |
 | power_fast | at most 1.6 mW | typ | fast | 0.757 mW | schematic, adc |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | 0.376 mW | schematic, adc |
 | agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
@@ -41,9 +42,19 @@ marked otherwise. The run that made each figure is named in the last column.
 | offset_sigma (stretch) | at most 3 mV | typ, 20 mismatch samples | fast | 0.80 mV | schematic, offset |
 | decimator rows | | | | not built yet | |
 
-Every figure comes from `signoff run signoff/cupfir.toml` in a clean clone (the CI job), on the
-schematic netlists with kit devices; no block is drawn yet, so nothing is extracted. Worst means the
+Every figure comes from the CI job in a clean clone: `signoff run signoff/cupfir.toml`, and
+`make gateoff` for dc_track at the slow and fast corners. All are on the schematic netlists with kit
+devices; no block is drawn yet, so nothing is extracted. Worst means the
 worst of the three corners and of the modes named. The mismatch rows draw fixed seeds.
+
+At the slow and fast corners the adc transient stops with "timestep too small" on the kit's model
+cards, while the StrongARM regenerates. The cause is the kit's PSP gate-current model (swigate = 1),
+which carries picoamperes at our biases. Those runs stay on the pending list with a reason that
+starts with 'tool:', and `make gateoff` stands in for them in CI: it runs the unchanged adc deck on
+a copy of the sg13_lv cards with swigate = 0, made from the kit at build time and never committed,
+and fails above the specification's 1 %FS. Where both sets of cards run, their level readings agree
+within 0.05 %FS. A comparator decision that is not at a logic level at a falling clock edge fails the
+run on either set. The notes on transient stops in doc/notes give the runs.
 
 The first integrator's input-referred noise was estimated once with .noise at typ, in a testbench
 that is not in the repository yet: 5.8e-10 V^2 in the 25 kHz band (slow mode) and 6.6e-10 V^2 in the
@@ -61,7 +72,14 @@ Two commands do all the set-up and work from a clean clone:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the netlists and tap values, then runs the whole modulator at the typical corner in both modes |
-| `make test` | the unit tests, then `signoff run` on each configuration in signoff/ |
+| `make test` | the unit tests, then `signoff run` on each configuration in signoff/ beside `make gateoff` |
+
+Longer runs, outside CI, whose results are recorded in doc/notes:
+
+| Command | What it does |
+|---|---|
+| `make gateoff-all` | the adc deck with the sg13_lv gate current off at every corner and mode |
+| `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN

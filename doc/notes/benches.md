@@ -51,4 +51,5 @@ At the slow and fast corners the adc transient still stops with "timestep too sm
 at times that depend on the corner, the mode and the settings (1.3 us to 146 us into the run). We tried gear and the
 trapezoidal rule at reltol = 1e-3, itl4 = 100 with the trapezoidal rule, and a sine clock squared by
 a kit buffer in place of the pulse source; none ran through at those corners, and the last two
-stopped earlier. The cause is not found yet, so dc_track at those corners stands on the pending list.
+stopped earlier. The cause, the kit's gate-current model, and the check that stands in at those
+corners are in the notes on transient stops.
