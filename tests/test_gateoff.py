@@ -63,7 +63,11 @@ def test_corners_come_from_the_limits():
     assert gateoff.dc_limit() == 1.0
 
 
-def test_header_of_each_corner(tmp_path):
+def test_header_of_each_corner(monkeypatch, tmp_path):
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    for cell in gateoff.CELLS:
+        (tmp_path / "build" / "netlist" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    monkeypatch.setattr(gateoff, "ROOT", tmp_path)
     slow = gateoff.header(gateoff.corner_settings("slow"), 0, tmp_path)
     assert f".lib {tmp_path.resolve()}/cornerMOSlv.lib mos_ss" in slow
     assert any(line.endswith("cornerRES.lib res_wcs") for line in slow)
@@ -71,6 +75,7 @@ def test_header_of_each_corner(tmp_path):
     typical = gateoff.header(gateoff.corner_settings("typ"), 1, tmp_path)
     assert any(line.endswith("cornerCAP.lib cap_typ") for line in typical)
     assert ".param mode=1" in typical and ".param ibias=1e-05" in typical
+    assert f".include {tmp_path}/build/netlist/ota.spice" in typical
 
 
 def test_header_without_netlists_fails(monkeypatch, tmp_path):
