@@ -61,9 +61,12 @@ that is not in the repository yet: 5.8e-10 V^2 in the 25 kHz band (slow mode) an
 100 kHz band (fast mode), from 10 Hz. These are estimates from .noise; ngspice has no periodic noise
 analysis, and transistors are silent in its transients.
 
-The CI job (`.ci/run` in a clean clone, 8 cores) took 15 minutes of wall time. Its longest single
-run is the adc transient at typ, 13 minutes in each mode; the adc runs at the slow and fast corners
-stop earlier (3 to 11 minutes) with the simulator error listed on the pending list.
+The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 39 minutes of wall time, over
+the 30 minutes that we aim at. Its longest single run is the adc transient with the gate current off
+at the slow corner in fast mode, 38 minutes. The four runs of `make gateoff` start together with
+`signoff run`, which runs at a lower priority, so its adc transients at typ take 32 minutes there
+against 13 in the CI job before the stand-ins were added. The adc runs of signoff at the slow and fast corners stop
+earlier with the simulator error listed on the pending list.
 
 ## Use
 
