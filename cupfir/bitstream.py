@@ -125,21 +125,33 @@ def read_wave(path):
     return data.T
 
 
+def supply_level(vdd):
+    return float(np.median(vdd[len(vdd) // 2:]))
+
+
+def figures(path):
+    """The adc bench's figures from its wave file, as (name, printed value) pairs."""
+    time, clock, bitstream, vin, vref, vdd, decision = read_wave(path)
+    supply = supply_level(vdd)
+    results = dc_errors(time, clock, bitstream, vin, vref, supply)
+    settled = time[np.argmax(vdd >= 0.98 * supply)]
+    delays = decision_times(time, clock, decision, supply, settled)
+    lines = []
+    for number, (applied, reading, error) in enumerate(results, 1):
+        lines.append((f"level{number}_applied", f"{applied:.5f}"))
+        lines.append((f"level{number}_reading", f"{reading:.5f}"))
+        lines.append((f"level{number}_error_pct", f"{error:.4f}"))
+    lines.append(("dc_error_pct", f"{max(error for _, _, error in results):.4f}"))
+    lines.append(("decision_worst_ns", f"{delays.max() * 1e9:.3f}"))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DC reading of the adc bench")
     parser.add_argument("wave", help="wrdata file of the adc bench")
     args = parser.parse_args(argv)
-    time, clock, bitstream, vin, vref, vdd, decision = read_wave(args.wave)
-    supply = float(np.median(vdd[len(vdd) // 2:]))
-    results = dc_errors(time, clock, bitstream, vin, vref, supply)
-    settled = time[np.argmax(vdd >= 0.98 * supply)]
-    delays = decision_times(time, clock, decision, supply, settled)
-    for number, (applied, reading, error) in enumerate(results, 1):
-        print(f"level{number}_applied = {applied:.5f}")
-        print(f"level{number}_reading = {reading:.5f}")
-        print(f"level{number}_error_pct = {error:.4f}")
-    print(f"dc_error_pct = {max(error for _, _, error in results):.4f}")
-    print(f"decision_worst_ns = {delays.max() * 1e9:.3f}")
+    for name, value in figures(args.wave):
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -160,11 +160,7 @@ def run(name, models, folder):
     for needed in ("power_mw", "x1p_max_v", "x2p_max_v"):
         if needed not in figures:
             raise ValueError(f"ngspice printed no {needed}")
-    reading = subprocess.run([sys.executable, "-m", "cupfir.bitstream", str(folder / "adc_wave.txt")],
-                             cwd=ROOT, capture_output=True, text=True)
-    if reading.returncode != 0:
-        raise ValueError("bitstream reading failed: " + reading.stderr.strip())
-    figures.update(measures(reading.stdout))
+    figures.update((name, float(value)) for name, value in bitstream.figures(folder / "adc_wave.txt"))
     return figures
 
 
@@ -216,8 +212,7 @@ def reproduce(models, out):
 
 def wave_readings(path):
     time, clock, bs, vin, vref, vdd, _ = bitstream.read_wave(path)
-    supply = float(np.median(vdd[len(vdd) // 2:]))
-    bits, readings = bitstream.level_readings(time, clock, bs, vin, vref, supply)
+    bits, readings = bitstream.level_readings(time, clock, bs, vin, vref, bitstream.supply_level(vdd))
     return bits, {(start, end): (applied, reading) for start, end, applied, reading in readings}
 
 

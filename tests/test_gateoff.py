@@ -153,3 +153,23 @@ def test_stopped_run_is_compared_where_both_ran(tmp_path):
     assert [window for window, *_ in rows] == [(72, 200), (272, 400)]
     assert first == 300
     assert rows[0][2] == rows[0][3] and rows[1][2] != rows[1][3]
+
+
+def test_run_reads_the_log_and_the_wave(monkeypatch, tmp_path):
+    folder = tmp_path / "slow_mode_1"
+
+    def fake_simulate(run_folder):
+        write_wave(run_folder / "adc_wave.txt", *waveform([0.25, -0.5, 0.7], 200))
+        return 0, "power_mw = 0.6\nx1p_max_v = 0.55\nx2p_max_v = 0.45\nNo. of Data Rows : 100\n"
+
+    monkeypatch.setattr(gateoff, "write_run", lambda corner, mode, models, run_folder: run_folder.mkdir())
+    monkeypatch.setattr(gateoff, "simulate", fake_simulate)
+    figures = gateoff.run("slow_mode_1", tmp_path, folder)
+    assert figures["power_mw"] == pytest.approx(0.6)
+    assert figures["dc_error_pct"] < 1.5
+    assert figures["level3_applied"] == pytest.approx(0.7, abs=1e-4)
+    assert "decision_worst_ns" in figures
+
+    monkeypatch.setattr(gateoff, "simulate", lambda run_folder: (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-5\n"))
+    with pytest.raises(ValueError, match="ngspice failed"):
+        gateoff.run("slow_mode_1", tmp_path, tmp_path / "stopped")
