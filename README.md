@@ -61,7 +61,7 @@ that is not in the repository yet: 5.8e-10 V^2 in the 25 kHz band (slow mode) an
 100 kHz band (fast mode), from 10 Hz. These are estimates from .noise; ngspice has no periodic noise
 analysis, and transistors are silent in its transients.
 
-The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 39 minutes of wall time, over
+The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 39 and 37 minutes of wall time in two runs, over
 the 30 minutes that we aim at. Its longest single run is the adc transient with the gate current off
 at the slow corner in fast mode, 38 minutes. The four runs of `make gateoff` start together with
 `signoff run`, which runs at a lower priority, so its adc transients at typ take 32 minutes there
