@@ -9,7 +9,7 @@ GATEOFF_RUNS = slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_ALL = typ_mode_0 typ_mode_1 $(GATEOFF_RUNS)
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build demo test unit signoff gateoff gateoff-all stop-repro clean
+.PHONY: all build demo test unit signoff gateoff gateoff-all stop-repro blocks sine clean
 .DELETE_ON_ERROR:
 
 all: demo
@@ -22,9 +22,9 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-build/taps.spice: cupfir/taps.py cupfir/loopsim.py
+build/taps.spice: cupfir/taps.py cupfir/loopsim.py cupfir/ctloop.py cupfir/measured_blocks.json
 	@mkdir -p $(@D)
-	$(PYTHON) -m cupfir.taps --spice $@ --json build/taps.json
+	$(PYTHON) -m cupfir.taps --blocks cupfir/measured_blocks.json --spice $@ --json build/taps.json
 
 # ADC TESTBENCH WITH THE SG13_LV GATE CURRENT OFF
 $(GATEOFF_MODELS)/cornerMOSlv.lib: cupfir/gateoff.py
@@ -40,6 +40,19 @@ gateoff-all: $(GATEOFF_ALL:%=build/gateoff/%/figures.txt)
 # the comparator alone stops on the kit's cards and runs through on the copy
 stop-repro: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS)
 	$(PYTHON) -m cupfir.gateoff stop --models $(GATEOFF_MODELS) --out build/gateoff/stop
+
+# LOOP TUNING, OUTSIDE CI
+# The blocks are measured with the taps of the last build, and the tap script refits to them, so a
+# new measurement changes the taps of the next build.
+blocks: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/loop_ac.sp benches/loop_pulse.sp
+	$(PYTHON) -m cupfir.blocks --models $(GATEOFF_MODELS) --out build/blocks --json cupfir/measured_blocks.json
+
+# whole modulator, -6 dBFS sine, 4096 samples, at typ in both modes (over two hours a run)
+SINE_RUNS = typ_mode_0 typ_mode_1
+build/sine/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/adc_sine.sp spice/*.spice cupfir/sine.py
+	$(PYTHON) -m cupfir.sine --mode $(lastword $(subst _, ,$*)) --models $(GATEOFF_MODELS) --out $(@D)
+
+sine: $(SINE_RUNS:%=build/sine/%/figures.txt)
 
 demo: build
 	signoff sim signoff/cupfir.toml adc --corner typ

@@ -54,7 +54,7 @@ xrzn6 rzn5 rzn6 0 rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xrzn7 rzn6 rzn7 0 rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xrzn8 rzn7 zn 0 rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xc2 vdd 0 zp x2n zn x2p mode 0 t2 t1 t0 capbank
-xota vdd 0 gatep gaten x2p x2n vcm ib2 mode cmo cmi ota
+xota vdd 0 gatep gaten x2p x2n vcm ib2 mode cmo cmi ota2
 cwvgp vgp 0 20f
 cwvgn vgn 0 20f
 cwx2p x2p 0 20f

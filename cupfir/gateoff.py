@@ -2,19 +2,18 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from cupfir import bitstream
+from cupfir import command, bitstream
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cupfir.limits.toml"
 DECK = ROOT / "benches" / "adc.sp"
 STOP_DECK = ROOT / "benches" / "comparator_stop.sp"
-CELLS = ["bias", "capbank", "comparator", "dac_unit", "ota"]
+CELLS = ["bias", "capbank", "comparator", "dac_unit", "ota", "ota2"]
 KIT = "ihp-sg13g2"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 LV_FILES = [
@@ -277,8 +276,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, OSError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main)

@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from cupfir import loopsim
+from cupfir import ctloop, loopsim
 from cupfir.loopsim import design_taps
+
+ROOT = Path(__file__).resolve().parent.parent
+ROOT_BLOCKS = ROOT / "cupfir" / "measured_blocks.json"
 
 # LOOP TARGET
 TARGET = np.array([0.0, 2.0, -1.0])  # 1/NTF - 1 = (2 z^-1 - z^-2) / (1 - z^-1)^2
@@ -147,24 +150,62 @@ def exact_design():
 
 # QUANTISATION
 
+def _best_kc(rest, column):
+    """kc that takes the compensation column closest to what the FIR taps leave, and the distance."""
+    kc = column @ rest / (column @ column)
+    return np.linalg.norm(rest - kc * column), kc
+
+
+def _best_theta(misfit, grid, tolerance):
+    theta = grid[np.argmin([misfit(value)[0] for value in grid])]
+    theta = minimize_scalar(lambda value: misfit(value)[0], bounds=(max(theta - 0.05, 0.0), theta + 0.05),
+                            method="bounded", options={"xatol": tolerance}).x
+    error, kc = misfit(theta)
+    return theta, kc, error
+
+
 def refit(counts, tau=0.0, duty=0.5):
     """theta and kc that bring a quantised FIR set closest to the target loop gain."""
     fir = np.asarray(counts, dtype=float) / UNITS
 
     def misfit(theta):
         matrix = loop_matrix(design_taps(duty), theta, tau)
-        rest = _target(matrix.shape[0]) - matrix[:, :4] @ fir
-        column = matrix[:, 4]
-        kc = column @ rest / (column @ column)
-        return np.linalg.norm(rest - kc * column), kc
+        return _best_kc(_target(matrix.shape[0]) - matrix[:, :4] @ fir, matrix[:, 4])
 
-    grid = np.arange(0.0, 1.5, 0.05)
-    theta = grid[np.argmin([misfit(value)[0] for value in grid])]
-    theta = minimize_scalar(lambda value: misfit(value)[0], bounds=(max(theta - 0.05, 0.0), theta + 0.05),
-                            method="bounded", options={"xatol": 1e-12}).x
-    error, kc = misfit(theta)
+    theta, kc, error = _best_theta(misfit, np.arange(0.0, 1.5, 0.05), 1e-12)
     return {"counts": [int(count) for count in counts], "fir": fir, "theta": theta, "kc": kc,
             "residual": error, "step": largest_step(fir), "tau": tau, "duty": duty}
+
+
+def _joint_matrices(blocks, theta, duty):
+    matrices = [ctloop.loop_matrix(blocks[mode], theta, duty) for mode in sorted(blocks)]
+    rows = max(matrix.shape[0] for matrix in matrices)
+    return [np.vstack([matrix, np.zeros((rows - matrix.shape[0], 5))]) for matrix in matrices], rows
+
+
+def joint_residual(fir, kc, theta, blocks, duty=0.5):
+    """Distance of every mode's measured loop from the target, for one tap set."""
+    matrices, rows = _joint_matrices(blocks, theta, duty)
+    weights = np.append(np.asarray(fir, dtype=float), kc)
+    return np.linalg.norm(np.concatenate([_target(rows) - matrix @ weights for matrix in matrices]))
+
+
+def refit_measured(counts, blocks, duty=0.5):
+    """theta and kc that bring a quantised FIR set closest to the target in every mode at once.
+
+    blocks holds each mode's loop as measured on transistors (cupfir.ctloop.Blocks). Both modes
+    share the resistors, so the residuals of both count.
+    """
+    fir = np.asarray(counts, dtype=float) / UNITS
+
+    def misfit(theta):
+        matrices, rows = _joint_matrices(blocks, theta, duty)
+        return _best_kc(np.concatenate([_target(rows) - matrix[:, :4] @ fir for matrix in matrices]),
+                        np.concatenate([matrix[:, 4] for matrix in matrices]))
+
+    theta, kc, error = _best_theta(misfit, np.arange(0.1, 1.2, 0.05), 1e-9)
+    return {"counts": [int(count) for count in counts], "fir": fir, "theta": theta, "kc": kc,
+            "residual": error, "step": largest_step(fir), "duty": duty, "measured": True}
 
 
 def quantised_design():
@@ -302,21 +343,57 @@ def average_sqnr(design, amplitude=0.5, duty=0.5, tau=0.0, gain=1.0, samples=SAM
     return 10 * math.log10(signal / noise)
 
 
-def design():
+# MEASURED BLOCKS
+
+def read_blocks(path):
+    """Each mode's loop as measured at typ (make blocks), with the units' own settling on the kc tap.
+
+    int1 is measured from the input pins through Rin, whose segments settle as the FIR units do, so
+    only the kc tap, which int2 is not measured through, carries the unit's settling here.
+    """
+    data = json.loads(Path(path).read_text())
+    tau = unit_settling()[1]
+    blocks = {}
+    for mode in PERIOD:
+        if mode not in data.get("modes", {}):
+            raise ValueError(f"{path}: no measured blocks for {mode} mode")
+        measured = data["modes"][mode]
+        fields = {name: float(measured[name]) for name in ctloop.FIT_FIELDS}
+        blocks[mode] = ctloop.Blocks(**fields, edge=tuple(float(edge) for edge in measured["edge"]),
+                                     tau=(0.0, 0.0, 0.0, 0.0, tau / PERIOD[mode]))
+    return blocks
+
+
+def measured_sqnr(design, blocks, amplitude=0.5, duty=0.5, samples=SAMPLES, phases=2):
+    """average_sqnr on the loop with each block as measured."""
+    signal = noise = 0.0
+    for signal_bin, phase in itertools.product(SIGNAL_BINS, 2 * np.pi * np.arange(phases) / phases):
+        signal_bin = signal_bin * samples // SAMPLES
+        bits = ctloop.simulate(blocks, design["fir"], design["kc"], design["theta"], amplitude, signal_bin,
+                               samples, duty=duty, phase=phase)[0]
+        powers = loopsim.band_powers(bits, signal_bin, OSR)
+        signal, noise = signal + powers[0], noise + powers[1]
+    return 10 * math.log10(signal / noise)
+
+
+def design(blocks=None):
     exact = exact_design()
 
-    # Counts are chosen on the ideal loop. theta and kc are then refitted with the fast mode's tap
-    # settling and the latest falling edge, because a late edge costs far more SQNR than an early one.
+    # Counts are chosen on the ideal loop. theta and kc are then refitted: with each mode's blocks as
+    # measured where they are given, or else with the fast mode's tap settling and the latest falling
+    # edge, because a late edge costs far more SQNR than an early one.
     quantised = quantised_design()
     tau = unit_settling()[1]
-    built = refit(quantised["counts"], tau / PERIOD["fast"], max(DUTIES))
+    ideal = refit(quantised["counts"], tau / PERIOD["fast"], max(DUTIES))
+    built = ideal if blocks is None else refit_measured(quantised["counts"], blocks)
     parts = components(built)
 
     figures = {"exact": average_sqnr(exact)}
     for mode, duty in itertools.product(PERIOD, DUTIES):
         figures[f"{mode}_duty_{round(duty * 100)}"] = average_sqnr(built, duty=duty, tau=parts["tau"][mode])
     figures["textbook"] = textbook_sqnr(0.5)
-    return {"exact": exact, "quantised": quantised, "built": built, "components": parts, "sqnr_db": figures}
+    return {"exact": exact, "quantised": quantised, "ideal": ideal, "built": built, "components": parts,
+            "sqnr_db": figures}
 
 
 # OUTPUT
@@ -353,8 +430,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cupfir.taps", description="FIR DAC taps of Cupfir")
     parser.add_argument("--spice", type=Path, required=True)
     parser.add_argument("--json", type=Path, required=True)
+    parser.add_argument("--blocks", type=Path, help="blocks measured at typ (make blocks)")
     arguments = parser.parse_args(argv)
-    result = design()
+    result = design(None if arguments.blocks is None else read_blocks(arguments.blocks))
     for path in (arguments.spice, arguments.json):
         path.parent.mkdir(parents=True, exist_ok=True)
     arguments.spice.write_text(spice_text(result))

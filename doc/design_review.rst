@@ -24,7 +24,7 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - Tap script test: ideal SQNR at -6 dBFS below 73.2 dB. The model bench is to come.
    * - DR2
      - Taps switched straight from the SR latch carry the comparator's overdrive-dependent delay
-       (tau ln(V0/|x2|)), 0.3 ns rms, which costs about 10 dB of SNDR.
+       (tau ln(V0 / abs(x2))), 0.3 ns rms, which costs about 10 dB of SNDR.
      - high
      - Every tap, including kc, is launched by a delay-line flip-flop half a period or more after
        the decision.
@@ -106,3 +106,18 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        edge fails either run, so the copy cannot hide a metastable decision.
      - ``make gateoff`` in CI, ``make stop-repro`` (comparator alone), the adc runs at typ. The
        sine run at typ is not run yet.
+   * - R3.8
+     - Long transistor sine runs at typ, -6 dBFS, noiseless, gave about 66 dB in fast mode and
+       68.4 dB in slow mode against about 70 dB for the ideal loop, with the noise near the band
+       edge 3 to 5 dB above the ideal loop's.
+     - high
+     - Cause: OTA2's 240u/3u input pair and Rz made a pole next to OTA2's crossover, so int2 rang
+       and the compensation tap's step through Rz had not settled at the next sample in fast mode
+       (loop numerator 1.99, -1.46, 0.69, -0.27 against 2.05, -1.09, 0.04, -0.01 solved for). The
+       same ringing made an error that depends on three decisions together. OTA2 is now its own
+       cell with a 120u/1.5u pair, and the tap script refits theta and kc to the blocks measured in
+       both modes. The int2_loop bench breaks the loop at the gates and cannot see this pole; a
+       break that keeps the gate load belongs to R3.6.
+     - ``make blocks`` (loop_ac, loop_pulse), the loop model test that reproduces the detuning from
+       the blocks measured before the cure and not after it, and ``make sine`` at typ in both modes,
+       recorded in the loop tuning notes.

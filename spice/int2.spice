@@ -41,7 +41,7 @@ xrzn8 rzn7 zn vss rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xc2 vdd vss zp x2n zn x2p mode rst t2 t1 t0 capbank
 
 * OTA2, COMMON-MODE LOOP CLOSED HERE
-xota vdd vss vgp vgn x2p x2n vcm ib mode cmfb cmfb ota
+xota vdd vss vgp vgn x2p x2n vcm ib mode cmfb cmfb ota2
 
 * ESTIMATED WIRE LOADS
 cwvgp vgp vss 20f

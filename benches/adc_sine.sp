@@ -1,0 +1,67 @@
+cupfir whole modulator, supply ramp, -6 dBFS sine, 4096 samples after settling
+.include $ROOT/build/taps.spice
+.include $ROOT/spice/fir_dac.spice
+.include $ROOT/spice/comp_dac.spice
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/delay_line.spice
+.include $ROOT/spice/cupfir.spice
+
+* SCHEDULE IN CLOCK CYCLES
+* The sine starts at the release of rst_n, and the record is the last 4096 samples. 9 periods in the
+* record put the signal on a bin, with its second to third harmonics inside the band of 32 bins.
+.param tclk = {mode > 0.5 ? 78.125n : 312.5n}
+.param cycles_ramp = 8
+.param cycles_reset = 16
+.param cycles_settle = 128
+.param samples = 4096
+.param signal_bin = 9
+.param amplitude = 0.5
+.param t1 = {cycles_reset * tclk}
+.param fin = {signal_bin / (samples * tclk)}
+.param tstop = {(cycles_reset + cycles_settle + samples + 1) * tclk}
+
+* SUPPLIES FROM A RAMP, WITH BOARD DECOUPLING
+vvdd vdd_src 0 pwl(0 0 {cycles_ramp * tclk} {vdd})
+rvdd vdd_src vdd 0.5
+cvdd vdd 0 1n
+vvref vref_src 0 pwl(0 0 {cycles_ramp * tclk} {vref})
+rvref vref_src vref 10
+cvref vref 0 100p
+iibias vdd_bench ibias {ibias}
+vbench vdd_bench 0 {vdd}
+
+* CLOCK, CONTROLS AND TRIM CODE 4
+vclk clk_src 0 pulse(0 {vdd} {tclk / 2} 100p 100p {tclk / 2 - 100p} {tclk})
+rclk clk_src clk 50
+vmode mode 0 {mode * vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vrst rst_n 0 pwl(0 0 {cycles_reset * tclk - 1n} 0 {cycles_reset * tclk} {vdd})
+
+* DIFFERENTIAL SINE, COMMON MODE 0.40 V, 100 OHM SOURCE
+vind ind 0 sin(0 {vref / 2 * amplitude} {fin} {t1})
+einp inp_src 0 vol = '0.4 + v(ind)'
+einn inn_src 0 vol = '0.4 - v(ind)'
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+xdut vdd 0 vref ibias clk mode trim2 trim1 trim0 rst_n inp inn bs cupfir
+cbs bs 0 10f
+
+* The same integration settings as the adc bench. KLU gives the same points and figures as the
+* default sparse solver on this deck in about two thirds of the time.
+.option reltol=1e-3 method=trap klu
+.tran {tclk / 100} {tstop} 0 {tclk / 40}
+
+.control
+set num_threads=1
+save v(clk) v(bs) v(xdut.dq) v(inp) v(inn) v(vref) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata sine_wave.txt v(clk) v(bs) v(inp)-v(inn) v(vref) v(vdd) v(xdut.dq) v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
+quit
+.endc
+.end

@@ -1,0 +1,81 @@
+cupfir loop_pulse: x2 at the clock edges after one flipped decision, delay line, DACs and integrators
+.include $ROOT/build/taps.spice
+.include $ROOT/spice/fir_dac.spice
+.include $ROOT/spice/comp_dac.spice
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/delay_line.spice
+
+* The decisions alternate, which keeps both integrators at their operating point, and the second run
+* flips one of them. The difference of the two runs at each rising clock edge is the loop's sampled
+* response to one decision: what the tap solve sets to 2 z^-1 - z^-2 over (1 - z^-1)^2.
+
+* SCHEDULE IN CLOCK CYCLES
+.param tclk = {mode > 0.5 ? 78.125n : 312.5n}
+.param cycles_reset = 8
+.param cycle_flip = 20
+.param cycles = 44
+.param flip = 0
+
+* SUPPLIES AND BIAS
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
+cvdd vdd 0 1n
+vvref vref_src 0 {vref}
+rvref vref_src vref 10
+cvref vref 0 100p
+iibias vdd ibias {ibias}
+vmode mode 0 {mode * vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 0
+* The integrators start reset, as in the modulator, and are released a few cycles before the flip.
+vrst rst 0 pwl(0 {vdd} {cycles_reset * tclk} {vdd} {cycles_reset * tclk + 1n} 0)
+vrstn rst_n 0 {vdd}
+xbias vdd 0 ibias mode vref vcm ib1 ib2 bias
+
+* CLOCK, AS IN THE ADC BENCH
+vclk clk_src 0 pulse(0 {vdd} {tclk / 2} 100p 100p {tclk / 2 - 100p} {tclk})
+rclk clk_src clk 50
+
+* DECISIONS, 1 NS AFTER EACH RISING EDGE AS FROM THE COMPARATOR'S LATCH, THROUGH A KIT BUFFER
+valt alt 0 pulse(0 {vdd} {1.5 * tclk + 1n} 100p 100p {tclk - 100p} {2 * tclk})
+vflip flipped 0 pulse(0 {flip * vdd} {(cycle_flip + 0.5) * tclk + 1n} 100p 100p {tclk - 100p} {cycles * tclk})
+bdec dsrc 0 v = 'v(alt) + v(flipped) * (1 - 2 * v(alt) / {vdd})'
+xdrive dq dsrc vdd 0 sg13g2_buf_2
+xdelay vdd 0 clk rst_n dq q0 q0b bs q1b q2 q2b q3 q3b delay_line
+
+* LOOP FILTER, LOADED AS IN THE MODULATOR
+xint1 vdd 0 vref vcm ib1 mode rst t2 t1 t0 inp inn q0 q0b bs q1b q2 q2b q3 q3b x1p x1n int1
+xint2 vdd 0 vref vcm ib2 mode rst t2 t1 t0 x1p x1n q0 q0b x2p x2n int2
+cwx1p x1p 0 50f
+cwx1n x1n 0 50f
+cwvcm vcm 0 100f
+vclkc clkc 0 0
+xcomp vdd 0 x2p x2n clkc qc qcb comparator
+
+* INPUT AT THE COMMON MODE THROUGH THE BENCH'S 100 OHM
+* The alternating decisions carry no mean current, so both integrators hold their state without a
+* servo over the short run.
+vinp inp_src 0 0.4
+vinn inn_src 0 0.4
+rinp inp_src inp 100
+rinn inn_src inn 100
+.nodeset v(x1p)=0.4 v(x1n)=0.4 v(x2p)=0.4 v(x2n)=0.4
+
+.option reltol=1e-3 method=trap klu
+.tran {tclk / 100} {cycles * tclk} 0 {tclk / 100}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(dq) v(x1p) v(x1n) v(x2p) v(x2n) v(q0) v(q0b) v(bs) v(q1b) v(q2) v(q2b) v(q3) v(q3b) v(xint1.xdac.xf0_1p.drv) v(xint1.xdac.xf0_1n.drv) v(xint1.xdac.xf1_1p.drv) v(xint1.xdac.xf1_1n.drv) v(xint1.xdac.xf2_1p.drv) v(xint1.xdac.xf2_1n.drv) v(xint1.xdac.xf3_1p.drv) v(xint1.xdac.xf3_1n.drv) v(xint2.xdac.xkc_1p.drv) v(xint2.xdac.xkc_1n.drv)
+run
+wrdata pulse_base.txt v(clk) v(x1p)-v(x1n) v(x2p)-v(x2n) v(dq) v(xint1.xdac.xf0_1p.drv) v(xint1.xdac.xf0_1n.drv) v(xint1.xdac.xf1_1p.drv) v(xint1.xdac.xf1_1n.drv) v(xint1.xdac.xf2_1p.drv) v(xint1.xdac.xf2_1n.drv) v(xint1.xdac.xf3_1p.drv) v(xint1.xdac.xf3_1n.drv) v(xint2.xdac.xkc_1p.drv) v(xint2.xdac.xkc_1n.drv)
+alterparam flip = 1
+reset
+run
+wrdata pulse_flip.txt v(clk) v(x1p)-v(x1n) v(x2p)-v(x2n) v(dq)
+quit
+.endc
+.end

@@ -83,6 +83,8 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 |---|---|
 | `make gateoff-all` | the adc deck with the sg13_lv gate current off at every corner and mode |
 | `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
+| `make blocks` | measures int1, int2 and the tap edges at typ in both modes (loop_ac, loop_pulse) and rewrites cupfir/measured_blocks.json, to which the tap script refits theta and kc |
+| `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; over two hours a run |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -95,9 +97,9 @@ numpy, scipy and pytest (requirements.txt).
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells: ota, capbank, dac_unit, comparator, bias |
+| cells/ | xschem leaf cells: ota (OTA1), ota2, capbank, dac_unit, comparator, bias |
 | spice/ | hand-written levels: delay_line, fir_dac, comp_dac, int1, int2, cupfir |
-| cupfir/ | tap script (taps.py, loopsim.py) and the measurements that benches use |
+| cupfir/ | tap script (taps.py, loopsim.py, ctloop.py with the measured blocks in measured_blocks.json) and the measurements that benches use |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | design review table and design notes |

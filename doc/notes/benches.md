@@ -53,3 +53,20 @@ trapezoidal rule at reltol = 1e-3, itl4 = 100 with the trapezoidal rule, and a s
 a kit buffer in place of the pulse source; none ran through at those corners, and the last two
 stopped earlier. The cause, the kit's gate-current model, and the check that stands in at those
 corners are in the notes on transient stops.
+
+## Loop benches
+
+loop_ac, loop_pulse and adc_sine measure the loop for the tap script and are run by `make blocks`
+and `make sine`, outside CI and outside signoff, at typ.
+
+The first loop_pulse run kept int1's DC servo. Its integrator wound up to the clamp at the operating
+point, where rst holds x1 at zero and the servo integrates the OTA's offset, so after the release the
+input carried a full-scale DC and int1 ran into the rail. The alternating decisions carry no mean
+current, so the bench now ties the inputs to the common mode through the bench's 100 ohm and starts
+with the integrators reset for eight cycles.
+
+Gear with the KLU solver aborted loop_pulse after about 100 time points without a message, on
+either set of sg13_lv cards. Gear with the default solver and the trapezoidal rule with KLU both ran
+through. loop_pulse and adc_sine therefore use the trapezoidal rule at reltol = 1e-3, as the adc
+bench does, with KLU. On a 52-cycle cut of the adc deck at typ in fast mode, KLU took the same 4117
+time points and printed the same figures as the default solver, in 93 s against 147 s.

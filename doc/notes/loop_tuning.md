@@ -1,0 +1,106 @@
+# Loop tuning to the measured blocks
+
+The tap script solves the FIR and compensation taps for ideal integrators. Long transistor sine runs
+at typ put the fast mode near 66 dB and the slow mode near 68.4 dB at -6 dBFS, against about 70 dB
+for the ideal loop with the same taps, with the harmonics at -76 dBc or lower. This note finds what
+the solve left out, and how the loop was tuned to it. Every figure here is from the schematic at
+typ, and none includes device noise.
+
+## What was measured
+
+Three benches measure what the ideal loop assumes.
+
+- loop_ac runs int1 and int2 in their own network on the kit's cards, loaded as in the modulator
+  (R2 on x1, the comparator and the wire loads on x2), with the DAC at a static code. It gives x1
+  against the input pins and x2 against x1. The tap script's form is fitted to each from the band up
+  to the clock frequency: an integrator with a gain g against design, a leak p, and two zeros and
+  two poles of its closed loop, plus theta for int2.
+- loop_pulse runs the delay line, both DACs and both integrators, with alternating decisions from a
+  source through a kit buffer, then again with one decision flipped. The difference of the two runs
+  at the rising clock edges is the loop's sampled response to one decision, and the drivers of each
+  tap give its edges against the clock.
+- A short cut of adc_sine (384 samples after settling, fast mode) gives the loop as it runs, closed,
+  by a least-squares fit of x2 at the clock edges to the decisions.
+
+`make blocks` runs the first two at typ in both modes and writes cupfir/measured_blocks.json, from
+which the tap script refits.
+
+## Block figures before the cure
+
+OTA2 was then the same cell as OTA1, with a 240u/3u input pair.
+
+| Figure | Fast mode | Slow mode |
+|---|---|---|
+| int1 gain against design | 0.972 | 0.979 |
+| int2 gain against design | 0.986 | 0.990 |
+| theta built against designed | 1.058 | 1.061 |
+| x2 against x1, peak over the ideal response | 1.76 at 18.9 MHz | 1.29 at 11.2 MHz |
+| tap edges after their clock edge | 0.45 to 0.47 ns | 0.45 to 0.47 ns |
+| P against N skew of the tap drivers | 0.01 to 0.05 ns | 0.01 to 0.05 ns |
+
+The sampled response of loop_pulse, taken as a numerator over (1 - z^-1)^2, against the one that the
+taps were solved for (ideal blocks with the units' settling, same taps):
+
+| | z^-1 | z^-2 | z^-3 | z^-4 |
+|---|---|---|---|---|
+| solved for, fast mode | 2.054 | -1.086 | 0.043 | -0.010 |
+| loop_pulse, fast mode | 1.993 | -1.460 | 0.695 | -0.273 |
+| loop model with the blocks of loop_ac, fast mode | 1.983 | -1.415 | 0.650 | -0.265 |
+| solved for, slow mode | 2.122 | -1.196 | 0.086 | -0.012 |
+| loop_pulse, slow mode | 1.964 | -1.035 | 0.054 | -0.013 |
+| loop model with the blocks of loop_ac, slow mode | 1.961 | -1.020 | 0.045 | -0.012 |
+
+The loop model with the fitted blocks agrees with the pulse run within 0.05, so it was used to take
+the effects one at a time. Each row below adds one measured effect to the ideal loop (cupfir.ctloop,
+SQNR over eight input bins and two phases, 2^15 samples each). These averages scatter by about
+0.5 dB, so only the int2 row and the whole set stand out.
+
+| Loop model | Fast mode | Slow mode |
+|---|---|---|
+| ideal, with the units' settling | 69.95 dB | 70.38 dB |
+| integrator gains | 70.45 dB | 69.78 dB |
+| leaks from the OTAs' DC gain | 70.22 dB | 70.79 dB |
+| theta as built | 70.32 dB | 70.34 dB |
+| int1 response | 70.41 dB | 70.28 dB |
+| int2 response | 69.33 dB | 69.08 dB |
+| tap edges | 70.50 dB | 70.25 dB |
+| all of them | 68.79 dB | 70.31 dB |
+
+The same loop run from the pulse run's numerator gives 68.6 dB in fast mode and 70.5 dB in slow mode,
+against 70.2 dB for the target numerator.
+
+## Cause
+
+OTA2's input pair presents about 5 pF at int2's virtual ground, and Rz (2.3 kOhm) sits between that
+node and C2. Above a few MHz C2 is a short, so Rz and the gate capacitance make a pole near 15 to
+18 MHz in OTA2's feedback factor, right at its crossover. int2 then rings: x2 against x1 peaks at
+1.76 over the ideal response at 19 MHz in fast mode. The compensation tap steps int2's output through
+Rz half a period before each sample, and in fast mode that step has not settled at the next sample,
+which puts terms at z^-3 and z^-4 into the loop that the taps cannot cancel. In slow mode the
+period is four times longer and the same ringing has died out.
+
+The int2_loop bench did not see this. It opens the loop at the OTA's gates, so the gate capacitance
+sits on the driven side of the break and Rz drives only the wire load; it read 67 degrees at typ in
+fast mode. A break that keeps the gate load in the network belongs to the loop-break rework of the
+review (R3.6).
+
+The closed-loop fit of the short modulator run found the same detuning, larger (1.94, -1.49, 0.85,
+-0.31 in fast mode), and a smaller part that depends on three decisions together (coefficients
++0.004 on b(n-2) b(n-3) b(n-4) and -0.003 on b(n-1) b(n-2) b(n-3)). With both in the loop the model
+gives 66.1 dB, against 67.3 dB with the linear part alone and 70.2 dB for the target. The same fit
+of runs at reltol = 1e-4, and at a five times smaller largest step, gave the same terms within
+0.0004, so they come from the circuit and not from the integration.
+
+## Cure
+
+- OTA2 is its own cell, ota2, with a 120u/1.5u input pair, a quarter of OTA1's area at the same
+  W/L. The pole moves to about four times the frequency. x2 against x1 now peaks at 1.17 (fast) and
+  1.04 (slow), and loop_pulse reads 1.788, -0.789, -0.046, 0.010 in fast mode and 1.964, -1.034,
+  0.052, -0.012 in slow mode. OTA2's flicker noise rises by the area, but int2 is divided by int1's
+  gain in the band.
+- The tap script refits theta and kc to the measured blocks of both modes together, because both
+  modes share the resistors (cupfir.taps.refit_measured). The FIR counts stay those chosen on the
+  ideal loop. Rz moves from 2281 to 2386 Ohm and R2 from 42.8 to 44.9 kOhm.
+
+Both modes cannot be met exactly by one set of resistors, because OTA2 is a larger share of the
+period in fast mode. The joint residual of the refit is 0.245.
