@@ -4,12 +4,12 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIGS = $(wildcard signoff/*.toml)
 
-# adc runs that stop on the kit's model, each with a 'tool:' row in signoff/pending
-GATEOFF_RUNS = slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
-GATEOFF_ALL = typ_mode_0 typ_mode_1 $(GATEOFF_RUNS)
+# Which adc runs the kit's model stops changes with any change of the circuit, typ included, so the
+# stand-in covers all six and the rows that they judge stand pending under 'tool:'.
+GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build demo test unit signoff gateoff gateoff-all stop-repro blocks sine clean
+.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine clean
 .DELETE_ON_ERROR:
 
 all: demo
@@ -34,8 +34,6 @@ build/gateoff/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build
 	$(PYTHON) -m cupfir.gateoff run --run $* --models $(GATEOFF_MODELS) --out $(@D)
 
 gateoff: $(GATEOFF_RUNS:%=build/gateoff/%/figures.txt)
-
-gateoff-all: $(GATEOFF_ALL:%=build/gateoff/%/figures.txt)
 
 # the comparator alone stops on the kit's cards and runs through on the copy
 stop-repro: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS)

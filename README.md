@@ -25,30 +25,31 @@ marked otherwise. The run that made each figure is named in the last column.
 
 | Row | Limit | Corner | Mode | Figure | From |
 |---|---|---|---|---|---|
-| function_typ, DC tracking | at most 1 %FS | typ | fast / slow | 0.155 / 0.022 %FS | schematic, adc |
-| dc_track | at most 1 %FS | typ | slow / fast | 0.022 / 0.155 %FS | schematic, adc |
-| dc_track | at most 1 %FS | slow, fast | both | pending (tool): the kit's model stops the transient; with the gate current off 0.050 / 0.025 %FS (slow) and 0.185 / 0.060 %FS (fast) | schematic, gateoff |
-| power_fast | at most 1.6 mW | typ | fast | 0.757 mW | schematic, adc |
-| power_slow (stretch) | at most 0.5 mW | typ | slow | 0.376 mW | schematic, adc |
+| function_typ, DC tracking | at most 1 %FS | typ | fast | 0.174 %FS | schematic, adc |
+| function_typ, DC tracking | at most 1 %FS | typ | slow | pending (tool): the kit's model stops the transient; with the gate current off 0.219 %FS | schematic, gateoff |
+| dc_track | at most 1 %FS | all | both | pending (tool): the kit's model stops three of the six runs; the other three give 0.174 (typ fast), 0.100 (slow fast) and 0.120 %FS (fast slow); with the gate current off 0.219 / 0.174 (typ), 0.052 / 0.072 (slow) and 0.120 / 0.056 %FS (fast), slow / fast mode | schematic, adc and gateoff |
+| power_fast | at most 1.6 mW | typ | fast | 0.756 mW | schematic, adc |
+| power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | schematic, gateoff |
 | agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
-| sndr | at least 68 dB | all | both | not measured: the model is not built yet; the ideal loop gives 70.0 to 70.5 dB at -6 dBFS | ideal model, tap script |
-| ota1_pm | at least 55 deg | worst: fast | fast | 61.9 deg | schematic, int1_loop |
+| sndr | at least 68 dB | all | both | not measured: the model is not built yet; the loop with the blocks measured at typ gives 69.5 (fast) and 69.8 dB (slow), the ideal loop 70.0 to 70.6 dB at -6 dBFS | loop model (cupfir.ctloop), tap script |
+| ota1_pm | at least 55 deg | worst: fast | fast | 62.0 deg | schematic, int1_loop |
 | ota1_cm_pm | at least 45 deg | worst: fast | slow | 73.8 deg | schematic, int1_loop |
-| ota2_pm | at least 55 deg | worst: fast | fast | 60.2 deg | schematic, int2_loop |
-| ota2_cm_pm | at least 45 deg | worst: fast | slow | 74.1 deg | schematic, int2_loop |
+| ota2_pm | at least 55 deg | worst: fast | fast | 70.6 deg | schematic, int2_loop (the break at the gates hides OTA2's gate load, see R3.8) |
+| ota2_cm_pm | at least 45 deg | worst: fast | slow | 74.2 deg | schematic, int2_loop |
 | comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic with estimated wire loads, comp_delay |
-| fir_tap_ratio | at most 2 % | worst: fast, 20 mismatch samples a corner | | 0.89 % | schematic, fir_taps |
+| fir_tap_ratio | at most 2 % | worst: fast, 20 mismatch samples a corner | | 0.93 % | schematic, fir_taps |
 | int1_psrr | at least 55 dB | worst: slow, 20 mismatch samples a corner | slow | 65.4 dB | schematic, int1_psrr |
 | offset_sigma (stretch) | at most 3 mV | typ, 20 mismatch samples | fast | 0.80 mV | schematic, offset |
 | decimator rows | | | | not built yet | |
 
 Every figure comes from the CI job in a clean clone: `signoff run signoff/cupfir.toml`, and
-`make gateoff` for dc_track at the slow and fast corners. All are on the schematic netlists with kit
+`make gateoff` for the adc runs that the kit's cards stop. All are on the schematic netlists with kit
 devices; no block is drawn yet, so nothing is extracted. Worst means the
 worst of the three corners and of the modes named. The mismatch rows draw fixed seeds.
 
-At the slow and fast corners the adc transient stops with "timestep too small" on the kit's model
-cards, while the StrongARM regenerates. The cause is the kit's PSP gate-current model (swigate = 1),
+The adc transient stops with "timestep too small" on the kit's model cards in some runs, while the
+StrongARM regenerates, and which runs it stops moves with any change of the circuit (typ in slow mode
+among them now). The cause is the kit's PSP gate-current model (swigate = 1),
 which carries picoamperes at our biases. Those runs stay on the pending list with a reason that
 starts with 'tool:', and `make gateoff` stands in for them in CI: it runs the unchanged adc deck on
 a copy of the sg13_lv cards with swigate = 0, made from the kit at build time and never committed,
@@ -81,7 +82,6 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 
 | Command | What it does |
 |---|---|
-| `make gateoff-all` | the adc deck with the sg13_lv gate current off at every corner and mode |
 | `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
 | `make blocks` | measures int1, int2 and the tap edges at typ in both modes (loop_ac, loop_pulse) and rewrites cupfir/measured_blocks.json, to which the tap script refits theta and kc |
 | `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; over two hours a run |

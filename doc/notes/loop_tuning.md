@@ -104,3 +104,31 @@ of runs at reltol = 1e-4, and at a five times smaller largest step, gave the sam
 
 Both modes cannot be met exactly by one set of resistors, because OTA2 is a larger share of the
 period in fast mode. The joint residual of the refit is 0.245.
+
+## Sine runs on transistors
+
+`make sine` runs the whole modulator at typ with a -6 dBFS sine on bin 9 of a 4096-sample record,
+after 16 reset and 128 settling cycles, and reads SNDR in the band with a Hann window
+(cupfir.sine). The runs are noiseless transients, so device noise is not in them. They use the
+sg13_lv cards with the gate current off, because the kit's cards stop the transient (transient stop
+notes); the other kit cards are the kit's own.
+
+One 4096-sample record is a poor estimator: the ideal loop with the same taps gives 66.2 to 72.1 dB
+for the same stimulus over 16 start phases. Each run is therefore also judged by the loop fitted to
+its own decisions and x2 at the clock edges (the closed-loop fit above, with the terms in three
+decisions), averaged over eight input bins and two phases of 2^15 samples.
+
+| Run | Mode | SNDR of the record | ideal loop, same record | ideal loop, 16 phases | loop fitted to the run, averaged | target loop, averaged |
+|---|---|---|---|---|---|---|
+| before the cure | fast | 69.26 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 65.7 dB | 70.2 dB |
+| before the cure | slow | 64.07 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 67.2 dB | 70.2 dB |
+
+Before the cure the fast-mode record was a lucky one; the loop fitted to it gives 65.7 dB, as the
+review's runs did. Its harmonics were at -81.1 dBc (second) and -76.6 dBc (third). The slow-mode
+run found a loss that the block benches do not show: its linear loop is on target (2.052, -1.039,
+-0.057, 0.017, 70.6 dB averaged), but the third harmonic was at -68.7 dBc and the noise in the top
+quarter of the band 6.5 dB above the ideal loop's. That is a distortion, and the fit's residual
+does not follow the decisions in pairs or threes, x1, x2 or the input alone. Its cause is not found
+in this note. In slow mode OTA1 runs at a quarter of its fast-mode bias while Rin and the taps carry
+the same currents, which is the case that the review raised as R2.1, and the model's distortion
+table from the OTAs' virtual-ground error is the measurement that can show it.

@@ -108,3 +108,18 @@ edge, and the same run on the copy had no such hang (its latest decision took 1.
 The check above fails a run in which such a hang reaches the falling edge. A smaller largest step
 would cure it, at an estimated 1.6 times the CPU, since 42% of the time steps of that run are at
 the largest step. We leave it for the sine runs, which need it most.
+
+## The stops move with the circuit
+
+After OTA2 became its own cell and theta and kc were refitted (loop tuning notes), the same
+deck on the kit's cards stopped in three other runs: typ in slow mode at 27.969 us, the slow corner
+in slow mode at 131.406 us and the fast corner in fast mode at 16.914 us, each 0.5 to 1 ns after a
+rising clock edge. The slow corner in fast mode, the fast corner in slow mode and typ in fast mode
+now ran through (0.1002, 0.1200 and 0.1739 %FS). Which run stops is a matter of where a decision
+falls, so a pass at typ on the kit's cards proves as little as a stop does. The stand-in therefore
+runs all six corners and modes on the copy in CI, and function_typ stands pending beside dc_track
+with the same 'tool:' reason.
+
+The sine runs took the deck's largest step, T/40, as well. In the fast-mode sine run before the
+cure the latest decision took 23.6 ns, on the copy's cards, which is the same slow regeneration of
+the latch in the simulation; it settled well before the falling edge, 39 ns after the rising one.
