@@ -104,8 +104,8 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        reason, and the unchanged adc deck on a copy of the sg13_lv cards with swigate = 0 stands in
        at the runs that stop. A comparator decision that is not at a logic level at the falling
        edge fails either run, so the copy cannot hide a metastable decision.
-     - ``make gateoff`` in CI, ``make stop-repro`` (comparator alone), the adc runs at typ. The
-       sine run at typ is not run yet.
+     - ``make gateoff`` in CI at all six corners and modes, ``make stop-repro`` (comparator alone).
+       ``make sine`` runs the sine at typ on the copy; three of its runs went through.
    * - R3.8
      - Long transistor sine runs at typ, -6 dBFS, noiseless, gave about 66 dB in fast mode and
        68.4 dB in slow mode against about 70 dB for the ideal loop, with the noise near the band
@@ -120,4 +120,7 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        break that keeps the gate load belongs to R3.6.
      - ``make blocks`` (loop_ac, loop_pulse), the loop model test that reproduces the detuning from
        the blocks measured before the cure and not after it, and ``make sine`` at typ in both modes,
-       recorded in the loop tuning notes.
+       recorded in the loop tuning notes. After the cure the loop fitted to the fast-mode run is on
+       target (69.8 dB averaged, from 65.7 dB), but its record read 60.0 dB because of one
+       disturbance of x2 after a near-metastable decision; the slow-mode run after the cure is not
+       finished, and the slow mode's distortion (third harmonic -68.7 dBc) is open.

@@ -57,17 +57,25 @@ and fails above the specification's 1 %FS. Where both sets of cards run, their l
 within 0.05 %FS. A comparator decision that is not at a logic level at a falling clock edge fails the
 run on either set. The notes on transient stops in doc/notes give the runs.
 
+The tap script solves theta and kc against int1, int2 and the tap edges as measured at typ in both
+modes (`make blocks`, cupfir/measured_blocks.json), not against ideal integrators. With OTA2 drawn as
+OTA1, int2 rang after each compensation step and the fast-mode loop lost about 4.5 dB; OTA2 is now
+its own cell with a quarter-area input pair. The loop with the measured blocks gives 69.5 dB (fast)
+and 69.8 dB (slow) at -6 dBFS, against 70.0 dB for the ideal loop (cupfir.ctloop, averaged over
+eight input bins and two phases). The whole-modulator sine runs at typ (`make sine`, noiseless) are
+recorded in the loop tuning notes in doc/notes, failures included.
+
 The first integrator's input-referred noise was estimated once with .noise at typ, in a testbench
 that is not in the repository yet: 5.8e-10 V^2 in the 25 kHz band (slow mode) and 6.6e-10 V^2 in the
 100 kHz band (fast mode), from 10 Hz. These are estimates from .noise; ngspice has no periodic noise
 analysis, and transistors are silent in its transients.
 
-The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 39 and 37 minutes of wall time in two runs, over
-the 30 minutes that we aim at. Its longest single run is the adc transient with the gate current off
-at the slow corner in fast mode, 38 minutes. The four runs of `make gateoff` start together with
-`signoff run`, which runs at a lower priority, so its adc transients at typ take 32 minutes there
-against 13 in the CI job before the stand-ins were added. The adc runs of signoff at the slow and fast corners stop
-earlier with the simulator error listed on the pending list.
+The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 43 minutes of wall time, over the
+30 minutes that we aim at. The six runs of `make gateoff` start together with `signoff run`, which
+runs at a lower priority, so signoff's adc transient at typ in fast mode took 40 minutes there,
+inside its 60-minute time-out; the longest run of the stand-ins is the slow corner in fast mode,
+37 minutes. The adc deck does not use the KLU solver yet, which gave the same points in two thirds of
+the time on the sine runs.
 
 ## Use
 

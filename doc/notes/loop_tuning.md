@@ -122,6 +122,8 @@ decisions), averaged over eight input bins and two phases of 2^15 samples.
 |---|---|---|---|---|---|---|
 | before the cure | fast | 69.26 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 65.7 dB | 70.2 dB |
 | before the cure | slow | 64.07 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 67.2 dB | 70.2 dB |
+| after the cure | fast | 60.00 dB | 66.99 dB | 67.0 to 71.8 dB, mean 69.5 | 69.8 dB without the event below | 69.8 dB |
+| after the cure | slow | not finished: paused to keep CI's adc runs inside their time-out, then out of time | | | | |
 
 Before the cure the fast-mode record was a lucky one; the loop fitted to it gives 65.7 dB, as the
 review's runs did. Its harmonics were at -81.1 dBc (second) and -76.6 dBc (third). The slow-mode
@@ -132,3 +134,24 @@ does not follow the decisions in pairs or threes, x1, x2 or the input alone. Its
 in this note. In slow mode OTA1 runs at a quarter of its fast-mode bias while Rin and the taps carry
 the same currents, which is the case that the review raised as R2.1, and the model's distortion
 table from the OTAs' virtual-ground error is the measurement that can show it.
+
+After the cure the fast-mode loop is on target. Its fit (1.872, -0.869, -0.043, 0.011) matches the
+loop model's prediction for the refitted taps (1.887, -0.874, -0.048, 0.003), the terms in three
+decisions are gone (0.0002 or less), and the residual fell from 0.0043 to 0.0003. Averaged, the fitted
+loop gives 69.8 dB, the same as the target loop with the same estimator.
+
+The record itself reads 60.0 dB, a failure. The whole loss comes from one event: at 263.79 us a
+decision on 0.8 mV at the comparator's input took the latch close to metastability (dq dipped to
+1.01 V and recovered), and in the next 40 ns x2 rose by about 60 mV where the loop predicts a fall, so two
+samples of y are off by about 2 normalised units (40 mV). Every other sample of the run fits within
+0.0003. No such event happened in the 4096 samples before the cure, whose latest decision took 23.6
+ns, nor in the 456-sample fit with the new OTA2. Whether the event is the StrongARM's kickback
+driving OTA2's output, which now has a quarter of the gate capacitance at its virtual ground, or the
+slow regeneration of the latch at the deck's largest step (transient stop notes), is not settled.
+A run at a smaller largest step, and the comparator's kickback into int2 on its own, are the next
+measurements.
+
+The slow-mode run after the cure was paused to keep CI's adc runs inside their 60-minute time-out
+and did not finish in this session, so the slow-mode distortion found before the cure is not yet
+rerun. The loop tuning is not complete: the fast mode is shown on target by its fitted loop but not
+by its record, and the slow mode's distortion is open.
