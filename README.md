@@ -74,7 +74,7 @@ The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 43 minutes of 
 30 minutes that we aim at. The six runs of `make gateoff` start together with `signoff run`, which
 runs at a lower priority, so signoff's adc transient at typ in fast mode took 40 minutes there,
 inside its 60-minute time-out; the longest run of the stand-ins is the slow corner in fast mode,
-37 minutes. The adc deck does not use the KLU solver yet, which gave the same points in two thirds of
+39 minutes. The adc deck does not use the KLU solver yet, which gave the same points in two thirds of
 the time on the sine runs.
 
 ## Use
