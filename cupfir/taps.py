@@ -431,8 +431,16 @@ def main(argv=None):
     parser.add_argument("--spice", type=Path, required=True)
     parser.add_argument("--json", type=Path, required=True)
     parser.add_argument("--blocks", type=Path, help="blocks measured at typ (make blocks)")
+    parser.add_argument("--measured-figures", action="store_true",
+                        help="also the SQNR of the built taps on the loop with the measured blocks (a minute)")
     arguments = parser.parse_args(argv)
-    result = design(None if arguments.blocks is None else read_blocks(arguments.blocks))
+    blocks = None if arguments.blocks is None else read_blocks(arguments.blocks)
+    result = design(blocks)
+    if arguments.measured_figures:
+        if blocks is None:
+            raise SystemExit("error: --measured-figures needs --blocks")
+        result["measured_sqnr_db"] = {mode: measured_sqnr(result["built"], blocks[mode]) for mode in PERIOD}
+        print(" ".join(f"{mode} {value:.2f} dB" for mode, value in result["measured_sqnr_db"].items()))
     for path in (arguments.spice, arguments.json):
         path.parent.mkdir(parents=True, exist_ok=True)
     arguments.spice.write_text(spice_text(result))

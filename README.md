@@ -62,7 +62,8 @@ modes (`make blocks`, cupfir/measured_blocks.json), not against ideal integrator
 OTA1, int2 rang after each compensation step and the fast-mode loop lost about 4.5 dB; OTA2 is now
 its own cell with a quarter-area input pair. The loop with the measured blocks gives 69.5 dB (fast)
 and 69.8 dB (slow) at -6 dBFS, against 70.0 dB for the ideal loop (cupfir.ctloop, averaged over
-eight input bins and two phases). The whole-modulator sine runs at typ (`make sine`, noiseless) are
+eight input bins and two phases; `python3 -m cupfir.taps --blocks cupfir/measured_blocks.json
+--measured-figures` prints them). The whole-modulator sine runs at typ (`make sine`, noiseless) are
 recorded in the loop tuning notes in doc/notes, failures included.
 
 The first integrator's input-referred noise was estimated once with .noise at typ, in a testbench
