@@ -209,3 +209,25 @@ def test_hann_finds_a_third_harmonic():
 def test_hann_rejects_bad_records(record, signal_bin):
     with pytest.raises(ValueError):
         sine.hann_figures(record, signal_bin)
+
+
+# FIT OF A RUN'S LOOP
+
+def test_loop_fit_recovers_a_known_numerator():
+    from cupfir import loopfit
+    numerator = np.array([0.0, 1.95, -1.40, 0.60, -0.25, 0.0, 0.0])
+    samples, theta = 3000, 0.4
+    omega = 2 * np.pi * 7 / samples
+    forced = loopsim.input_response(np.arange(samples), 0.5, omega, 0.0, theta)[1]
+    u = 0.5 * np.sin(omega * np.arange(samples))
+    bits, y = np.ones(samples), np.zeros(samples)
+    previous = older = 0.0
+    for n in range(samples):
+        reach = min(n, numerator.size - 1)
+        accumulated = 2 * previous - older + bits[n - reach:n][::-1] @ numerator[1:reach + 1]
+        y[n] = forced[n] - accumulated
+        bits[n] = 1.0 if y[n] >= 0 else -1.0
+        older, previous = previous, accumulated
+    found, products, residual, outliers = loopfit.fit(y, bits, u)
+    assert np.abs(found - numerator).max() < 0.01
+    assert max(abs(value) for _, value in products) < 0.002

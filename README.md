@@ -59,7 +59,7 @@ run on either set. The notes on transient stops in doc/notes give the runs.
 
 The tap script solves theta and kc against int1, int2 and the tap edges as measured at typ in both
 modes (`make blocks`, cupfir/measured_blocks.json), not against ideal integrators. With OTA2 drawn as
-OTA1, int2 rang after each compensation step and the fast-mode loop lost about 4.5 dB; OTA2 is now
+OTA1, int2 rang after each compensation step and the fast-mode loop lost about 4 dB; OTA2 is now
 its own cell with a quarter-area input pair. The loop with the measured blocks gives 69.5 dB (fast)
 and 69.8 dB (slow) at -6 dBFS, against 70.0 dB for the ideal loop (cupfir.ctloop, averaged over
 eight input bins and two phases; `python3 -m cupfir.taps --blocks cupfir/measured_blocks.json
