@@ -242,22 +242,3 @@ def loop_matrix(blocks, theta, duty=0.5):
     """
     return loopsim.loop_numerators(pulse_rows(replace(blocks, p1=0.0, p2=0.0), theta, duty)).T
 
-
-def simulate_numerator(numerator, theta, amplitude, signal_bin, samples, phase=0.0):
-    """Bitstream of a loop given by its sampled numerator over (1 - z^-1)^2, with the ideal input path.
-
-    This is how a loop identified from a transistor run is judged against the designed one.
-    """
-    numerator = np.asarray(numerator, dtype=float)
-    if numerator.ndim != 1 or numerator[0] != 0.0:
-        raise ValueError("the numerator must be 1-D and start with 0: a decision reaches its own sample")
-    omega = 2 * np.pi * signal_bin / samples
-    forced = loopsim.input_response(np.arange(samples), amplitude, omega, phase, theta)[1]
-    bits = np.empty(samples)
-    previous = older = 0.0
-    for n in range(samples):
-        reach = min(n, numerator.size - 1)
-        accumulated = 2 * previous - older + bits[n - reach:n][::-1] @ numerator[1:reach + 1]
-        bits[n] = 1.0 if forced[n] >= accumulated else -1.0
-        older, previous = previous, accumulated
-    return bits

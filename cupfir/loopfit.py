@@ -64,7 +64,12 @@ def fit(y, bits, u, outlier=5.0, floor=0.02, passes=4):
 
 
 def simulate(numerator, products, theta, amplitude, signal_bin, samples, phase=0.0):
-    """Bitstream of the fitted loop, with the ideal input path."""
+    """Bitstream of a loop given by its numerator over (1 - z^-1)^2 and its product terms, with the
+    ideal input path. No decision reaches the record before its first sample, as in the tap script.
+    """
+    numerator = np.concatenate([np.asarray(numerator, dtype=float), np.zeros(LAGS + 1)])[:LAGS + 1]
+    if numerator[0] != 0.0:
+        raise ValueError("the numerator must start with 0: a decision reaches its own sample")
     patterns = np.array(list(itertools.product((1.0, -1.0), repeat=LAGS)))
     feedback = patterns @ numerator[1:LAGS + 1]
     for group, value in products:
@@ -75,21 +80,21 @@ def simulate(numerator, products, theta, amplitude, signal_bin, samples, phase=0
     bits = np.ones(samples)
     previous = older = 0.0
     for n in range(samples):
-        # decisions before the first sample count as +1; the settling of the record hides them
-        history = bits[n - LAGS:n][::-1] if n >= LAGS else np.concatenate([bits[:n][::-1], np.ones(LAGS - n)])
-        accumulated = 2 * previous - older + feedback[int(weights @ (history < 0))]
+        if n >= LAGS:
+            reached = feedback[int(weights @ (bits[n - LAGS:n][::-1] < 0))]
+        else:
+            history = np.concatenate([bits[:n][::-1], np.zeros(LAGS - n)])
+            reached = history @ numerator[1:] + sum(value * np.prod(history[[lag - 1 for lag in group]])
+                                                    for group, value in products)
+        accumulated = 2 * previous - older + reached
         bits[n] = 1.0 if forced[n] >= accumulated else -1.0
         older, previous = previous, accumulated
     return bits
 
 
 def averaged_sqnr(numerator, products, theta, amplitude=0.5, phases=2):
-    signal = noise = 0.0
-    for signal_bin, phase in itertools.product(taps.SIGNAL_BINS, 2 * np.pi * np.arange(phases) / phases):
-        bits = simulate(numerator, products, theta, amplitude, signal_bin, taps.SAMPLES, phase)
-        powers = loopsim.band_powers(bits, signal_bin, taps.OSR)
-        signal, noise = signal + powers[0], noise + powers[1]
-    return 10 * np.log10(signal / noise)
+    return taps.pooled_sqnr(lambda signal_bin, phase: simulate(
+        numerator, products, theta, amplitude, signal_bin, taps.SAMPLES, phase), phases=phases)
 
 
 def main(argv=None):

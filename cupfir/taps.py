@@ -331,16 +331,23 @@ def textbook_sqnr(amplitude):
     return peak + 20 * math.log10(amplitude / 2)
 
 
-def average_sqnr(design, amplitude=0.5, duty=0.5, tau=0.0, gain=1.0, samples=SAMPLES, phases=PHASES):
-    """SQNR from the signal and noise powers summed over several input bins and phases."""
+def pooled_sqnr(run, samples=SAMPLES, phases=PHASES):
+    """SQNR from the signal and noise powers summed over several input bins and phases.
+
+    run(signal_bin, phase) returns the bitstream of one record of the given length.
+    """
     signal = noise = 0.0
     for signal_bin, phase in itertools.product(SIGNAL_BINS, 2 * np.pi * np.arange(phases) / phases):
         signal_bin = signal_bin * samples // SAMPLES
-        bits = loopsim.simulate(design["fir"], design["kc"], design["theta"], amplitude, signal_bin,
-                                samples, duty=duty, gain=gain, tau=tau, phase=phase)[0]
-        powers = loopsim.band_powers(bits, signal_bin, OSR)
+        powers = loopsim.band_powers(run(signal_bin, phase), signal_bin, OSR)
         signal, noise = signal + powers[0], noise + powers[1]
     return 10 * math.log10(signal / noise)
+
+
+def average_sqnr(design, amplitude=0.5, duty=0.5, tau=0.0, gain=1.0, samples=SAMPLES, phases=PHASES):
+    return pooled_sqnr(lambda signal_bin, phase: loopsim.simulate(
+        design["fir"], design["kc"], design["theta"], amplitude, signal_bin, samples, duty=duty, gain=gain,
+        tau=tau, phase=phase)[0], samples, phases)
 
 
 # MEASURED BLOCKS
@@ -366,14 +373,9 @@ def read_blocks(path):
 
 def measured_sqnr(design, blocks, amplitude=0.5, duty=0.5, samples=SAMPLES, phases=2):
     """average_sqnr on the loop with each block as measured."""
-    signal = noise = 0.0
-    for signal_bin, phase in itertools.product(SIGNAL_BINS, 2 * np.pi * np.arange(phases) / phases):
-        signal_bin = signal_bin * samples // SAMPLES
-        bits = ctloop.simulate(blocks, design["fir"], design["kc"], design["theta"], amplitude, signal_bin,
-                               samples, duty=duty, phase=phase)[0]
-        powers = loopsim.band_powers(bits, signal_bin, OSR)
-        signal, noise = signal + powers[0], noise + powers[1]
-    return 10 * math.log10(signal / noise)
+    return pooled_sqnr(lambda signal_bin, phase: ctloop.simulate(
+        blocks, design["fir"], design["kc"], design["theta"], amplitude, signal_bin, samples, duty=duty,
+        phase=phase)[0], samples, phases)
 
 
 def design(blocks=None):

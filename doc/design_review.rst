@@ -121,6 +121,6 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - ``make blocks`` (loop_ac, loop_pulse), the loop model test that reproduces the detuning from
        the blocks measured before the cure and not after it, and ``make sine`` at typ in both modes,
        recorded in the loop tuning notes. After the cure the loop fitted to the fast-mode run is on
-       target (69.6 against 70.5 dB averaged, from 66.1 against 70.1 dB), but its record read 60.0 dB because of one
+       target (69.6 against 69.8 dB averaged, from 65.7 against 70.2 dB), but its record read 60.0 dB because of one
        disturbance of x2 after a near-metastable decision; the slow-mode run after the cure is not
        finished, and the slow mode's distortion (third harmonic -68.7 dBc) is open.

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from cupfir import blocks, ctloop, loopsim, sine, taps
+from cupfir import blocks, ctloop, loopfit, loopsim, sine, taps
 from cupfir.loopsim import design_taps
 
 FIR, KC, THETA = np.array([0.3, 0.3, 0.3, 0.1]), 2.27, 0.40
@@ -35,14 +35,14 @@ def test_ideal_bits_match_tap_script():
 
 def test_numerator_loop_matches_tap_script():
     numerator = ctloop.loop_matrix(ctloop.IDEAL, THETA) @ np.append(FIR, KC)
-    bits = ctloop.simulate_numerator(numerator, THETA, 0.5, 37, 2 ** 13)
+    bits = loopfit.simulate(numerator, [], THETA, 0.5, 37, 2 ** 13)
     expected = loopsim.simulate(FIR, KC, THETA, 0.5, 37, 2 ** 13)[0]
     assert np.array_equal(bits, expected)
 
 
 def test_numerator_must_not_reach_its_own_sample():
     with pytest.raises(ValueError, match="own sample"):
-        ctloop.simulate_numerator([0.1, 2.0, -1.0], THETA, 0.5, 37, 2 ** 12)
+        loopfit.simulate([0.1, 2.0, -1.0], [], THETA, 0.5, 37, 2 ** 12)
 
 
 # MEASURED BLOCKS
@@ -214,7 +214,6 @@ def test_hann_rejects_bad_records(record, signal_bin):
 # FIT OF A RUN'S LOOP
 
 def test_loop_fit_recovers_a_known_numerator():
-    from cupfir import loopfit
     numerator = np.array([0.0, 1.95, -1.40, 0.60, -0.25, 0.0, 0.0])
     samples, theta = 3000, 0.4
     omega = 2 * np.pi * 7 / samples

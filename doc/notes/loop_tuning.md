@@ -87,8 +87,8 @@ review (R3.6).
 
 The closed-loop fit of the long fast-mode run found the same detuning, larger (1.936, -1.488, 0.860,
 -0.312), and a smaller part that depends on three decisions together (coefficients +0.004 on
-b(n-2) b(n-3) b(n-4) and -0.003 on b(n-1) b(n-2) b(n-3)). With both, the fitted loop gives 66.1 dB
-against 70.1 dB for the target. The same fit
+b(n-2) b(n-3) b(n-4) and -0.003 on b(n-1) b(n-2) b(n-3)). With both, the fitted loop gives 65.7 dB
+against 70.2 dB for the target. The same fit
 of runs at reltol = 1e-4, and at a five times smaller largest step, gave the same terms within
 0.0004, so they come from the circuit and not from the integration.
 
@@ -123,17 +123,18 @@ how many.
 
 | Run | Mode | SNDR of the record | ideal loop, same record | ideal loop, 16 phases | loop fitted to the run, averaged | target loop, averaged | samples left out of the fit |
 |---|---|---|---|---|---|---|---|
-| before the cure | fast | 69.26 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 66.1 dB | 70.1 dB | none |
-| before the cure | slow | 64.07 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 69.0 dB | 70.1 dB | 44 |
-| after the cure | fast | 60.00 dB | 66.99 dB | 67.0 to 71.8 dB, mean 69.5 | 69.6 dB | 70.5 dB | 2 |
+| before the cure | fast | 69.26 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 65.7 dB | 70.2 dB | none |
+| before the cure | slow | 64.07 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 69.3 dB | 70.2 dB | 44 |
+| after the cure | fast | 60.00 dB | 66.99 dB | 67.0 to 71.8 dB, mean 69.5 | 69.6 dB | 69.8 dB | 2 |
 | after the cure | slow | not finished: paused to keep CI's adc runs inside their time-out, then out of time | | | | | |
 
-The fitted and target loops of a row share one estimator, whose own scatter is about 0.5 dB.
+The fitted and target loops of a row share one estimator, whose own scatter is up to 0.8 dB (the
+target loop reads 69.8 to 70.5 dB with different values of theta in the input path).
 
-Before the cure the fast-mode record was a lucky one; the loop fitted to it gives 66.1 dB, as the
+Before the cure the fast-mode record was a lucky one; the loop fitted to it gives 65.7 dB, as the
 review's runs did. Its harmonics were at -81.1 dBc (second) and -76.6 dBc (third). The slow-mode
 run found a loss that the block benches do not show: its loop is on target (1.961, -1.023, 0.034,
-0.002, 69.0 dB averaged), but the third harmonic was at -68.7 dBc and the noise in the top quarter of
+0.002, 69.3 dB averaged), but the third harmonic was at -68.7 dBc and the noise in the top quarter of
 the band 6.5 dB above the ideal loop's. 44 samples of x2 miss the fitted loop by more than five
 standard deviations, in groups of two or three, and 42 decisions went against the sign of x2 at the
 edge, some at 30 mV. These are disturbances of x2 around the decisions, of the kind that the fast
@@ -144,7 +145,7 @@ table from the OTAs' virtual-ground error is the measurement that can show it.
 After the cure the fast-mode loop is on target. Its fit (1.872, -0.869, -0.043, 0.011) matches the
 loop model's prediction for the refitted taps (1.887, -0.874, -0.048, 0.003), the terms in three
 decisions are gone (0.0002 or less), and the residual fell from 0.0024 to 0.0003. Averaged, the fitted
-loop gives 69.6 dB against 70.5 dB for the target loop with the same estimator.
+loop gives 69.6 dB against 69.8 dB for the target loop with the same estimator.
 
 The record itself reads 60.0 dB, a failure. The whole loss comes from one event: at 263.79 us a
 decision on 0.8 mV at the comparator's input took the latch close to metastability (dq dipped to
