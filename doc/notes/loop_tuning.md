@@ -67,7 +67,8 @@ SQNR over eight input bins and two phases, 2^15 samples each). These averages sc
 | tap edges | 70.50 dB | 70.25 dB |
 | all of them | 68.79 dB | 70.31 dB |
 
-The same loop run from the pulse run's numerator gives 68.6 dB in fast mode and 70.5 dB in slow mode,
+The same loop run from the pulse run's numerator (cupfir.loopfit.simulate on the pulse responses kept
+in tests/cases/blocks_before_cure.json) gives 68.6 dB in fast mode and 70.5 dB in slow mode,
 against 70.2 dB for the target numerator.
 
 ## Cause
