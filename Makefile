@@ -9,7 +9,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine clean
+.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory clean
 .DELETE_ON_ERROR:
 
 all: demo
@@ -51,6 +51,14 @@ build/sine/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/ta
 	$(PYTHON) -m cupfir.sine --mode $(lastword $(subst _, ,$*)) --models $(GATEOFF_MODELS) --out $(@D)
 
 sine: $(SINE_RUNS:%=build/sine/%/figures.txt)
+
+# the comparator's memory of its last decision, at every corner and mode, for the model
+MEMORY_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
+build/comp_memory/%/figures.txt: $(NETLISTS) benches/comp_memory.sp spice/delay_line.spice cupfir/compmemory.py
+	$(PYTHON) -m cupfir.compmemory --run $* --out $(@D)
+
+comp-memory: $(MEMORY_RUNS:%=build/comp_memory/%/figures.txt)
+	@cat $^
 
 demo: build
 	signoff sim signoff/cupfir.toml adc --corner typ

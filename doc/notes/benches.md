@@ -70,3 +70,13 @@ either set of sg13_lv cards. Gear with the default solver and the trapezoidal ru
 through. loop_pulse and adc_sine therefore use the trapezoidal rule at reltol = 1e-3, as the adc
 bench does, with KLU. On a 52-cycle cut of the adc deck at typ in fast mode, KLU took the same 4117
 time points and printed the same figures as the default solver, in 93 s against 147 s.
+
+## Comparator memory
+
+comp_memory gives the comparator a 10 mV decision and then a small input of the same sign, in 0.05
+mV steps from -1 to 1.5 mV, and reads the smallest input that repeats the decision, after a 1 and
+after a 0. `make comp-memory` runs it at every corner and mode on the kit's cards, outside CI and
+outside signoff. Its 205 decisions are fewer than the 473 after which the comparator alone first
+stopped on those cards (transient stop notes), and all six runs went through. The figures are in the
+loop tuning notes, for the model's comparator. The deck reads the period from a source that carries
+it as a voltage, because the control block cannot read a parameter.

@@ -163,3 +163,27 @@ The slow-mode run after the cure was paused to keep CI's adc runs inside their 6
 and did not finish in this session, so the slow-mode distortion found before the cure is not yet
 rerun. The loop tuning is not complete: the fast mode is shown on target by its fitted loop but not
 by its record, and the slow mode's distortion is open.
+
+## The comparator's memory
+
+While the event above was sought, the comparator alone showed a memory of its last decision: after
+a 1 it gives a 0 on small positive inputs, and after a 0 a 1 on small negative ones. comp_memory
+(`make comp-memory`, schematic, kit's cards) measures it as the smallest input that repeats each
+decision, in steps of 0.05 mV:
+
+| Corner | Mode | a 1 repeats at or above | a 0 repeats at or below | memory | offset |
+|---|---|---|---|---|---|
+| typ | slow | 0.65 mV | -0.50 mV | 0.575 mV | 0.075 mV |
+| typ | fast | 0.70 mV | -0.55 mV | 0.625 mV | 0.075 mV |
+| slow | slow | -0.05 mV | -0.10 mV | 0.025 mV | -0.075 mV |
+| slow | fast | 0.00 mV | -0.10 mV | 0.050 mV | -0.050 mV |
+| fast | slow | 1.15 mV | -0.75 mV | 0.950 mV | 0.200 mV |
+| fast | fast | 1.20 mV | -0.70 mV | 0.950 mV | 0.250 mV |
+
+Memory is half the distance between the two thresholds, offset their mean. A scratch run of the
+same kind (typ, fast mode, gate-current-off copy) at a largest step of 20 ps, against T/40, gave the
+same decisions at 0.3 mV and below, so the memory is not made by the integration. Its cause in
+the cell is not traced here. In loop units (x2 over 0.8 V times k1 k2, 19.4 mV) it is 0.03 at typ and
+0.05 at the fast corner. The ideal loop with a quantiser that leans by that much to the other
+decision gives 70.0 and 70.1 dB against 69.75 dB without it (averaged as above; a scratch copy of the
+loop of cupfir.loopfit), so the memory does not explain a loss, but it belongs in the model.
