@@ -36,6 +36,18 @@ def crossings(time, signal, threshold, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def stepped_edges(time, clock, supply):
+    """Rising clock edges that one time step crossed from below 20% to above 80% of the supply.
+
+    The clock ramps in 100 ps; a step that spans the whole ramp means that the integration missed
+    the source's breakpoint, and the comparator then switches on in one step (transient stop notes).
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    index = np.nonzero((clock[:-1] < 0.2 * supply) & (clock[1:] > 0.8 * supply))[0]
+    return time[index + 1]
+
+
 def falling_edges(time, clock, threshold):
     edges = crossings(time, clock, threshold, rising=False)
     if len(edges) == 0:

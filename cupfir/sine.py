@@ -57,6 +57,10 @@ def read_record(path, samples=SAMPLES):
     time, clock, stream, _, _, vdd, decision, _, _ = data.T
     supply = bitstream.supply_level(vdd)
     settled = time[np.argmax(vdd >= 0.98 * supply)]
+    stepped = bitstream.stepped_edges(time, clock, supply)
+    if len(stepped):
+        raise ValueError(f"{path}: {len(stepped)} rising clock edges crossed in one time step, "
+                         f"the first at {stepped[0] * 1e6:.4f} us")
     delays = bitstream.decision_times(time, clock, decision, supply, settled)
     bits = bitstream.sample_bits(time, clock, stream, supply)[1]
     if bits.size < samples + SETTLE:

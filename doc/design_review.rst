@@ -121,6 +121,12 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - ``make blocks`` (loop_ac, loop_pulse), the loop model test that reproduces the detuning from
        the blocks measured before the cure and not after it, and ``make sine`` at typ in both modes,
        recorded in the loop tuning notes. After the cure the loop fitted to the fast-mode run is on
-       target (69.6 against 69.8 dB averaged, from 65.7 against 70.2 dB), but its record read 60.0 dB because of one
-       disturbance of x2 after a near-metastable decision; the slow-mode run after the cure is not
-       finished, and the slow mode's distortion (third harmonic -68.7 dBc) is open.
+       target (69.6 against 69.8 dB averaged, from 65.7 against 70.2 dB), but its record read 60.0
+       dB because the simulated latch hung on one decision near balance at the deck's largest step;
+       the comparator alone reproduces the hang, and the sine deck now keeps the steps short after
+       each rising edge (transient stop notes). The slow-mode run after the cure read 64.0 dB
+       (third harmonic -68.0 dBc) because the integration stepped over 170 of its rising clock
+       edges, and the comparator decided against its input at 70 of them; without those cycles its
+       fitted loop is on target (70.4 against 69.75 dB). The sine deck now marks each rising ramp
+       with breakpoints, and cupfir.sine fails a record with a stepped-over edge. A record in each mode on a deck clear of
+       both faults of the integration is still to run.

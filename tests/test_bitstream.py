@@ -142,3 +142,11 @@ def test_metastable_decision_fails():
     decision = np.where(hanging, supply / 2 + 0.05, decision)
     with pytest.raises(ValueError, match="logic level"):
         bitstream.decision_times(time, clock, decision, supply)
+
+
+def test_a_clock_edge_inside_one_step_is_found():
+    # a 100 ps ramp resolved by the integration, then one crossed by a single step
+    time = np.array([0.0, 1e-9, 1.05e-9, 1.1e-9, 2e-9, 3e-9, 3.12e-9, 4e-9])
+    clock = np.array([0.0, 0.0, 0.6, 1.2, 1.2, 0.0, 1.2, 1.2])
+    assert np.allclose(bitstream.stepped_edges(time, clock, 1.2), [3.12e-9])
+    assert bitstream.stepped_edges(time[:5], clock[:5], 1.2).size == 0

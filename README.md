@@ -64,7 +64,12 @@ its own cell with a quarter-area input pair. The loop with the measured blocks g
 and 69.8 dB (slow) at -6 dBFS, against 70.0 dB for the ideal loop (cupfir.ctloop, averaged over
 eight input bins and two phases; `python3 -m cupfir.taps --blocks cupfir/measured_blocks.json
 --measured-figures` prints them). The whole-modulator sine runs at typ (`make sine`, noiseless) are
-recorded in the loop tuning notes in doc/notes, failures included.
+recorded in the loop tuning notes in doc/notes, failures included. Their deck marks each rising
+clock edge with breakpoints, because at the deck's largest step the simulated latch hangs on a
+decision near balance, which made the fast-mode record of the first attempt read 60.0 dB, and in
+slow mode ngspice steps over some clock edges, which made its slow-mode record read 64.0 dB; the
+loops fitted to those runs are within 0.7 dB of the target loop. No record on the mended deck is
+made yet.
 
 The first integrator's input-referred noise was estimated once with .noise at typ, in a testbench
 that is not in the repository yet: 5.8e-10 V^2 in the 25 kHz band (slow mode) and 6.6e-10 V^2 in the
@@ -93,7 +98,8 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 |---|---|
 | `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
 | `make blocks` | measures int1, int2 and the tap edges at typ in both modes (loop_ac, loop_pulse) and rewrites cupfir/measured_blocks.json, to which the tap script refits theta and kc |
-| `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; over two hours a run |
+| `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about three and a half hours a run |
+| `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN

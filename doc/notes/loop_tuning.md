@@ -126,8 +126,10 @@ how many.
 |---|---|---|---|---|---|---|---|
 | before the cure | fast | 69.26 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 65.7 dB | 70.2 dB | none |
 | before the cure | slow | 64.07 dB | 70.28 dB | 66.2 to 72.1 dB, mean 69.8 | 69.3 dB | 70.2 dB | 44 |
-| after the cure | fast | 60.00 dB | 66.99 dB | 67.0 to 71.8 dB, mean 69.5 | 69.6 dB | 69.8 dB | 2 |
-| after the cure | slow | not finished: paused to keep CI's adc runs inside their time-out, then out of time | | | | | |
+| attempt 1: ota2 and the refit | fast | 60.00 dB | 66.99 dB | 67.0 to 71.8 dB, mean 69.5 | 69.6 dB | 69.8 dB | 2 |
+| attempt 1: ota2 and the refit | slow | 64.00 dB | 66.99 dB | 67.0 to 71.8 dB, mean 69.5 | 69.1 dB; 70.4 dB without the cycles after the 170 stepped-over clock edges | 69.75 dB | 161; 2 besides those cycles |
+| attempt 2: short steps after each rising edge | fast | running when this note was written | | | | | |
+| attempt 2: short steps after each rising edge | slow | stopped unfinished for lack of time; a slow-mode cut of its deck stepped over 60 of 700 clock edges, so its record would fail the new check (below) | | | | | |
 
 The fitted and target loops of a row share one estimator, whose own scatter is up to 0.8 dB (the
 target loop reads 69.8 to 70.5 dB with different values of theta in the input path).
@@ -138,31 +140,57 @@ run found a loss that the block benches do not show: its loop is on target (1.96
 0.002, 69.3 dB averaged), but the third harmonic was at -68.7 dBc and the noise in the top quarter of
 the band 6.5 dB above the ideal loop's. 44 samples of x2 miss the fitted loop by more than five
 standard deviations, in groups of two or three, and 42 decisions went against the sign of x2 at the
-edge, some at 30 mV. These are disturbances of x2 around the decisions, of the kind that the fast
-mode showed once after the cure (below). Their cause is not found in this note. In slow mode OTA1 runs at a quarter of its fast-mode bias while Rin and the taps carry
-the same currents, which is the case that the review raised as R2.1, and the model's distortion
-table from the OTAs' virtual-ground error is the measurement that can show it.
+edge, some at 30 mV. The slow-mode run of attempt 1 shows the same, larger, and its cause (below):
+clock edges that the integration stepped over. The wave of this run is not kept, so that it had
+the same cause is likely but not shown.
 
 After the cure the fast-mode loop is on target. Its fit (1.872, -0.869, -0.043, 0.011) matches the
 loop model's prediction for the refitted taps (1.887, -0.874, -0.048, 0.003), the terms in three
 decisions are gone (0.0002 or less), and the residual fell from 0.0024 to 0.0003. Averaged, the fitted
 loop gives 69.6 dB against 69.8 dB for the target loop with the same estimator.
 
-The record itself reads 60.0 dB, a failure. The whole loss comes from one event: at 263.79 us a
-decision on 0.8 mV at the comparator's input took the latch close to metastability (dq dipped to
-1.01 V and recovered), and in the next 40 ns x2 rose by about 60 mV where the loop predicts a fall, so two
-samples of y are off by about 2 normalised units (40 mV). Every other sample of the run fits within
-0.0003. No such event happened in the 4096 samples before the cure, whose latest decision took 23.6
-ns, nor in the 456-sample fit with the new OTA2. Whether the event is the StrongARM's kickback
-driving OTA2's output, which now has a quarter of the gate capacitance at its virtual ground, or the
-slow regeneration of the latch at the deck's largest step (transient stop notes), is not settled.
-A run at a smaller largest step, and the comparator's kickback into int2 on its own, are the next
-measurements.
+The record itself reads 60.0 dB, a failure. The whole loss comes from one event: at 263.79 us x2
+was 0.77 mV at the edge after a 1, the latch hung near balance (dq wobbled between 1.01 and 1.24 V
+for 3 ns), and over the next 45 ns x1 and x2 left the loop's trajectory by about 40 and 60 mV, so two
+samples of y are off by about 2 normalised units. Every other sample of the run fits within 0.0003.
+The same deck, run again, gave the same record (60.003 dB, the same two samples
+out of the fit), as a deterministic run must.
 
-The slow-mode run after the cure was paused to keep CI's adc runs inside their 60-minute time-out
-and did not finish in this session, so the slow-mode distortion found before the cure is not yet
-rerun. The loop tuning is not complete: the fast mode is shown on target by its fitted loop but not
-by its record, and the slow mode's distortion is open.
+Two causes were open: the StrongARM's kickback into OTA2, whose virtual ground now has a quarter of
+the gate capacitance, and the latch's slow regeneration at the deck's largest step. Scratch runs of
+loop_pulse with the comparator clocked, against the same runs with its clock held, put the
+kickback at 2.4 mV (fast mode) and 1.9 mV (slow mode) of differential x2 inside the cycle and below
+0.1 mV at the next edge, with the comparator deciding on x2 of 3 to 30 mV. The comparator alone, on
+inputs within 40 uV of its memory threshold (below), hangs for 13 to 39 ns or past the falling edge
+at the deck's steps, and decides within 1.2 ns when the steps after each rising edge are kept short
+(transient stop notes). The event has the signature of the second, a hang of the integration, and
+the kickback is too small for the first. The 29 decisions of this run that went against the sign of x2 at the edge all came at 1.1 mV or less,
+which the comparator's memory explains.
+
+The slow-mode run of attempt 1 read 64.00 dB, with the third harmonic at -68.0 dBc and the second at
+-74.6 dBc, against 66.99 dB for the ideal loop on the same stimulus. Its latest decision took 1.39
+ns, so no latch hung. 98 decisions went against the sign of x2 at the edge, 70 of them on more than
+2 mV and up to 43 mV, and every one of those 70 came at a rising clock edge that the integration
+stepped over: at 170 of the run's 4241 rising edges one time step took the clock from below 20% to
+above 80% of the supply (cupfir.bitstream.stepped_edges). At each of the 128 that went from below
+0.2 V to above 1.0 V, a step landed on the start of the clock's 100 ps ramp and the next one, 0.08
+to 0.12 ns long, went past its end, so the pulse source's breakpoint at the end of the ramp was
+missing there and the whole edge fell inside one step. The StrongARM then switched on in one step
+and decided against its input. The fast-mode run of the same attempt stepped over none of its
+edges. With the rows of the fit that hold such a cycle dropped (the cycle and the seven after it, 1034 of 4158 rows), the
+fitted loop reads 2.058, -1.139, 0.073, -0.017 with a residual of 0.0006, two samples besides
+those miss it by five standard deviations, and it gives 70.4 dB averaged, against 69.75 dB for the
+target loop (a scratch copy of cupfir.loopfit's fit with those rows left out). The loss of the
+slow-mode record, its third harmonic included, is therefore most likely these wrong decisions of
+the integration rather than OTA1 at its quarter bias (R2.1, which the model's distortion table must
+still measure); a record on the mended deck will show it.
+
+The sine deck kept the steps short for 5 ns after each rising edge in attempt 2, which does not
+stop the clock's edges being stepped over (transient stop notes: 60 of 700 in a slow-mode cut,
+against 57 without it). The breakpoint source now also marks the start and the end of each rising
+ramp, which left none of 700 stepped over, and cupfir.sine fails a record in which any rising edge
+was stepped over. A record of both modes on that deck is the next run, about three and a half
+hours a mode; it has not been made yet.
 
 ## The comparator's memory
 

@@ -120,6 +120,73 @@ falls, so a pass at typ on the kit's cards proves as little as a stop does. The 
 runs all six corners and modes on the copy in CI, and function_typ stands pending beside dc_track
 with the same 'tool:' reason.
 
+## Latch hangs in the sine runs
+
 The sine runs took the deck's largest step, T/40, as well. In the fast-mode sine run before the
-cure the latest decision took 23.6 ns, on the copy's cards, which is the same slow regeneration of
-the latch in the simulation; it settled well before the falling edge, 39 ns after the rising one.
+cure the latest decision took 23.6 ns, on the copy's cards, and after the cure one such hang cost
+the whole record (loop tuning notes): at 263.79 us x2 was 0.77 mV after a 1, at the comparator's
+memory threshold (loop tuning notes), dq wobbled between 1.01 and 1.24 V from one time point to the
+next for 3 ns at steps of 0.5 to 0.7 ns, x2 alternated in sign from point to point by 1 to 2 mV,
+which is the trapezoidal rule's ringing, and over the next 45 ns x1 and x2 left the loop's
+trajectory by about 40 and 60 mV. The same deck, run again, gave the same record,
+60.003 dB, and the same two samples out of the fit.
+
+The comparator alone shows the hang. At typ, fast-mode clock, copy's cards, inputs through 2 kOhm
+and 0.2 pF, trapezoidal rule at 1e-3 with KLU and a largest step of T/40, a decision of 10 mV
+followed by inputs of 0.650 to 0.700 mV in steps of 5 uV gave:
+
+| Input after a 1 | T/40 | T/40 with the breakpoint source | largest step 20 ps |
+|---|---|---|---|
+| 0.650, 0.655 mV | a 0 at 0.84, 0.93 ns | a 0 at 0.84, 0.90 ns | a 0 at 0.89, 0.91 ns |
+| 0.660 mV | a 1 at 1.12 ns | a 1 at 1.00 ns | a 0 at 0.91 ns |
+| 0.665 to 0.675 mV | outputs not parted at the falling edge, dq at 1.06 to 1.10 V | 0.665: a 0 at 1.19 ns; 0.670, 0.675: a 1 at 1.03, 1.19 ns | a 0 at 0.93 to 0.99 ns |
+| 0.680 to 0.695 mV | outputs parted after 39.1, 31.4, 22.6 and 12.9 ns, dq at 1.10 to 1.26 V at the falling edge | a 1 at 1.19 ns | a 1 at 1.07 to 0.93 ns |
+| 0.700 mV | a 0 at 6.6 ns | a 1 at 1.19 ns | a 1 at 0.91 ns |
+
+(times are from the rising edge to the outputs' parting by 0.6 V). At 20 ps the comparator decides
+within 1.07 ns even within 5 uV of its threshold (0.675 to 0.680 mV), so the hangs belong to the
+integration, and at T/40 the 0.700 mV input even came out a 0. With the breakpoint source the
+decisions come within 0.3 ns of the 20 ps run and the threshold lies within about 20 uV of it, far
+below the loop's noise.
+
+Inputs within about 40 uV of the threshold hang, which is rare in a run, but a hang that reaches the
+falling edge leaves dq between the logic levels for the flip-flop, and one that ends inside the
+period takes tens of ns at steps that ring.
+
+The sine deck (adc_sine) therefore carries a source with breakpoints at 1, 2, 3, 4 and 5 ns after
+every rising edge, driving only its own resistor. At each breakpoint ngspice takes a first-order
+(backward Euler) step of a tenth of the last step or of the next gap, whichever is shorter, which
+damps the ringing, and no decision in the table hangs.
+It costs 14% (fast mode) and 21% (slow mode) more time points. The adc bench of CI keeps T/40 with
+no such source: its check fails a run in which a hang reaches the falling edge, and the added time
+would take CI's slow-corner run closer to its time-out; whether a hang that ends inside the period
+moves its figures is not measured.
+
+## Clock edges stepped over in slow mode
+
+In slow mode ngspice sometimes misses the pulse source's breakpoint at the end of the clock's 100 ps
+rising ramp: a step lands on the ramp's start and the next one, 0.08 to 0.12 ns long, goes past its
+end, so the edge falls inside one step and the StrongARM switches on in one step.
+cupfir.bitstream.stepped_edges finds such an edge as one step that takes the clock from below 20%
+to above 80% of the supply. The slow-mode sine run of attempt 1 (loop tuning notes) stepped over
+170 of its 4241 rising edges, and at 70 of them the comparator decided against an input of 2 to 43
+mV; its fast-mode run stepped over none. The adc bench at typ in slow mode (`make gateoff`, copy's
+cards) steps over 29 of its 520 rising edges, and its first five (30.78, 33.91, 39.22, 62.34 and
+67.34 us) are edges that the sine run, with another input and trajectory, stepped over too, which
+points to the source's breakpoints and not to the circuit.
+
+Slow-mode cuts of the sine deck, 700 cycles at typ on the copy's cards:
+
+| Deck | time points | rising edges stepped over |
+|---|---|---|
+| attempt 1: the pulse source alone | 65,427 | 57 |
+| attempt 2: breakpoints 1 to 5 ns after each rising edge | 79,353 | 60 |
+| breakpoints also at the start and the end of each rising ramp | 80,348 | 0 |
+
+The sine deck now carries the third. cupfir.sine fails a record in which any rising edge was
+stepped over.
+
+The adc bench of CI keeps the pulse source alone, so the slow-mode dc_track figures of CI's adc
+runs (0.2189 %FS at typ on the copy) carry decisions taken at stepped-over edges; how much they move
+is not measured yet. Its breakpoints are left as they are here because any change of the deck moves
+the stops of the kit's cards (above), and with them the power rows of the runs that go through.
