@@ -31,13 +31,13 @@ cvref vref 0 100p
 iibias vdd_bench ibias {ibias}
 vbench vdd_bench 0 {vdd}
 
-* CLOCK, CONTROLS AND TRIM CODE 4
+* CLOCK, CONTROLS AND TRIM CODE 3
 vclk clk_src 0 pulse(0 {vdd} {tclk / 2} 100p 100p {tclk / 2 - 100p} {tclk})
 rclk clk_src clk 50
 vmode mode 0 {mode * vdd}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd}
 vrst rst_n 0 pwl(0 0 {cycles_reset * tclk - 1n} 0 {cycles_reset * tclk} {vdd})
 
 * DIFFERENTIAL SINE, COMMON MODE 0.40 V, 100 OHM SOURCE

@@ -20,9 +20,9 @@ vvdd vdd 0 {vdd}
 vvref vref 0 {vref}
 iibias vdd ibias {ibias}
 vmode mode 0 {vdd}
-vt2 t2 0 {vdd}
-vt1 t1 0 0
-vt0 t0 0 0
+vt2 t2 0 0
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
 xbias vdd 0 ibias mode vref vcm ib1 ib2 bias
 rib2 vdd ib2 20k
 

@@ -3,7 +3,7 @@
 * (slow), two decades below the band edge, with its zero a decade lower, and ends in a DC gain of 1e4.
 .subckt int1_servo x1p x1n inp inn servo inject mode=1
 .param rin_nominal = 30k
-* C1 at trim code 4: 16 units in fast mode, 64 in slow mode
+* C1 at trim code 3: 16 units in fast mode, 64 in slow mode
 .param c1_nominal = {(mode > 0.5 ? 16 : 64) * (cu_w * cu_l * 1.5e-3 + 2 * (cu_w + cu_l) * 40e-12)}
 .param crossover = {mode > 0.5 ? 1k : 250}
 .param kp = {2 * 3.14159265 * crossover * rin_nominal * c1_nominal}

@@ -26,9 +26,9 @@ rvref vref_src vref 10
 cvref vref 0 100p
 iibias vdd ibias {ibias}
 vmode mode 0 {mode * vdd}
-vt2 t2 0 {vdd}
-vt1 t1 0 0
-vt0 t0 0 0
+vt2 t2 0 0
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
 * The integrators start reset, as in the modulator, and are released a few cycles before the flip.
 vrst rst 0 pwl(0 {vdd} {cycles_reset * tclk} {vdd} {cycles_reset * tclk + 1n} 0)
 vrstn rst_n 0 {vdd}

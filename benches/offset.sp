@@ -12,9 +12,9 @@ rvdd vdd_src vdd 0.5
 vvref vref 0 {vref}
 iibias vdd ibias {ibias}
 vmode mode 0 {mode * vdd}
-vt2 t2 0 {vdd}
-vt1 t1 0 0
-vt0 t0 0 0
+vt2 t2 0 0
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
 xbias vdd 0 ibias mode vref vcm ib1 ib2 bias
 rib2 vdd ib2 20k
 

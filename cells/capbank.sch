@@ -65,7 +65,7 @@ C {lab_pin.sym} 520 -210 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 480 -240 0 0 {name=l31 lab=t2}
 C {lab_pin.sym} 520 -240 0 0 {name=l32 lab=vss}
 T {P SIDE: FAST BANK, 12 CU FIXED AND 1 2 4 CU TRIM} -100 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=CFp model=cap_cmim w=cu_w l=cu_l m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=CFp model=cap_cmim w=cu_w l=cu_l m=13 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l33 lab=ap}
 C {lab_pin.sym} -100 30 0 0 {name=l34 lab=bp}
 T {top plate on the virtual ground, bottom plate on the low-impedance output} -60 35 0 0 0.15 0.15 {}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 20 490 0 0 {name=l73 lab=zp}
 C {lab_pin.sym} 20 550 0 0 {name=l74 lab=bp}
 C {lab_pin.sym} -20 520 0 0 {name=l75 lab=mode}
 C {lab_pin.sym} 20 520 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -100 600 0 0 {name=CSp model=cap_cmim w=cu_w l=cu_l m=36 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 600 0 0 {name=CSp model=cap_cmim w=cu_w l=cu_l m=39 spiceprefix=X}
 C {lab_pin.sym} -100 570 0 0 {name=l77 lab=zp}
 C {lab_pin.sym} -100 630 0 0 {name=l78 lab=bp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MUp0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -186,7 +186,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CUp2 model=cap_cmim w=cu_w l=cu_l m
 C {lab_pin.sym} 700 570 0 0 {name=l107 lab=zp2}
 C {lab_pin.sym} 700 630 0 0 {name=l108 lab=bp}
 T {N SIDE: FAST BANK, 12 CU FIXED AND 1 2 4 CU TRIM} -100 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -100 700 0 0 {name=CFn model=cap_cmim w=cu_w l=cu_l m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 700 0 0 {name=CFn model=cap_cmim w=cu_w l=cu_l m=13 spiceprefix=X}
 C {lab_pin.sym} -100 670 0 0 {name=l109 lab=an}
 C {lab_pin.sym} -100 730 0 0 {name=l110 lab=bn}
 T {top plate on the virtual ground, bottom plate on the low-impedance output} -60 735 0 0 0.15 0.15 {}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 20 1190 0 0 {name=l149 lab=zn}
 C {lab_pin.sym} 20 1250 0 0 {name=l150 lab=bn}
 C {lab_pin.sym} -20 1220 0 0 {name=l151 lab=mode}
 C {lab_pin.sym} 20 1220 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -100 1300 0 0 {name=CSn model=cap_cmim w=cu_w l=cu_l m=36 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 1300 0 0 {name=CSn model=cap_cmim w=cu_w l=cu_l m=39 spiceprefix=X}
 C {lab_pin.sym} -100 1270 0 0 {name=l153 lab=zn}
 C {lab_pin.sym} -100 1330 0 0 {name=l154 lab=bn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MUn0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=0.51p pd=3.68u ps=3.68u

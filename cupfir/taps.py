@@ -21,10 +21,12 @@ RESIDUAL_LIMIT = 1e-3  # quantised sets further off than this lose SQNR
 
 # OPERATING POINT
 PERIOD = {"fast": 78.125e-9, "slow": 312.5e-9}
-BANK_UNITS = {"fast": 16, "slow": 64}  # capacitor units at trim code 4
+BANK_UNITS = {"fast": 16, "slow": 64}  # capacitor units at trim code 3
 FULL_SCALE = 0.8  # V differential peak, equal to the DAC level
 STATE_LIMIT = 0.5  # V differential peak
-TRIM_GAINS = (0.97, 1.03)
+# The transistor runs use the nominal code at every corner, so the states are scaled at the
+# untrimmed extremes of the RC product over the corners (rppd and cap_cmim at -40 and 125 C).
+STATE_GAINS = (0.81, 1.25)
 DUTIES = (0.48, 0.5, 0.52)
 R_MAX = 300e3
 UNIT_RESISTANCE = R_MAX  # largest unit the rule allows, so the capacitor banks stay smallest
@@ -276,7 +278,7 @@ def components(built):
     taus = {mode: tau / PERIOD[mode] for mode in PERIOD}
 
     phases = 2 * np.pi * np.arange(PHASES) / PHASES
-    x1_peak, y_peak = state_peaks(built, LARGEST_INPUT, TRIM_GAINS, phases, SAMPLES, taus["fast"])
+    x1_peak, y_peak = state_peaks(built, LARGEST_INPUT, STATE_GAINS, phases, SAMPLES, taus["fast"])
     k1 = STATE_LIMIT / (FULL_SCALE * x1_peak)
     rin = UNIT_RESISTANCE / UNITS
     capacitance = PERIOD["fast"] / (k1 * rin)
@@ -420,7 +422,7 @@ def spice_text(result):
         f".param {params}",
         f"* R_u = {resistors['unit']:.6g} ohm, Rin = {resistors['rin']:.6g} ohm, "
         f"R2 = {resistors['r2']:.6g} ohm, Rz = {resistors['rz']:.6g} ohm",
-        f"* C (fast, code 4) = {parts['capacitance_fast']:.6g} F, Cu = {parts['unit_capacitance']:.6g} F",
+        f"* C (fast, code 3) = {parts['capacitance_fast']:.6g} F, Cu = {parts['unit_capacitance']:.6g} F",
         f"* theta = {quantised['theta']:.6f}, kc = {quantised['kc']:.6f}, "
         f"n = {' '.join(str(count) for count in quantised['counts'])}, n_c = {parts['comp_units']}",
         f"* k1 = {parts['k1']:.6f}, k2 = {parts['k2']:.6f}",

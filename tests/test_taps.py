@@ -203,7 +203,7 @@ def test_sqnr_below_textbook_bound(result):
 
 def test_scaled_states_within_limit(result):
     built, parts = result["built"], result["components"]
-    for gain in taps.TRIM_GAINS:
+    for gain in taps.STATE_GAINS:
         for phase in (0.4, 2.0):
             x1, y = loopsim.simulate(built["fir"], built["kc"], built["theta"], taps.LARGEST_INPUT, 47,
                                      2 ** 14, gain=gain, tau=parts["tau"]["fast"], phase=phase)[1:]
