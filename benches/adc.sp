@@ -15,7 +15,7 @@ cupfir whole modulator, supply ramp, three DC levels
 .param cycles_window = 128
 .param level1 = 0.25
 .param level2 = -0.5
-.param level3 = 0.7
+.param level3 = 0.8
 .param t1 = {cycles_reset * tclk}
 .param t2 = {t1 + cycles_level * tclk}
 .param t3 = {t2 + cycles_level * tclk}
@@ -52,9 +52,7 @@ xdut vdd 0 vref ibias clk mode trim2 trim1 trim0 rst_n inp inn bs cupfir
 cbs bs 0 10f
 
 .param tmeas = {t1 + (cycles_level - cycles_window) * tclk}
-* The trapezoidal rule at 1e-3 runs over twice as fast as the configured gear at 1e-4, which would
-* take about an hour a run. Neither runs reliably through the kit's gate-current model.
-.option reltol=1e-3 method=trap
+.include $ROOT/benches/clock_marks.inc
 .tran {tclk / 100} {tstop} 0 {tclk / 40}
 .meas tran ivdd avg i(vvdd) from={tmeas} to={tstop}
 .meas tran ivref avg i(vvref) from={tmeas} to={tstop}
@@ -74,7 +72,7 @@ save v(clk) v(bs) v(xdut.dq) v(inp) v(inn) v(vref) v(vdd) v(xdut.x1p) v(xdut.x1n
 run
 set wr_singlescale
 set wr_vecnames
-wrdata adc_wave.txt v(clk) v(bs) v(inp)-v(inn) v(vref) v(vdd) v(xdut.dq)
+wrdata adc_wave.txt v(clk) v(bs) v(inp)-v(inn) v(vref) v(vdd) v(xdut.dq) v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 * the analysis ran above, so quit before batch mode runs the .tran line a second time
 quit
 .endc

@@ -48,6 +48,13 @@ def stepped_edges(time, clock, supply):
     return time[index + 1]
 
 
+def check_edges(path, time, clock, supply):
+    stepped = stepped_edges(time, clock, supply)
+    if len(stepped):
+        raise ValueError(f"{path}: {len(stepped)} rising clock edges crossed in one time step, "
+                         f"the first at {stepped[0] * 1e6:.4f} us")
+
+
 def falling_edges(time, clock, threshold):
     edges = crossings(time, clock, threshold, rising=False)
     if len(edges) == 0:
@@ -118,11 +125,19 @@ def level_readings(time, clock, bitstream, differential_input, reference, supply
     return bits, readings
 
 
-def dc_errors(time, clock, bitstream, differential_input, reference, supply, levels_expected=3):
+def checked_readings(time, clock, bitstream, differential_input, reference, supply, levels_expected=3):
     _, readings = level_readings(time, clock, bitstream, differential_input, reference, supply)
     if len(readings) != levels_expected:
         raise ValueError(f"expected {levels_expected} input levels with {WINDOW} samples each, found {len(readings)}")
+    return readings
+
+
+def dc_errors(time, clock, bitstream, differential_input, reference, supply, levels_expected=3):
+    readings = checked_readings(time, clock, bitstream, differential_input, reference, supply, levels_expected)
     return [(applied, reading, abs(reading - applied) * 100.0) for _, _, applied, reading in readings]
+
+
+COLUMNS = "time clk bs vin vref vdd dq x1 x2"
 
 
 def read_wave(path):
@@ -130,8 +145,8 @@ def read_wave(path):
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 7 or len(data) < 10:
-        raise ValueError(f"{path}: expected columns time clk bs vin vref vdd dq")
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS.split()) or len(data) < 10:
+        raise ValueError(f"{path}: expected columns {COLUMNS}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite values")
     return data.T
@@ -141,20 +156,35 @@ def supply_level(vdd):
     return float(np.median(vdd[len(vdd) // 2:]))
 
 
+def state_peaks(time, start, x1, x2):
+    """Largest differential x1 and x2 from the start of the first reading window to the end."""
+    after = np.asarray(time) >= start
+    if not np.any(after):
+        raise ValueError("no state samples after the first reading window starts")
+    return float(np.abs(x1[after]).max()), float(np.abs(x2[after]).max())
+
+
 def figures(path):
     """The adc bench's figures from its wave file, as (name, printed value) pairs."""
-    time, clock, bitstream, vin, vref, vdd, decision = read_wave(path)
+    time, clock, bitstream, vin, vref, vdd, decision, x1, x2 = read_wave(path)
     supply = supply_level(vdd)
-    results = dc_errors(time, clock, bitstream, vin, vref, supply)
+    check_edges(path, time, clock, supply)
+    readings = checked_readings(time, clock, bitstream, vin, vref, supply)
     settled = time[np.argmax(vdd >= 0.98 * supply)]
     delays = decision_times(time, clock, decision, supply, settled)
+    edges = falling_edges(time, clock, supply / 2)
+    x1_peak, x2_peak = state_peaks(time, edges[readings[0][0]], x1, x2)
     lines = []
-    for number, (applied, reading, error) in enumerate(results, 1):
+    errors = []
+    for number, (_, _, applied, reading) in enumerate(readings, 1):
+        errors.append(abs(reading - applied) * 100.0)
         lines.append((f"level{number}_applied", f"{applied:.5f}"))
         lines.append((f"level{number}_reading", f"{reading:.5f}"))
-        lines.append((f"level{number}_error_pct", f"{error:.4f}"))
-    lines.append(("dc_error_pct", f"{max(error for _, _, error in results):.4f}"))
+        lines.append((f"level{number}_error_pct", f"{errors[-1]:.4f}"))
+    lines.append(("dc_error_pct", f"{max(errors):.4f}"))
     lines.append(("decision_worst_ns", f"{delays.max() * 1e9:.3f}"))
+    lines.append(("x1_peak_v", f"{x1_peak:.4f}"))
+    lines.append(("x2_peak_v", f"{x2_peak:.4f}"))
     return lines
 
 

@@ -149,8 +149,9 @@ def run_deck(deck, mode, cards, folder):
 def measure(mode, out, models):
     """loop_ac on the kit's cards and loop_pulse with the gate current off, at typ, and their readings."""
     built = design()
-    k1, k2 = built["components"]["k1"], built["components"]["k2"]
-    theta = built["built"]["theta"]
+    name = "fast" if mode else "slow"
+    k1, k2 = built["components"]["k1"], built["components"]["k2"][name]
+    theta = built["built"][name]["theta"]
     period = PERIOD[mode]
     kit_models = gateoff.kit_root() / "libs.tech" / "ngspice" / "models"
     run_deck(AC_DECK, mode, kit_models, out / "loop_ac")
@@ -167,11 +168,12 @@ def measure(mode, out, models):
 
 def model_pulse(results, mode, built, length=PULSE_LENGTH):
     """The loop model's sampled response to one decision, for the taps that the blocks were measured with."""
-    blocks = ctloop.Blocks(**{name: results[name] for name in ctloop.FIT_FIELDS},
-                           edge=tuple(results["edge"]),
-                           tau=(0.0, 0.0, 0.0, 0.0, built["components"]["tau"]["fast" if mode else "slow"]))
-    rows = ctloop.pulse_rows(blocks, built["built"]["theta"], samples=length)
-    return np.append(built["built"]["fir"], built["built"]["kc"]) @ rows
+    name = "fast" if mode else "slow"
+    blocks = ctloop.Blocks(**{field: results[field] for field in ctloop.FIT_FIELDS},
+                           edge=tuple(results["edge"]), tau=(0.0, 0.0, 0.0, 0.0, built["components"]["tau"][name]))
+    taps_of_mode = built["built"][name]
+    rows = ctloop.pulse_rows(blocks, taps_of_mode["theta"], samples=length)
+    return np.append(taps_of_mode["fir"], taps_of_mode["kc"]) @ rows
 
 
 def main(argv=None):
@@ -183,8 +185,10 @@ def main(argv=None):
     built = design()
     data = {"generated_by": "python3 -m cupfir.blocks (make blocks); do not edit",
             "corner": "typ", "source": "schematic",
-            "measured_with": {"counts": built["built"]["counts"], "theta": built["built"]["theta"],
-                              "kc": built["built"]["kc"], "comp_units": built["components"]["comp_units"]},
+            "measured_with": {"counts": built["built"]["fast"]["counts"],
+                              "comp_units": built["components"]["comp_units"],
+                              **{name: {"theta": built["built"][name]["theta"], "kc": built["built"][name]["kc"]}
+                                 for name in ("fast", "slow")}},
             "modes": {}}
     worst = 0.0
     modes = ((1, "fast"), (0, "slow"))

@@ -210,7 +210,7 @@ def reproduce(models, out):
 
 
 def wave_readings(path):
-    time, clock, bs, vin, vref, vdd, _ = bitstream.read_wave(path)
+    time, clock, bs, vin, vref, vdd = bitstream.read_wave(path)[:6]
     bits, readings = bitstream.level_readings(time, clock, bs, vin, vref, bitstream.supply_level(vdd))
     return bits, {(start, end): (applied, reading) for start, end, applied, reading in readings}
 

@@ -51,16 +51,10 @@ def hann_figures(bits, signal_bin=SIGNAL_BIN, osr=OSR):
 
 def read_record(path, samples=SAMPLES):
     """The last decisions of a sine run, and the latest comparator decision in ns."""
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 9 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected finite columns time clk bs vin vref vdd dq x1 x2")
-    time, clock, stream, _, _, vdd, decision, _, _ = data.T
+    time, clock, stream, _, _, vdd, decision, _, _ = bitstream.read_wave(path)
     supply = bitstream.supply_level(vdd)
     settled = time[np.argmax(vdd >= 0.98 * supply)]
-    stepped = bitstream.stepped_edges(time, clock, supply)
-    if len(stepped):
-        raise ValueError(f"{path}: {len(stepped)} rising clock edges crossed in one time step, "
-                         f"the first at {stepped[0] * 1e6:.4f} us")
+    bitstream.check_edges(path, time, clock, supply)
     delays = bitstream.decision_times(time, clock, decision, supply, settled)
     bits = bitstream.sample_bits(time, clock, stream, supply)[1]
     if bits.size < samples + SETTLE:
@@ -117,7 +111,7 @@ def main(argv=None):
     bits, worst = read_record(args.wave)
     figures = hann_figures(bits)
     figures["decision_worst_ns"] = worst
-    design = json.loads(args.taps.read_text())["built"]
+    design = json.loads(args.taps.read_text())["built"]["fast" if args.mode else "slow"]
     blocks = taps.read_blocks(args.blocks)["fast" if args.mode else "slow"]
     ideal = hann_figures(ideal_bits(design))
     figures["ideal_sndr_db"] = ideal["sndr_db"]

@@ -32,8 +32,10 @@ R_MAX = 300e3
 UNIT_RESISTANCE = R_MAX  # largest unit the rule allows, so the capacitor banks stay smallest
 FIR_FLOOR = 1 / UNITS  # one unit resistor
 
-# R2 loads OTA1's output, so the compensation tap uses no more units than keep R2 above this.
-R2_MIN = 40e3
+# R2 loads OTA1's output, so the compensation tap uses no more units than keep R2 above this. With
+# the states scaled at the untrimmed corners 40 kOhm left two units, and int2 then stayed latched at
+# its common-mode rail for 12 cycles after reset in the fast-mode pulse run at typ (loop_pulse).
+R2_MIN = 30e3
 
 # Beyond 0.8 of full scale the SQNR falls steeply and the y peak grows, so the states are scaled there.
 LARGEST_INPUT = 0.8
@@ -179,35 +181,53 @@ def refit(counts, tau=0.0, duty=0.5):
             "residual": error, "step": largest_step(fir), "tau": tau, "duty": duty}
 
 
+def _aim(blocks, rows):
+    """The target less what the measured pulse showed beyond the model, so that the circuit meets it."""
+    error = np.zeros(rows)
+    measured = np.asarray(blocks.pulse_error, dtype=float)[:rows]
+    error[:measured.size] = measured
+    return _target(rows) - error
+
+
 def _joint_matrices(blocks, theta, duty):
     matrices = [ctloop.loop_matrix(blocks[mode], theta, duty) for mode in sorted(blocks)]
     rows = max(matrix.shape[0] for matrix in matrices)
-    return [np.vstack([matrix, np.zeros((rows - matrix.shape[0], 5))]) for matrix in matrices], rows
+    matrices = [np.vstack([matrix, np.zeros((rows - matrix.shape[0], 5))]) for matrix in matrices]
+    return matrices, [_aim(blocks[mode], rows) for mode in sorted(blocks)]
 
 
 def joint_residual(fir, kc, theta, blocks, duty=0.5):
     """Distance of every mode's measured loop from the target, for one tap set."""
-    matrices, rows = _joint_matrices(blocks, theta, duty)
+    matrices, aims = _joint_matrices(blocks, theta, duty)
     weights = np.append(np.asarray(fir, dtype=float), kc)
-    return np.linalg.norm(np.concatenate([_target(rows) - matrix @ weights for matrix in matrices]))
+    return np.linalg.norm(np.concatenate([aim - matrix @ weights for matrix, aim in zip(matrices, aims)]))
 
 
 def refit_measured(counts, blocks, duty=0.5):
-    """theta and kc that bring a quantised FIR set closest to the target in every mode at once.
+    """theta and kc that bring a quantised FIR set closest to the target in every mode given.
 
-    blocks holds each mode's loop as measured on transistors (cupfir.ctloop.Blocks). Both modes
-    share the resistors, so the residuals of both count.
+    blocks holds each mode's loop as measured on transistors (cupfir.ctloop.Blocks); with more than
+    one mode the residuals of all of them count, as for a set that the modes share.
     """
     fir = np.asarray(counts, dtype=float) / UNITS
 
     def misfit(theta):
-        matrices, rows = _joint_matrices(blocks, theta, duty)
-        return _best_kc(np.concatenate([_target(rows) - matrix[:, :4] @ fir for matrix in matrices]),
+        matrices, aims = _joint_matrices(blocks, theta, duty)
+        return _best_kc(np.concatenate([aim - matrix[:, :4] @ fir for matrix, aim in zip(matrices, aims)]),
                         np.concatenate([matrix[:, 4] for matrix in matrices]))
 
     theta, kc, error = _best_theta(misfit, np.arange(0.1, 1.2, 0.05), 1e-9)
     return {"counts": [int(count) for count in counts], "fir": fir, "theta": theta, "kc": kc,
             "residual": error, "step": largest_step(fir), "duty": duty, "measured": True}
+
+
+def refit_modes(counts, blocks, duty=0.5):
+    """theta and kc of each mode, refitted to that mode's measured loop alone.
+
+    A switch shorts one segment of Rz and one of R2 in slow mode, so the modes need not share a
+    set. One joint set left the fast mode 0.5 to 1.8 dB below its target loop.
+    """
+    return {mode: refit_measured(counts, {mode: blocks[mode]}, duty) for mode in PERIOD}
 
 
 def quantised_design():
@@ -273,35 +293,60 @@ def _resistor(resistance):
     return (UNIT_WIDTH, length) if length >= SHORT_SEGMENT else short_resistor(resistance)
 
 
+def mode_segment(resistance, width):
+    """Length of the single segment that the mode switch shorts."""
+    length = (resistance - 2 * CONTACT / width) * (width + WIDTH_GROWTH) / SHEET
+    if length < SHORT_SEGMENT:
+        raise ValueError(f"a mode segment of {resistance:.4g} ohm is shorter than {SHORT_SEGMENT:.3g} m "
+                         f"at {width:.3g} m wide")
+    return length
+
+
+def switched_resistor(name, values):
+    """Eight segments for the slow-mode value and one more that is shorted in slow mode."""
+    step = values["fast"] - values["slow"]
+    if step <= 0.0:
+        raise ValueError(f"{name} is {values['fast']:.6g} ohm in fast mode and {values['slow']:.6g} in slow "
+                         "mode; the netlist shorts its mode segment in slow mode, so fast must be larger")
+    width, length = _resistor(values["slow"])
+    for steps in range(int(round(width / UNIT_WIDTH)), 41):
+        try:
+            return width, length, steps * UNIT_WIDTH, mode_segment(step, steps * UNIT_WIDTH)
+        except ValueError:
+            continue
+    raise ValueError(f"no width builds the {step:.4g} ohm mode segment of {name}")
+
+
 def components(built):
     unit_length, tau = unit_settling()
     taus = {mode: tau / PERIOD[mode] for mode in PERIOD}
 
     phases = 2 * np.pi * np.arange(PHASES) / PHASES
-    x1_peak, y_peak = state_peaks(built, LARGEST_INPUT, STATE_GAINS, phases, SAMPLES, taus["fast"])
+    peaks = [state_peaks(built[mode], LARGEST_INPUT, STATE_GAINS, phases, SAMPLES, taus[mode]) for mode in PERIOD]
+    x1_peak, y_peak = max(peak[0] for peak in peaks), max(peak[1] for peak in peaks)
     k1 = STATE_LIMIT / (FULL_SCALE * x1_peak)
     rin = UNIT_RESISTANCE / UNITS
     capacitance = PERIOD["fast"] / (k1 * rin)
 
     # C2 = C1 at equal trim code, so k2 = k1 Rin / R2 = n_c / (10 kc)
-    kc = built["kc"]
-    comp_units = min(math.floor(STATE_LIMIT * UNITS * kc / (FULL_SCALE * k1 * y_peak)),
-                     math.floor(kc * k1 * UNIT_RESISTANCE / R2_MIN))
+    kc = {mode: built[mode]["kc"] for mode in PERIOD}
+    comp_units = min(min(math.floor(STATE_LIMIT * UNITS * kc[mode] / (FULL_SCALE * k1 * y_peak)),
+                         math.floor(kc[mode] * k1 * UNIT_RESISTANCE / R2_MIN)) for mode in PERIOD)
     if comp_units < 1:
         raise ValueError("int2 cannot be scaled with a single compensation unit")
-    k2 = comp_units / (UNITS * kc)
-    r2 = kc * k1 * UNIT_RESISTANCE / comp_units
-    rz = built["theta"] * PERIOD["fast"] / capacitance
+    k2 = {mode: comp_units / (UNITS * kc[mode]) for mode in PERIOD}
+    r2 = {mode: kc[mode] * k1 * UNIT_RESISTANCE / comp_units for mode in PERIOD}
+    rz = {mode: built[mode]["theta"] * PERIOD["fast"] / capacitance for mode in PERIOD}
 
     # SEGMENTS
     rin_width = UNITS * UNIT_WIDTH
     rin_length = unit_length * (rin_width + WIDTH_GROWTH) / (UNITS * (UNIT_WIDTH + WIDTH_GROWTH))
-    r2_width, r2_length = _resistor(r2)
-    rz_width, rz_length = _resistor(rz)
+    r2_width, r2_length, r2_mode_width, r2_mode_length = switched_resistor("R2", r2)
+    rz_width, rz_length, rz_mode_width, rz_mode_length = switched_resistor("Rz", rz)
     cu_side = square_capacitor(capacitance / BANK_UNITS["fast"])
 
-    resistors = {"unit": UNIT_RESISTANCE, "rin": rin, "r2": r2, "rz": rz,
-                 "comp_tap": UNIT_RESISTANCE / comp_units}
+    resistors = {"unit": UNIT_RESISTANCE, "rin": rin, "r2_fast": r2["fast"], "r2_slow": r2["slow"],
+                 "rz_fast": rz["fast"], "rz_slow": rz["slow"], "comp_tap": UNIT_RESISTANCE / comp_units}
     for name, value in resistors.items():
         if value > R_MAX * (1 + 1e-12):
             raise ValueError(f"{name} is {value:.4g} ohm, above {R_MAX:.4g}")
@@ -310,11 +355,13 @@ def components(built):
         "capacitance_slow": capacitance * BANK_UNITS["slow"] / BANK_UNITS["fast"],
         "unit_capacitance": capacitance / BANK_UNITS["fast"],
         "k1": k1, "k2": k2, "comp_units": comp_units, "tau_seconds": tau, "tau": taus,
-        "x1_peak_volts": FULL_SCALE * k1 * x1_peak, "y_peak_volts": FULL_SCALE * k1 * k2 * y_peak,
+        "x1_peak_volts": FULL_SCALE * k1 * x1_peak, "y_peak_volts": FULL_SCALE * k1 * min(k2.values()) * y_peak,
         "params": {"unit_seg_w": UNIT_WIDTH, "unit_seg_l": unit_length,
                    "rin_seg_w": rin_width, "rin_seg_l": rin_length,
                    "r2_seg_w": r2_width, "r2_seg_l": r2_length,
+                   "r2_mode_w": r2_mode_width, "r2_mode_l": r2_mode_length,
                    "rz_seg_w": rz_width, "rz_seg_l": rz_length,
+                   "rz_mode_w": rz_mode_width, "rz_mode_l": rz_mode_length,
                    "cu_w": cu_side, "cu_l": cu_side},
     }
 
@@ -354,11 +401,13 @@ def average_sqnr(design, amplitude=0.5, duty=0.5, tau=0.0, gain=1.0, samples=SAM
 
 # MEASURED BLOCKS
 
-def read_blocks(path):
+def read_blocks(path, pulse_error=True):
     """Each mode's loop as measured at typ (make blocks), with the units' own settling on the kc tap.
 
     int1 is measured from the input pins through Rin, whose segments settle as the FIR units do, so
-    only the kc tap, which int2 is not measured through, carries the unit's settling here.
+    only the kc tap, which int2 is not measured through, carries the unit's settling here. With
+    pulse_error the file must also hold the model's pulse for the measured taps, and the difference
+    of the two numerators goes into the blocks for the refit to aim off.
     """
     data = json.loads(Path(path).read_text())
     tau = unit_settling()[1]
@@ -368,8 +417,16 @@ def read_blocks(path):
             raise ValueError(f"{path}: no measured blocks for {mode} mode")
         measured = data["modes"][mode]
         fields = {name: float(measured[name]) for name in ctloop.FIT_FIELDS}
+        error = ()
+        if pulse_error:
+            if "pulse_model" not in measured:
+                raise ValueError(f"{path}: {mode} mode has no pulse_model to compare the pulse with")
+            # Only the lags that the taps reach: later terms are the OTAs' leak, which the numerator
+            # over an exact double pole leaves out.
+            difference = np.subtract(measured["pulse"], measured["pulse_model"])
+            error = tuple(np.convolve(difference, [1.0, -2.0, 1.0])[:ctloop.HISTORY + 1])
         blocks[mode] = ctloop.Blocks(**fields, edge=tuple(float(edge) for edge in measured["edge"]),
-                                     tau=(0.0, 0.0, 0.0, 0.0, tau / PERIOD[mode]))
+                                     tau=(0.0, 0.0, 0.0, 0.0, tau / PERIOD[mode]), pulse_error=error)
     return blocks
 
 
@@ -383,18 +440,18 @@ def measured_sqnr(design, blocks, amplitude=0.5, duty=0.5, samples=SAMPLES, phas
 def design(blocks=None):
     exact = exact_design()
 
-    # Counts are chosen on the ideal loop. theta and kc are then refitted: with each mode's blocks as
-    # measured where they are given, or else with the fast mode's tap settling and the latest falling
+    # Counts are chosen on the ideal loop. theta and kc are then refitted for each mode: to its
+    # blocks as measured where they are given, or else to its own tap settling at the latest falling
     # edge, because a late edge costs far more SQNR than an early one.
     quantised = quantised_design()
     tau = unit_settling()[1]
-    ideal = refit(quantised["counts"], tau / PERIOD["fast"], max(DUTIES))
-    built = ideal if blocks is None else refit_measured(quantised["counts"], blocks)
+    ideal = {mode: refit(quantised["counts"], tau / PERIOD[mode], max(DUTIES)) for mode in PERIOD}
+    built = ideal if blocks is None else refit_modes(quantised["counts"], blocks)
     parts = components(built)
 
     figures = {"exact": average_sqnr(exact)}
     for mode, duty in itertools.product(PERIOD, DUTIES):
-        figures[f"{mode}_duty_{round(duty * 100)}"] = average_sqnr(built, duty=duty, tau=parts["tau"][mode])
+        figures[f"{mode}_duty_{round(duty * 100)}"] = average_sqnr(built[mode], duty=duty, tau=parts["tau"][mode])
     figures["textbook"] = textbook_sqnr(0.5)
     return {"exact": exact, "quantised": quantised, "ideal": ideal, "built": built, "components": parts,
             "sqnr_db": figures}
@@ -414,19 +471,21 @@ def _plain(value):
 
 def spice_text(result):
     parts = result["components"]
-    quantised = result["built"]
+    built = result["built"]
     params = " ".join(f"{name}={value:.6e}" for name, value in parts["params"].items())
     resistors = parts["resistors"]
     lines = [
         "* Generated by python3 -m cupfir.taps, do not edit",
         f".param {params}",
-        f"* R_u = {resistors['unit']:.6g} ohm, Rin = {resistors['rin']:.6g} ohm, "
-        f"R2 = {resistors['r2']:.6g} ohm, Rz = {resistors['rz']:.6g} ohm",
-        f"* C (fast, code 3) = {parts['capacitance_fast']:.6g} F, Cu = {parts['unit_capacitance']:.6g} F",
-        f"* theta = {quantised['theta']:.6f}, kc = {quantised['kc']:.6f}, "
-        f"n = {' '.join(str(count) for count in quantised['counts'])}, n_c = {parts['comp_units']}",
-        f"* k1 = {parts['k1']:.6f}, k2 = {parts['k2']:.6f}",
+        f"* R_u = {resistors['unit']:.6g} ohm, Rin = {resistors['rin']:.6g} ohm, n = "
+        f"{' '.join(str(count) for count in built['fast']['counts'])}, n_c = {parts['comp_units']}",
+        f"* C (fast, code 3) = {parts['capacitance_fast']:.6g} F, Cu = {parts['unit_capacitance']:.6g} F, "
+        f"k1 = {parts['k1']:.6f}",
     ]
+    for mode in PERIOD:
+        lines.append(f"* {mode}: theta = {built[mode]['theta']:.6f}, kc = {built[mode]['kc']:.6f}, "
+                     f"R2 = {resistors['r2_' + mode]:.6g} ohm, Rz = {resistors['rz_' + mode]:.6g} ohm, "
+                     f"k2 = {parts['k2'][mode]:.6f}")
     return "\n".join(lines) + "\n"
 
 
@@ -443,7 +502,7 @@ def main(argv=None):
     if arguments.measured_figures:
         if blocks is None:
             raise SystemExit("error: --measured-figures needs --blocks")
-        result["measured_sqnr_db"] = {mode: measured_sqnr(result["built"], blocks[mode]) for mode in PERIOD}
+        result["measured_sqnr_db"] = {mode: measured_sqnr(result["built"][mode], blocks[mode]) for mode in PERIOD}
         print(" ".join(f"{mode} {value:.2f} dB" for mode, value in result["measured_sqnr_db"].items()))
     for path in (arguments.spice, arguments.json):
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -21,6 +21,8 @@ def waveform(levels, cycles, period=1e-7, supply=1.2, points=40):
     cycle = (time // period).astype(int)
     phase = (time % period) / period
     clock = np.where(phase < 0.5, supply, 0.0)
+    # the rising edge takes two time steps, as a resolved ramp does
+    clock[np.arange(time.size) % points == 0] = supply / 2
     # bs changes 5% of a period after the rising edge
     launched = np.where(phase >= 0.05, cycle, cycle - 1)
     bs = np.where(bits[np.clip(launched, 0, None)] > 0, supply, 0.0)
@@ -81,14 +83,20 @@ def test_stepped_input_gives_each_level():
         assert error < 1.5
 
 
+def write_wave(path, time, clock, bs, vin, vref, supply, x1=None, x2=None):
+    zero = np.zeros_like(time)
+    columns = [time, clock, bs, vin, vref, np.full_like(time, supply), bs,
+               zero if x1 is None else x1, zero if x2 is None else x2]
+    np.savetxt(path, np.column_stack(columns), header=bitstream.COLUMNS, comments="")
+    return path
+
+
 def test_worst_level_is_reported_in_either_order(capsys, tmp_path):
     for levels in ([0.25, -0.5, 0.7], [0.7, -0.5, 0.25]):
         time, clock, bs, vin, vref, supply = waveform(levels, 200)
         # an offset on one level only makes it the worst
         vin = vin + np.where(np.isclose(vin, 0.7 * 0.8), 0.02 * 0.8, 0.0)
-        path = tmp_path / "wave.txt"
-        np.savetxt(path, np.column_stack([time, clock, bs, vin, vref, np.full_like(time, supply), bs]),
-                   header="time clk bs vin vref vdd dq", comments="")
+        path = write_wave(tmp_path / "wave.txt", time, clock, bs, vin, vref, supply)
         bitstream.main([str(path)])
         lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert 1.5 < float(lines["dc_error_pct"]) < 3.5
@@ -98,7 +106,7 @@ def test_missing_or_garbled_wave_fails(tmp_path):
     with pytest.raises(ValueError):
         bitstream.read_wave(tmp_path / "absent.txt")
     path = tmp_path / "nan.txt"
-    path.write_text("time clk bs vin vref vdd dq\n" + "0 nan 0 0 0.8 1.2 0\n" * 20)
+    path.write_text(bitstream.COLUMNS + "\n" + "0 nan 0 0 0.8 1.2 0 0 0\n" * 20)
     with pytest.raises(ValueError):
         bitstream.read_wave(path)
     time, clock, bs, vin, vref, supply = waveform([0.3, -0.3], 200)
@@ -106,11 +114,33 @@ def test_missing_or_garbled_wave_fails(tmp_path):
         bitstream.dc_errors(time, clock, bs, vin, vref, supply)
 
 
-def test_wave_without_the_decision_column_fails(tmp_path):
-    path = tmp_path / "six.txt"
-    path.write_text("time clk bs vin vref vdd\n" + "0 0 0 0 0.8 1.2\n" * 20)
-    with pytest.raises(ValueError, match="dq"):
+def test_wave_without_the_state_columns_fails(tmp_path):
+    path = tmp_path / "seven.txt"
+    path.write_text("time clk bs vin vref vdd dq\n" + "0 0 0 0 0.8 1.2 0\n" * 20)
+    with pytest.raises(ValueError, match="dq x1 x2"):
         bitstream.read_wave(path)
+
+
+def test_state_peaks_from_the_first_window_on(tmp_path):
+    time, clock, bs, vin, vref, supply = waveform([0.25, -0.5, 0.7], 200)
+    period = 1e-7
+    # a start-up excursion before the first window, then known peaks of either sign
+    x1 = np.where(time < 20 * period, 0.9, 0.0)
+    x1[np.argmin(np.abs(time - 450 * period))] = -0.31
+    x2 = np.zeros_like(time)
+    x2[np.argmin(np.abs(time - 150 * period))] = 0.12
+    x2[np.argmin(np.abs(time - 520 * period))] = -0.05
+    figures = dict(bitstream.figures(write_wave(tmp_path / "wave.txt", time, clock, bs, vin, vref, supply, x1, x2)))
+    assert float(figures["x1_peak_v"]) == pytest.approx(0.31)
+    assert float(figures["x2_peak_v"]) == pytest.approx(0.12)
+
+
+def test_a_stepped_clock_edge_fails_the_reading(tmp_path):
+    time, clock, bs, vin, vref, supply = waveform([0.25, -0.5, 0.7], 200)
+    edge = 300 * 40
+    clock[edge] = supply
+    with pytest.raises(ValueError, match="one time step"):
+        bitstream.figures(write_wave(tmp_path / "wave.txt", time, clock, bs, vin, vref, supply))
 
 
 def test_decision_time_known_answer():

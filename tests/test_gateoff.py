@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cupfir import gateoff
-from test_bitstream import waveform
+from test_bitstream import waveform, write_wave
 
 CARD = """.model sg13g2_lv_nmos_psp psp103va type = +1
 + swgeo         =  1.0                         swigate       =  1.0                         swimpact      =  1.0
@@ -124,11 +124,6 @@ def test_comparator_stimulus_steps_once_a_cycle():
     assert 0.2e-3 * 0.999 <= np.abs(difference).min() and np.abs(difference).max() <= 10e-3 * 1.001
     assert (difference > 0).any() and (difference < 0).any()
     assert float(points[1][0]) == pytest.approx(0.75e-7)
-
-
-def write_wave(path, time, clock, bs, vin, vref, supply):
-    columns = [time, clock, bs, vin, vref, np.full_like(time, supply), bs]
-    np.savetxt(path, np.column_stack(columns), header="time clk bs vin vref vdd dq", comments="")
 
 
 def test_equal_runs_agree(tmp_path):

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 from pathlib import Path
@@ -40,7 +41,7 @@ def test_swapped_tap_order_fails(result):
     with pytest.raises(ValueError, match="increasing order"):
         taps.loop_matrix(swapped, 0.4)
 
-    built = result["built"]
+    built = result["built"]["fast"]
     fir = list(built["fir"])
     fir[2], fir[3] = fir[3], fir[2]
     with pytest.raises(ValueError, match="miss the target"):
@@ -90,8 +91,11 @@ def test_every_dac_resistor_at_most_300k(result):
     unit = built(params["unit_seg_w"], params["unit_seg_l"])
     assert unit == pytest.approx(parts["resistors"]["unit"], rel=1e-9)
     assert built(params["rin_seg_w"], params["rin_seg_l"]) * taps.UNITS == pytest.approx(unit, rel=1e-9)
-    assert built(params["r2_seg_w"], params["r2_seg_l"]) == pytest.approx(parts["resistors"]["r2"], rel=1e-9)
-    assert built(params["rz_seg_w"], params["rz_seg_l"]) == pytest.approx(parts["resistors"]["rz"], rel=1e-9)
+    for name in ("r2", "rz"):
+        slow = built(params[f"{name}_seg_w"], params[f"{name}_seg_l"])
+        step = built(params[f"{name}_mode_w"], params[f"{name}_mode_l"]) / taps.SEGMENTS
+        assert slow == pytest.approx(parts["resistors"][f"{name}_slow"], rel=1e-9), name
+        assert slow + step == pytest.approx(parts["resistors"][f"{name}_fast"], rel=1e-9), name
     assert min(params.values()) >= 0.5e-6
 
 
@@ -101,10 +105,10 @@ def test_spice_output_lists_the_parameters(result):
     names = re.findall(r"(\w+)=", text[1])
     assert text[1].startswith(".param")
     assert names == ["unit_seg_w", "unit_seg_l", "rin_seg_w", "rin_seg_l", "r2_seg_w", "r2_seg_l",
-                     "rz_seg_w", "rz_seg_l", "cu_w", "cu_l"]
+                     "r2_mode_w", "r2_mode_l", "rz_seg_w", "rz_seg_l", "rz_mode_w", "rz_mode_l", "cu_w", "cu_l"]
 
 
-def _instances(name, pattern):
+def instances(name, pattern):
     path = ROOT / "spice" / name
     if not path.is_file():
         pytest.fail(f"spice/{name} is missing, so its unit counts cannot be checked against the taps")
@@ -117,17 +121,11 @@ def _instances(name, pattern):
 
 
 def test_fir_dac_holds_the_chosen_counts(result):
-    found = _instances("fir_dac.spice", r"xf([0-3])_(\d+)([pn])\s")
-    for tap, count in enumerate(result["built"]["counts"]):
+    found = instances("fir_dac.spice", r"xf([0-3])_(\d+)([pn])\s")
+    for tap, count in enumerate(result["built"]["fast"]["counts"]):
         for side in "pn":
             assert found.get((str(tap), side)) == set(range(1, count + 1)), f"f{tap} side {side}"
     assert len(found) == 8
-
-
-def test_comp_dac_holds_the_chosen_count(result):
-    found = _instances("comp_dac.spice", r"xkc()_(\d+)([pn])\s")
-    for side in "pn":
-        assert found.get(("", side)) == set(range(1, result["components"]["comp_units"] + 1)), side
 
 
 # IDEAL MODEL
@@ -202,10 +200,11 @@ def test_sqnr_below_textbook_bound(result):
 
 
 def test_scaled_states_within_limit(result):
-    built, parts = result["built"], result["components"]
-    for gain in taps.STATE_GAINS:
+    parts = result["components"]
+    for mode, gain in itertools.product(taps.PERIOD, taps.STATE_GAINS):
+        built = result["built"][mode]
         for phase in (0.4, 2.0):
             x1, y = loopsim.simulate(built["fir"], built["kc"], built["theta"], taps.LARGEST_INPUT, 47,
-                                     2 ** 14, gain=gain, tau=parts["tau"]["fast"], phase=phase)[1:]
+                                     2 ** 14, gain=gain, tau=parts["tau"][mode], phase=phase)[1:]
             assert taps.FULL_SCALE * parts["k1"] * x1 <= 0.6
-            assert taps.FULL_SCALE * parts["k1"] * parts["k2"] * y <= 0.6
+            assert taps.FULL_SCALE * parts["k1"] * parts["k2"][mode] * y <= 0.6
