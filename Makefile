@@ -3,6 +3,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIGS = $(wildcard signoff/*.toml)
+JOBS ?= $(shell nproc)
 
 # Which adc runs the kit's model stops changes with any change of the circuit, typ included, so the
 # stand-in covers all six and the rows that they judge stand pending under 'tool:'.
@@ -68,12 +69,13 @@ unit:
 
 signoff: build
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config"; $(SIGNOFF_NICE) signoff run $$config || exit 1; done
+		echo "signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
-# The slow-corner run with the gate current off is the longest of CI, so signoff runs beside the
-# four stand-ins at a lower priority and fills the cores that they leave.
+# Signoff and the stand-ins each run a transient per corner and mode. They run one after the
+# other, because on two cores a run that shares its core passes signoff's bench time-out.
 test: unit
-	$(MAKE) --no-print-directory -j $(words signoff $(GATEOFF_RUNS)) signoff gateoff SIGNOFF_NICE="nice -n 10"
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory -j $(JOBS) gateoff
 
 clean:
 	rm -rf build

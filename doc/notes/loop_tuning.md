@@ -215,3 +215,43 @@ the cell is not traced here. In loop units (x2 over 0.8 V times k1 k2, 19.4 mV) 
 0.05 at the fast corner. The ideal loop with a quantiser that leans by that much to the other
 decision gives 70.0 and 70.1 dB against 69.75 dB without it (averaged as above; a scratch copy of the
 loop of cupfir.loopfit), so the memory does not explain a loss, but it belongs in the model.
+
+## One set of theta and kc for each mode
+
+The joint refit above left the fast-mode loop below its target, because OTA2 is a larger share of
+the shorter period. Refitted one mode at a time on the blocks of the loop-tuning landing, the fast
+mode wanted theta 0.439 and kc 2.41 and the slow mode theta 0.387 and kc 2.36, with residuals of
+0.020 and 0.014 against 0.245 for the joint fit. theta differs by 12% and kc by 2%.
+
+- Rz carries a ninth segment at its bank end, and R2 one more at its x1 end. An NMOS switch from an
+  inverter on mode shorts each of them in slow mode, so the fast mode gets the larger value of both.
+  kc scales with R2 against the compensation tap, while int2's own gain does not matter to a
+  one-bit quantiser.
+- The tap script refits each mode to its own measured loop (`cupfir.taps.refit_modes`) and builds
+  the slow value from eight segments and the difference from the mode segment.
+- The loop model from loop_ac predicts the pulse run within about 0.06, and the refit now aims off
+  that difference. The numerator of the measured pulse less the model's, at lags 1 to 4 and for the
+  taps that the blocks were measured with, is taken off the target before the solve.
+
+The states are now scaled at the untrimmed extremes of the RC product (gains of 0.81 and 1.25,
+review R3.2), which made C1 and C2 1.34 times larger. With R2 kept above 40 kOhm the
+compensation tap then fell to two units, and in the fast-mode pulse run int2 stayed latched with both
+outputs near 0 V for 12 cycles after reset (its common-mode loop, review R3.3), so the pulse read
+0.74 where 2.0 was due. R2 may now go down to 30 kOhm, which keeps three units (R2 34.3 kOhm in fast
+mode, 33.4 kOhm in slow mode).
+
+`make blocks` and `make build` were run in turn at typ, schematic. Each row is the pulse run's
+numerator for the taps of the build before it.
+
+| Build | fast theta, kc | slow theta, kc | fast numerator | slow numerator |
+|---|---|---|---|---|
+| first per-mode refit | 0.438, 2.406 | 0.379, 2.363 | 2.006, -1.059, 0.030 | 2.008, -1.038, 0.012 |
+| second | 0.438, 2.421 | 0.379, 2.371 | 2.016, -1.065, 0.026 | 2.016, -1.045, 0.011 |
+| aimed off the pulse error | 0.424, 2.434 | 0.371, 2.370 | 1.996, -1.020, -0.003 | 1.996, -1.012, -0.005 |
+| R2 switch widened to 48 um | 0.422, 2.436 | 0.370, 2.371 | 1.992, -1.011, -0.008 | 1.994, -1.007, -0.006 |
+
+The last build holds theta 0.4217 and 0.3702, kc 2.436 and 2.371. Both numerators are within 0.02 of
+2 and -1. The pooled estimator of the tap script (eight bins, two phases, 2^15 samples) cannot
+resolve the remaining difference: run as loops, the pulse numerators of the last row give 69.50 dB
+(fast) and 69.78 dB (slow) against 70.11 and 69.59 dB for the target numerator with the same theta
+in the input path, and the row before gave 69.65 against 69.78 dB and 69.65 against 69.90 dB.
