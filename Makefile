@@ -9,7 +9,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory clean
+.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory noise crossings clean
 .DELETE_ON_ERROR:
 
 all: demo
@@ -59,6 +59,39 @@ build/comp_memory/%/figures.txt: $(NETLISTS) benches/comp_memory.sp spice/delay_
 
 comp-memory: $(MEMORY_RUNS:%=build/comp_memory/%/figures.txt)
 	@cat $^
+
+# INT1 NOISE, OUTSIDE CI
+# signoff run skips a bench that no row uses, so the noise estimate is run through signoff sim.
+build/noise_estimate/table.md: $(NETLISTS) build/taps.spice benches/int1_noise.sp benches/int1_servo.inc spice/*.spice cupfir/noise.py
+	signoff sim signoff/cupfir.toml int1_noise --corner typ,slow,fast --at mode=0,1 -j 2 --out $(@D) \
+		> $(@D).txt 2>&1; status=$$?; cat $(@D).txt; test $$status -eq 0 && ! grep -q "ERROR" $(@D).txt
+	@cp $(@D)/spec/table.md $@
+
+noise: build/noise_estimate/table.md
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at each crossing of the ranges, two runs at a time with one core
+# each. A run that fails is kept in its log and fails the target after all have run.
+CROSSINGS = cold_slow hot_fast_low_supply slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES = int1_loop int2_loop comp_delay fir_taps int1_psrr int1_noise
+CROSSING_MODES = int1_loop int2_loop int1_psrr int1_noise
+CROSSING_LOGS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.txt))
+crossing_corner = $(firstword $(subst /, ,$*))
+crossing_bench = $(lastword $(subst /, ,$*))
+
+build/crossings/%.txt: $(NETLISTS) build/taps.spice crossings/crossings.toml signoff/cupfir.toml
+	@mkdir -p $(@D)
+	signoff sim crossings/crossings.toml $(crossing_bench) --corner $(crossing_corner) -j 1 \
+		$(if $(filter $(crossing_bench),$(CROSSING_MODES)),--at mode=0$(comma)1) \
+		--out build/crossings/$* > $@.part 2>&1 || echo "exit status $$?" >> $@.part
+	@mv $@.part $@
+
+comma = ,
+
+crossings: build
+	@$(MAKE) --no-print-directory -k -j 2 $(CROSSING_LOGS)
+	@for log in $(CROSSING_LOGS); do echo "== $$log"; cat $$log; done
+	@! grep -l "exit status\|ERROR" $(CROSSING_LOGS)
 
 demo: build
 	signoff sim signoff/cupfir.toml adc --corner typ

@@ -40,6 +40,7 @@ marked otherwise. The run that made each figure is named in the last column.
 | fir_tap_ratio | at most 2 % | worst: fast, 20 mismatch samples a corner | | 0.93 % | schematic, fir_taps |
 | int1_psrr | at least 55 dB | worst: slow, 20 mismatch samples a corner | slow | 65.4 dB | schematic, int1_psrr |
 | offset_sigma (stretch) | at most 3 mV | typ, 20 mismatch samples | fast | 0.80 mV | schematic, offset |
+| comp_offset (project, stretch) | none | worst: fast, 20 mismatch samples a corner | 12.8 MHz clock | sigma 6.65 mV, memory 0.84 to 1.08 mV | schematic, comp_offset by signoff sim, not yet from the CI job |
 | decimator rows | | | | not built yet | |
 
 Every figure comes from the CI job in a clean clone: `signoff run signoff/cupfir.toml`, and
@@ -71,10 +72,13 @@ slow mode ngspice steps over some clock edges, which made its slow-mode record r
 loops fitted to those runs are within 0.7 dB of the target loop. No record on the mended deck is
 made yet.
 
-The first integrator's input-referred noise was estimated once with .noise at typ, in a testbench
-that is not in the repository yet: 5.8e-10 V^2 in the 25 kHz band (slow mode) and 6.6e-10 V^2 in the
-100 kHz band (fast mode), from 10 Hz. These are estimates from .noise; ngspice has no periodic noise
-analysis, and transistors are silent in its transients.
+The first integrator's input-referred noise comes from the int1_noise testbench (`make noise`,
+schematic, without mismatch), integrated from 10 Hz to the band edge: 5.9e-10 V^2 (slow mode) and
+6.8e-10 V^2 (fast mode) at typ, and 1.05e-9 V^2 at worst (fast corner, fast mode). These are
+estimates from .noise, because ngspice has no periodic noise analysis and transistors are silent in
+its transients. The rppd resistors carry 7 to 36% of it and OTA1 nearly all the rest. The figures of
+every corner and mode are in the noise notes in doc/notes. signoff run skips this bench, as no row
+uses it.
 
 The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 43 minutes of wall time, over the
 30 minutes that we aim at. The six runs of `make gateoff` start together with `signoff run`, which
@@ -100,6 +104,8 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make blocks` | measures int1, int2 and the tap edges at typ in both modes (loop_ac, loop_pulse) and rewrites cupfir/measured_blocks.json, to which the tap script refits theta and kc |
 | `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about three and a half hours a run |
 | `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
+| `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
+| `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
