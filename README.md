@@ -48,6 +48,10 @@ Every figure comes from the CI job in a clean clone: `signoff run signoff/cupfir
 devices; no block is drawn yet, so nothing is extracted. Worst means the
 worst of the three corners and of the modes named. The mismatch rows draw fixed seeds.
 
+At the crossings of the ranges (`make crossings`, outside CI, schematic) every block works and every
+row but int1_psrr holds. int1_psrr reads 48.5 dB (slow mode) and 52.9 dB (fast mode) at ff, 1.08 V,
+125 C, where OTA1's input pair runs out of drain voltage. The crossings notes in doc hold the table.
+
 The adc transient stops with "timestep too small" on the kit's model cards in some runs, while the
 StrongARM regenerates, and which runs it stops moves with any change of the circuit (typ in slow mode
 among them now). The cause is the kit's PSP gate-current model (swigate = 1),
@@ -105,7 +109,7 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about three and a half hours a run |
 | `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
 | `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
-| `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
+| `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (crossings notes in doc) |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
