@@ -69,23 +69,29 @@ row with no limit, so it gates nothing. The memory of each sample is printed bes
 
 These are schematic figures from `signoff sim signoff/cupfir.toml comp_offset`, on the kit's cards
 at gear and reltol 1e-4, which signoff sets for every bench. The 60 runs of the row took 8.1
-CPU-minutes (6.8 s at typ to 9.1 s at fast a run, models loaded each time). None stopped, since
+CPU-minutes (6.8 s at typ to 9.1 s at fast a run, models loaded each time), which CI's CPU time
+gains. None stopped, since
 40 decisions are far below the 473 after which the comparator alone first stopped at the slow
 corner.
 
-Offset is referred to the input of the loop through both integrators, so its sigma matters to the
-model, not to DC tracking. At typ and fast the nominal figures agree with comp_memory within its
+The comparator's offset reaches the loop input divided by the gain of both integrators, so its sigma
+matters to the model, not to DC tracking. At typ and fast the nominal figures agree with comp_memory within its
 0.05 mV steps.
 
 ### Memory at the slow corner depends on the integration
 
 At the slow corner comp_memory reads a memory of 0.025 to 0.050 mV, where comp_offset reads 0.33
 mV. comp_memory runs at the trapezoidal rule and reltol 1e-3, the settings of the adc bench. The
-same comp_offset deck at the trapezoidal rule and reltol 1e-3 read 6.31 mV at the slow corner. At
-gear with reltol 1e-5 it read 0.33 mV (slow) and 0.58 mV (typ), and at gear 1e-4 with a largest
-step of T/400 it read 0.31 mV and 0.59 mV. The memory is therefore 0.3 mV at the slow corner, and
-any figure near balance from a run at the trapezoidal rule and 1e-3 is suspect there, including
-the decisions of the adc runs. These checks ran on scratch copies of the deck, without mismatch.
+comp_memory deck itself at gear and reltol 1e-4 reads 0.35 mV (slow corner, fast mode), and the
+comp_offset deck at the trapezoidal rule and reltol 1e-3 reads 6.31 mV. At gear with reltol 1e-5
+comp_offset reads 0.33 mV (slow) and 0.58 mV (typ), and at gear 1e-4 with a largest step of T/400
+0.31 mV and 0.59 mV. The memory is therefore about 0.3 mV at the slow corner, and a decision near
+balance from a run at the trapezoidal rule and 1e-3 is suspect there, including those of the adc
+runs. These checks ran on scratch copies of the decks through signoff sim, without mismatch.
+
+With the slow-mode clock (3.2 MHz) the nominal figures move by less than 0.01 mV (offset 0.11, 0.01
+and 0.29 mV, memory 0.60, 0.32 and 0.98 mV at typ, slow and fast), so the row runs with the
+fast-mode clock alone.
 
 ### Bench failures met
 
