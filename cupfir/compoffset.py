@@ -1,9 +1,3 @@
-"""Comparator offset and memory from the binary search of benches/comp_offset.sp.
-
-Each group of four decisions is a prime 1, probe A, a prime 0 and probe B, so probe A finds the
-threshold after a 1 and probe B the threshold after a 0. Offset is their mean and memory half their
-difference, positive where the comparator leans to the other decision, as in comp_memory.
-"""
 import argparse
 from pathlib import Path
 
@@ -61,7 +55,11 @@ def threshold(levels, outputs):
 
 
 def search(levels, outputs):
-    """Threshold after a 1 and after a 0 from the four-cycle groups, with the worse bracket."""
+    """Threshold after a 1 and after a 0 from the four-cycle groups, with the worse bracket.
+
+    A group is a prime 1, probe A, a prime 0 and probe B. Only probes whose prime went the intended
+    way count, because the threshold depends on the decision before it.
+    """
     levels = np.asarray(levels, dtype=float).reshape(-1, 4)
     outputs = np.asarray(outputs).reshape(-1, 4)
     primed_one = outputs[:, 0] == 1
@@ -74,6 +72,7 @@ def search(levels, outputs):
 
 
 def figures(path):
+    # memory is positive where the comparator leans to the other decision, as in comp_memory
     after_one, after_zero, bracket = search(*decisions(*read_wave(path)))
     return {
         "offset_mv": 1e3 * (after_one + after_zero) / 2,

@@ -1,9 +1,3 @@
-"""Input-referred noise of int1 from the .noise run of benches/int1_noise.sp.
-
-ngspice stores each integrated total in noise2 as an rms voltage, so the contributions of separate
-devices add in squares. Every figure here is an estimate from .noise: ngspice has no periodic noise
-analysis.
-"""
 import argparse
 import math
 from pathlib import Path
@@ -94,7 +88,10 @@ def contributions(vectors, side):
 
 
 def shares(total, devices, tolerance=0.01):
-    """Share of the total noise power from each group, in percent, after a check of the sum."""
+    """Share of the total noise power from each group, in percent, after a check of the sum.
+
+    ngspice stores each integrated total in noise2 as an rms voltage, so devices add in squares.
+    """
     if not (math.isfinite(total) and total > 0):
         raise ValueError(f"total noise {total} is not a positive number")
     power = total ** 2
