@@ -5,8 +5,8 @@ import pytest
 from cupfir import noise
 
 CASES = Path(__file__).parent / "cases"
-TOTALS = CASES / "int1_noise_totals.raw"
-SPECTRUM = CASES / "int1_noise_spectrum.raw"
+TOTALS = CASES / "int1_noise_totals.txt"
+SPECTRUM = CASES / "int1_noise_spectrum.txt"
 
 
 def test_known_case():
@@ -65,7 +65,7 @@ def test_missing_total_fails(tmp_path):
 
 
 def test_garbled_files_fail(tmp_path):
-    short = tmp_path / "short.raw"
+    short = tmp_path / "short.txt"
     short.write_text("\n".join(TOTALS.read_text().splitlines()[:-3]) + "\n")
     with pytest.raises(ValueError, match="values for"):
         noise.read_raw(short)
