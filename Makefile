@@ -61,8 +61,7 @@ build/comp_memory/%/figures.txt: $(NETLISTS) benches/comp_memory.sp spice/delay_
 comp-memory: $(MEMORY_RUNS:%=build/comp_memory/%/figures.txt)
 	@cat $^
 
-# INT1 NOISE, OUTSIDE CI
-# signoff run skips a bench that no row uses, so the noise estimate is run through signoff sim.
+# INT1 NOISE ALONE
 build/noise_estimate/table.md: $(NETLISTS) build/taps.spice benches/int1_noise.sp benches/int1_servo.inc spice/*.spice cupfir/noise.py
 	signoff sim signoff/cupfir.toml int1_noise --corner typ,slow,fast --at mode=0,1 -j 2 --out $(@D) \
 		> $(@D).txt 2>&1; status=$$?; cat $(@D).txt; test $$status -eq 0 && ! grep -q "ERROR" $(@D).txt

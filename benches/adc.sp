@@ -65,6 +65,8 @@ cbs bs 0 10f
 .meas tran x2p_min_v min v(xdut.x2p) from={tmeas} to={tstop}
 .meas tran x2n_max_v max v(xdut.x2n) from={tmeas} to={tstop}
 .meas tran x2n_min_v min v(xdut.x2n) from={tmeas} to={tstop}
+.meas tran output_min_v param='min(min(x1p_min_v, x1n_min_v), min(x2p_min_v, x2n_min_v))'
+.meas tran output_max_v param='max(max(x1p_max_v, x1n_max_v), max(x2p_max_v, x2n_max_v))'
 
 .control
 set num_threads=1

@@ -11,6 +11,8 @@ from cupfir import command, bitstream
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cupfir.limits.toml"
+OWN_ROWS = ROOT / "signoff" / "cupfir.toml"
+CHECKED_ROWS = ("dc_track", "x1_swing", "x2_swing", "ota_output_low")
 DECK = ROOT / "benches" / "adc.sp"
 STOP_DECK = ROOT / "benches" / "comparator_stop.sp"
 CELLS = ["bias", "capbank", "comparator", "dac_unit", "ota", "ota2"]
@@ -81,12 +83,32 @@ def corner_settings(name, limits=LIMITS):
     return corners[name]
 
 
-def dc_limit(limits=LIMITS):
-    with open(limits, "rb") as handle:
-        for spec in tomllib.load(handle)["spec"]:
-            if spec["name"] == "dc_track":
-                return float(spec["max"])
-    raise ValueError(f"no dc_track row in {limits.name}")
+def row_limits(names=CHECKED_ROWS, files=(LIMITS, OWN_ROWS)):
+    """Figure name, bound and sense ('max' or 'min') of each adc row that the stand-in judges."""
+    rows = {}
+    for path in files:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec["name"] in names:
+                    sense = "max" if "max" in spec else "min"
+                    rows[spec["name"]] = (spec["figure"].split(".", 1)[1], float(spec[sense]), sense)
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise ValueError(f"no row {', '.join(missing)} in the configuration")
+    return rows
+
+
+def judge(figures, rows):
+    """A line for each row, and whether every row was met."""
+    lines, met = [], True
+    for name, (figure, bound, sense) in rows.items():
+        if figure not in figures:
+            raise ValueError(f"the run printed no {figure} for row {name}")
+        value = figures[figure]
+        held = value <= bound if sense == "max" else value >= bound
+        met = met and held
+        lines.append(f"{name} {'met' if held else 'MISSED'}: {figure} = {value:.4g} ({sense} {bound:g})")
+    return lines, met
 
 
 def header(corner, mode, models):
@@ -156,7 +178,7 @@ def run(name, models, folder):
         raise ValueError(f"ngspice exited with {status}")
     check_log(text)
     figures = measures(text)
-    for needed in ("power_mw", "x1p_max_v", "x2p_max_v"):
+    for needed in ("power_mw", "x1p_max_v", "x2p_max_v", "output_min_v"):
         if needed not in figures:
             raise ValueError(f"ngspice printed no {needed}")
     figures.update((name, float(value)) for name, value in bitstream.figures(folder / "adc_wave.txt"))
@@ -263,15 +285,12 @@ def main(argv=None):
         return 0
 
     figures = run(args.run, args.models, args.out)
-    limit = dc_limit()
+    verdicts, met = judge(figures, row_limits())
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    met = figures["dc_error_pct"] <= limit
-    verdict = "met" if met else "MISSED"
-    lines.append(f"# dc_track {verdict}: {figures['dc_error_pct']:.4f} %FS (at most {limit}) at {args.run}, "
-                 "schematic, sg13_lv gate current off")
+    lines += [f"# {verdict} at {args.run}, schematic, sg13_lv gate current off" for verdict in verdicts]
     (args.out / "figures.txt").write_text("\n".join(lines) + "\n")
-    print(f"{args.run}: " + ", ".join(lines[:-1]))
-    print(lines[-1])
+    print(f"{args.run}: " + ", ".join(lines[:len(figures)]))
+    print("\n".join(lines[len(figures):]))
     return 0 if met else 1
 
 

@@ -22,6 +22,9 @@ RESIDUAL_LIMIT = 1e-3  # quantised sets further off than this lose SQNR
 # OPERATING POINT
 PERIOD = {"fast": 78.125e-9, "slow": 312.5e-9}
 BANK_UNITS = {"fast": 16, "slow": 64}  # capacitor units at trim code 3
+BANK_FIXED = 13  # fast-mode units that no trim bit switches
+BANK_TRIM = (1, 2, 4)  # fast-mode units of trim0, trim1 and trim2
+NOMINAL_CODE = 3
 FULL_SCALE = 0.8  # V differential peak, equal to the DAC level
 STATE_LIMIT = 0.5  # V differential peak
 # The transistor runs use the nominal code at every corner, so the states are scaled at the
@@ -59,6 +62,44 @@ UNIT_WIDTH = 0.5e-6
 SHORT_SEGMENT = 2e-6
 MIM_AREA = 1.5e-3  # F/m^2
 MIM_EDGE = 40e-12  # F/m
+
+
+# KIT CORNERS OF THE RC PRODUCT
+# rppd sheet resistance and its temperature coefficients, and the cap_cmim area factor and its
+# coefficients, from the kit's corner and model cards (res_typ, res_bcs, res_wcs; cap_typ, cap_bcs,
+# cap_wcs)
+SHEET_CORNERS = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+SHEET_TC = (170e-6, 0.4e-6)
+MIM_CORNERS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+MIM_TC = (3.6e-6, 2e-9)
+NOMINAL_TEMP = 27.0
+
+
+def rc_gain(res, cap, temp):
+    """Integrator gain against design for the kit's rppd and cap_cmim corners at a temperature."""
+    def drift(coefficients, temp):
+        step = temp - NOMINAL_TEMP
+        return 1.0 + coefficients[0] * step + coefficients[1] * step * step
+    sheet = SHEET_CORNERS[res] * drift(SHEET_TC, temp)
+    area = MIM_CORNERS[cap] * drift(MIM_TC, temp)
+    return SHEET_CORNERS["typ"] * MIM_CORNERS["typ"] / (sheet * area)
+
+
+def bank_units(code):
+    if code not in range(2 ** len(BANK_TRIM)):
+        raise ValueError(f"trim code {code} is outside 0 to {2 ** len(BANK_TRIM) - 1}")
+    return BANK_FIXED + sum(units for bit, units in enumerate(BANK_TRIM) if code >> bit & 1)
+
+
+def trimmed_gain(gain, code):
+    """Integrator gain with the bank at a code, for an RC product that alone gives gain."""
+    return gain * bank_units(NOMINAL_CODE) / bank_units(code)
+
+
+def best_code(gain):
+    """The code that brings the integrator gain closest to 1, and the gain that it leaves."""
+    code = min(range(2 ** len(BANK_TRIM)), key=lambda code: abs(math.log(trimmed_gain(gain, code))))
+    return code, trimmed_gain(gain, code)
 
 
 # SOLVE

@@ -130,3 +130,33 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        fitted loop is on target (70.4 against 69.75 dB). The sine deck now marks each rising ramp
        with breakpoints, and cupfir.sine fails a record with a stepped-over edge. A record in each mode on a deck clear of
        both faults of the integration is still to run.
+   * - R3.5
+     - The bank gave 12 to 19 units (gains of 0.75 to 1.19 of nominal) while the corners' RC
+       products need 0.81 to 1.25; at res and cap bcs and -40 C code 7 left a gain of 1.05.
+     - medium
+     - 13 fixed units plus 1, 2 and 4, with nominal at code 3 (16 units in fast mode, 64 in slow
+       mode). Every corner extreme then has a code within half a unit of unity.
+     - Tap script tests: the kit's rppd and cap_cmim corners at -40, 27 and 125 C each find a code
+       within 3.8% of unity (fast passives at -40 C give 1.247 and take code 7, slow passives at
+       125 C give 0.810 and take code 0), and the bank cell holds the units that the script assumes.
+   * - R4.6
+     - The adc deck kept the pulse source alone while the sine deck marked each rising edge, so
+       ngspice stepped over some rising edges in slow mode and the DC figures carried decisions that
+       the simulator made wrong.
+     - medium
+     - The whole-modulator decks (adc, adc_sine and overload) include one file with the edge marks
+       and the integration settings (trapezoidal rule at 1e-3 with KLU). The adc reading fails a run
+       with a rising edge crossed in one time step, as the sine reading does.
+     - Every adc run in CI, on the kit's cards and on the stand-in; unit test of the reading with a
+       stepped edge.
+   * - R4.8
+     - One joint set of theta and kc for both modes left the fast-mode loop 0.5 to 1.8 dB below its
+       target before noise.
+     - high
+     - Rz and R2 each carry one segment that a switch shorts in slow mode, and the tap script
+       refits theta and kc to each mode's measured loop, aiming off what the pulse run showed beyond
+       the loop model. Fast mode: theta 0.422, kc 2.436; slow mode: theta 0.370, kc 2.371.
+     - ``make blocks`` at typ: the pulse numerators read 1.992, -1.011 (fast) and 1.994, -1.007
+       (slow). Cut after lag 4 they give 70.22 and 70.03 dB against 70.06 and 69.96 dB for the
+       target by the pooled estimator with eight phases; the whole numerators give 69.66 and
+       69.67 dB (loop tuning notes). Tap script tests of the per-mode refit.

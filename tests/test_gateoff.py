@@ -60,7 +60,23 @@ def test_corners_come_from_the_limits():
     assert (fast["process"], fast["vdd"], fast["temp"], fast["cap"]) == ("ff", 1.32, 125, "bcs")
     with pytest.raises(ValueError, match="not in"):
         gateoff.corner_settings("nokit")
-    assert gateoff.dc_limit() == 1.0
+    rows = gateoff.row_limits()
+    assert rows["dc_track"] == ("dc_error_pct", 1.0, "max")
+    assert rows["x1_swing"] == ("x1_peak_v", 0.6, "max")
+    assert rows["ota_output_low"] == ("output_min_v", 0.15, "min")
+    with pytest.raises(ValueError, match="no row nokit_row"):
+        gateoff.row_limits(("dc_track", "nokit_row"))
+
+
+def test_rows_judged_on_either_side_of_their_bound():
+    rows = {"dc_track": ("dc_error_pct", 1.0, "max"), "ota_output_low": ("output_min_v", 0.15, "min")}
+    lines, met = gateoff.judge({"dc_error_pct": 0.2, "output_min_v": 0.2}, rows)
+    assert met and all("met" in line for line in lines)
+    for figures in ({"dc_error_pct": 1.2, "output_min_v": 0.2}, {"dc_error_pct": 0.2, "output_min_v": 0.1}):
+        lines, met = gateoff.judge(figures, rows)
+        assert not met and sum("MISSED" in line for line in lines) == 1
+    with pytest.raises(ValueError, match="printed no output_min_v"):
+        gateoff.judge({"dc_error_pct": 0.2}, rows)
 
 
 def test_header_of_each_corner(monkeypatch, tmp_path):

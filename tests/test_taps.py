@@ -208,3 +208,47 @@ def test_scaled_states_within_limit(result):
                                      2 ** 14, gain=gain, tau=parts["tau"][mode], phase=phase)[1:]
             assert taps.FULL_SCALE * parts["k1"] * x1 <= 0.6
             assert taps.FULL_SCALE * parts["k1"] * parts["k2"][mode] * y <= 0.6
+
+
+# TRIM RANGE
+
+def bank_counts():
+    text = (ROOT / "cells" / "capbank.sch").read_text()
+    return {name: int(count) for name, count in re.findall(r"name=(C\w+) model=cap_cmim .*? m=(\d+)", text)}
+
+
+def test_bank_cells_hold_the_trim_units():
+    counts = bank_counts()
+    for side in "pn":
+        assert counts[f"CF{side}"] == taps.BANK_FIXED
+        assert [counts[f"CT{side}{bit}"] for bit in range(3)] == list(taps.BANK_TRIM)
+        # slow mode adds three units for each fast-mode unit
+        assert counts[f"CS{side}"] == 3 * taps.BANK_FIXED
+        assert [counts[f"CU{side}{bit}"] for bit in range(3)] == [3 * units for units in taps.BANK_TRIM]
+    assert taps.bank_units(taps.NOMINAL_CODE) == taps.BANK_UNITS["fast"]
+
+
+def test_rc_gain_at_the_kit_corners():
+    assert taps.rc_gain("typ", "typ", 27.0) == pytest.approx(1.0)
+    # fast passives are low in resistance and capacitance, so the gain rises, and more when cold
+    assert taps.rc_gain("bcs", "bcs", -40.0) == pytest.approx(1.247, abs=0.002)
+    assert taps.rc_gain("bcs", "bcs", 125.0) == pytest.approx(1.210, abs=0.002)
+    assert taps.rc_gain("wcs", "wcs", 125.0) == pytest.approx(0.810, abs=0.002)
+    assert taps.rc_gain("wcs", "wcs", -40.0) == pytest.approx(0.834, abs=0.002)
+
+
+@pytest.mark.parametrize("res, cap", [("typ", "typ"), ("bcs", "bcs"), ("wcs", "wcs"), ("bcs", "wcs"), ("wcs", "bcs")])
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
+def test_every_corner_has_a_code_within_half_a_unit(res, cap, temp):
+    gain = taps.rc_gain(res, cap, temp)
+    code, trimmed = taps.best_code(gain)
+    # half a unit of the smallest bank, 13 units, is 3.8%
+    assert abs(trimmed - 1.0) <= 0.5 / taps.BANK_FIXED + 1e-9, (gain, code, trimmed)
+
+
+def test_code_order_and_garbled_code():
+    assert taps.best_code(1.247)[0] == 7 and taps.best_code(0.81)[0] == 0
+    assert taps.best_code(1.0)[0] == taps.NOMINAL_CODE
+    assert taps.trimmed_gain(1.2, 7) < taps.trimmed_gain(1.2, 6) < taps.trimmed_gain(1.2, 3)
+    with pytest.raises(ValueError, match="outside"):
+        taps.bank_units(8)

@@ -19,18 +19,25 @@ on the kit or in the numbers. Each change is listed with its reason.
   |f0| + |f2|. By that measure the set 3, 3, 3, 1 has the smallest step (0.3 of full scale) and a
   residual of 3.8e-4 before the refit. The plan's example set (0.35, 0.35, 0.19, 0.11) is not an exact
   solution either: its residual is 4.4e-3.
-- **Three compensation units and R2 = 44.9 kOhm.** R2 loads OTA1, so the compensation tap uses the
-  fewest units that keep R2 above 40 kOhm. This puts the peak of x2 at 0.14 V rather than 0.5 V,
-  which the comparator resolves easily.
+- **Three compensation units and R2 of about 34 kOhm.** R2 loads OTA1, so the compensation tap uses
+  the fewest units that keep R2 above 30 kOhm. This puts the peak of x2 near 0.2 V at the untrimmed
+  fast corner rather than 0.5 V, which the comparator resolves easily. With a 40 kOhm floor the
+  scaling below left two units, and int2 then stayed latched at its common-mode rail after reset
+  (loop tuning notes).
 - **Large capacitor banks.** In the ideal loop the integral of input less DAC over one period, in
-  units of full scale, peaks at about 3.3 at 0.8 of full scale. Holding x1 to 0.5 V then needs
-  k1 = 0.19, so C1 = C2 = 13.7 pF in fast mode and 55 pF in slow mode at trim code 4.
+  units of full scale, peaks at about 4.4 at 0.8 of full scale with the integrator gain at 1.25, the
+  untrimmed fast corner. Holding x1 to 0.5 V there needs k1 = 0.142, so C1 = C2 = 18.3 pF in fast
+  mode and 73 pF in slow mode at the nominal code.
+- **Bank of 13 fixed units and nominal code 3.** With the trim units 1, 2 and 4 the bank holds 13 to
+  20 units, so the RC products of the kit's corners, which give integrator gains of 0.81 to 1.25
+  between -40 and 125 C, each have a code within half a unit (3.8% at 13 units) of unity.
 - **Idle bank units shorted to their output plate.** Parking them on vcm coupled the output common
   mode into vcm and broke the common-mode loops (OTA notes).
 - **Integrator reset on rst_n.** Without it the loop came out of reset in a limit cycle (loop notes).
 - **OTA2 is its own cell with a smaller input pair.** With OTA1's 240u/3u pair, Rz and the pair's gate
   capacitance made a pole next to OTA2's crossover, and int2 rang for longer than half a fast-mode
   period. ota2 is the same circuit with a 120u/1.5u pair (loop tuning notes).
-- **theta and kc are refitted to the blocks as measured.** The tap script takes int1, int2 and the tap
-  edges from transistor runs at typ in both modes and refits theta and kc to both at once, so Rz is
-  2386 Ohm and R2 44.9 kOhm (loop tuning notes).
+- **theta and kc are refitted to the blocks as measured, one set for each mode.** The tap script takes
+  int1, int2 and the tap edges from transistor runs at typ in both modes and refits theta and kc to
+  each mode. A switch shorts one segment of Rz and one of R2 in slow mode, so Rz is 1784 and 1566 Ohm
+  and R2 34.3 and 33.4 kOhm in fast and slow mode (loop tuning notes).

@@ -255,3 +255,8 @@ The last build holds theta 0.4217 and 0.3702, kc 2.436 and 2.371. Both numerator
 resolve the remaining difference: run as loops, the pulse numerators of the last row give 69.50 dB
 (fast) and 69.78 dB (slow) against 70.11 and 69.59 dB for the target numerator with the same theta
 in the input path, and the row before gave 69.65 against 69.78 dB and 69.65 against 69.90 dB.
+With eight phases (64 records a figure) the last row gives 69.66 against 70.06 dB (fast) and 69.67
+against 69.96 dB (slow). With the numerator cut after lag 4 it gives 70.22 and 70.03 dB, within
+0.2 dB of the target in both modes. The rest of the loss is in the terms from lag 5 on (-0.012 and -0.006
+at lag 5), which theta and kc cannot reach because the last tap ends within lag 4. Their cause in
+the blocks is not traced here.
