@@ -171,7 +171,7 @@ def test_run_reads_the_log_and_the_wave(monkeypatch, tmp_path):
 
     def fake_simulate(run_folder):
         write_wave(run_folder / "adc_wave.txt", *waveform([0.25, -0.5, 0.7], 200))
-        return 0, "power_mw = 0.6\nx1p_max_v = 0.55\nx2p_max_v = 0.45\nNo. of Data Rows : 100\n"
+        return 0, "power_mw = 0.6\nx1p_max_v = 0.55\nx2p_max_v = 0.45\noutput_min_v = 0.2\nNo. of Data Rows : 100\n"
 
     monkeypatch.setattr(gateoff, "write_run", lambda corner, mode, models, run_folder: run_folder.mkdir())
     monkeypatch.setattr(gateoff, "simulate", fake_simulate)
