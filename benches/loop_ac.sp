@@ -36,12 +36,12 @@ xi2 d2b d2 vdd 0 sg13g2_inv_4
 xi3 d3b d3 vdd 0 sg13g2_inv_4
 
 * INTEGRATORS
-xint1 vdd 0 vref vcm ib1 mode rst t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b x1p x1n int1
+xint1 vdd 0 vref vcm ib1 mode rst t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b vg1p vg1n vg1p vg1n cm1 cm1 x1p x1n int1
 * Both compensation bits low and its reference at 0.40 V park the compensation DAC at the common
 * mode: no differential current, and the same resistance at int2's virtual grounds as in operation.
 vref2 vref2 0 0.4
 vdc dcs 0 0
-xint2 vdd 0 vref2 vcm ib2 mode rst t2 t1 t0 x1p x1n dcs dcs x2p x2n int2
+xint2 vdd 0 vref2 vcm ib2 mode rst t2 t1 t0 x1p x1n dcs dcs vg2p vg2n vg2p vg2n cm2 cm2 x2p x2n int2
 
 * LOADS OF THE MODULATOR
 cwx1p x1p 0 50f

@@ -46,8 +46,8 @@ xdrive dq dsrc vdd 0 sg13g2_buf_2
 xdelay vdd 0 clk rst_n dq q0 q0b bs q1b q2 q2b q3 q3b delay_line
 
 * LOOP FILTER, LOADED AS IN THE MODULATOR
-xint1 vdd 0 vref vcm ib1 mode rst t2 t1 t0 inp inn q0 q0b bs q1b q2 q2b q3 q3b x1p x1n int1
-xint2 vdd 0 vref vcm ib2 mode rst t2 t1 t0 x1p x1n q0 q0b x2p x2n int2
+xint1 vdd 0 vref vcm ib1 mode rst t2 t1 t0 inp inn q0 q0b bs q1b q2 q2b q3 q3b vg1p vg1n vg1p vg1n cm1 cm1 x1p x1n int1
+xint2 vdd 0 vref vcm ib2 mode rst t2 t1 t0 x1p x1n q0 q0b vg2p vg2n vg2p vg2n cm2 cm2 x2p x2n int2
 cwx1p x1p 0 50f
 cwx1n x1n 0 50f
 cwvcm vcm 0 100f

@@ -35,7 +35,7 @@ xi1 d1b d1 vdd 0 sg13g2_inv_4
 xi2 d2b d2 vdd 0 sg13g2_inv_4
 xi3 d3b d3 vdd 0 sg13g2_inv_4
 
-xdut vdd 0 vref vcm ib1 mode 0 t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b x1p x1n int1
+xdut vdd 0 vref vcm ib1 mode 0 t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b vg1p vg1n vg1p vg1n cm1 cm1 x1p x1n int1
 vinject inject 0 0
 xservo x1p x1n inp inn servo inject int1_servo mode={mode}
 .nodeset v(x1p)=0.4 v(x1n)=0.4

@@ -44,8 +44,8 @@ T {adds 25 uA in slow
 mode for the DAC
 current} 790 -440 0 1 0.2 0.2 {}
 T {matches MNS1} 2820 -430 0 0 0.2 0.2 {}
-T {about 1.2 kOhm, zero
-above the crossover} 1390 -785 0 0 0.2 0.2 {}
+T {about 1.7 kOhm, zero near 55 MHz
+for margin with the gate load} 1390 -785 0 0 0.2 0.2 {}
 T {4.4 pF, sets 30 MHz fast
 and 10 MHz slow} 1370 -690 0 0 0.2 0.2 {}
 T {matches RZ1} 2300 -800 0 1 0.2 0.2 {}
@@ -255,7 +255,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2740 -420 0 1 {name=MNS2 l=8u w=32u ng=1 m=10 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/rppd.sym} 1260 -770 2 1 {name=RZ1
 w=0.5e-6
-l=2e-6
+l=3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -269,7 +269,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2340 -770 2 1 {name=RZ2
 w=0.5e-6
-l=2e-6
+l=3e-6
 model=rppd
 body=vss
 spiceprefix=X

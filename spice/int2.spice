@@ -1,4 +1,4 @@
-.subckt int2 vdd vss vref vcm ib mode rst t2 t1 t0 x1p x1n dc dcb x2p x2n
+.subckt int2 vdd vss vref vcm ib mode rst t2 t1 t0 x1p x1n dc dcb vgp vgn gp gn cmo cmi x2p x2n
 
 * INPUT RESISTORS R2
 xr2p1 x1p r2p1 vss rppd w=r2_seg_w l=r2_seg_l m=1 b=0
@@ -40,8 +40,9 @@ xrzn7 rzn6 rzn7 vss rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xrzn8 rzn7 zn vss rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xc2 vdd vss zp x2n zn x2p mode rst t2 t1 t0 capbank
 
-* OTA2, COMMON-MODE LOOP CLOSED HERE
-xota vdd vss vgp vgn x2p x2n vcm ib mode cmfb cmfb ota2
+* OTA2
+* Its gates and CMFB nodes are pins, joined one level up, so that the loop benches can open them.
+xota vdd vss gp gn x2p x2n vcm ib mode cmo cmi ota2
 
 * ESTIMATED WIRE LOADS
 cwvgp vgp vss 20f

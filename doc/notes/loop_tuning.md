@@ -81,10 +81,11 @@ Rz half a period before each sample, and in fast mode that step has not settled 
 which puts terms at z^-3 and z^-4 into the loop that the taps cannot cancel. In slow mode the
 period is four times longer and the same ringing has died out.
 
-The int2_loop bench did not see this. It opens the loop at the OTA's gates, so the gate capacitance
-sits on the driven side of the break and Rz drives only the wire load; it read 67 degrees at typ in
-fast mode. A break that keeps the gate load in the network belongs to the loop-break rework of the
-review (R3.6).
+The int2_loop bench did not see this. It opened the loop at the OTA's gates, so the gate capacitance
+sat on the driven side of the break and Rz drove only the wire load; it read 67 degrees at typ in
+fast mode. int2_loop now opens the loop by double injection at int2's gate pins, which keeps the
+gate load in the network (OTA notes); with OTA2's Miller resistor as it was then it read 58.29
+degrees at typ in fast mode, at code 7.
 
 The closed-loop fit of the long fast-mode run found the same detuning, larger (1.936, -1.488, 0.860,
 -0.312), and a smaller part that depends on three decisions together (coefficients +0.004 on

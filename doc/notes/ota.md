@@ -46,3 +46,82 @@ The common-mode run of int1_loop and int2_loop now keeps the gate breaks open, s
 All figures are from the schematic. The int1 common-mode margins moved up by about 5 degrees from the earlier break at cmi alone, which still had the inner loop closed.
 
 Note that the inner loop of OTA2 is held only while the CMFB amplifier works in its linear range. If a large common-mode event saturates the CMFB amplifier, the inner loop can carry the outputs toward a rail until the CMFB regains control. That case has not been simulated.
+
+## Loop gain with the gate load in the network
+
+The gate break above drove OTA1's and OTA2's gates from an ideal source, so the input pair's gate capacitance (about 2.3 pF of Cgs for each OTA1 device at typ) sat on the driven side of the break and no longer loaded the virtual ground. The benches read high. int1 and int2 therefore bring out their OTA's gates (gp, gn) and CMFB nodes (cmo, cmi) as pins beside the virtual grounds (vgp, vgn). Inside the cells the pairs are not joined. cupfir and every other testbench join them by passing the same net, so the modulator is unchanged.
+
+int1_loop and int2_loop instantiate the cells and break the loops between the pins by Middlebrook's double injection:
+
+- Differential loop. A voltage source in series between vgp and gp (and between vgn and gn), and a current source into the node between that source and a 0 V source from the virtual ground, each driven differentially in its own AC run. With Tv = -v(vgp - vgn) / v(gp - gn) and Ti the same ratio of the currents that return from the virtual grounds and enter the gates, the loop gain is (Tv Ti - 1) / (Tv + Ti + 2). cupfir.stability computes it from the two wrdata files.
+- CMFB loop. The same pair of injections between cmo and cmi. The gates are opened at AC and grounded through 1 F in this run, so the inner common-mode loop through the integrating capacitors stays open, as before.
+- Inner common-mode loop, CMFB closed. The gate injections in common mode. Its largest gain is printed as gate_cm_loop_db, and the post fails at 0 dB or above, because the CMFB margin is only valid when this loop is closed last below unity gain.
+
+Each bench steps the trim code over all eight values at every corner, checks the OTA outputs at every code (0.15 to 0.65 V), and keeps the worst margin with its code (pm_dm_deg_code). The static DAC code, the DC servo and the next-stage loads are those of the gate break. int1_loop also carries the 50 fF wire loads that cupfir puts on x1.
+
+The break's elements and the sign of each ratio were checked on a loop whose gain is known. tests/cases/known_loop.sp puts the same break on an amplifier with a 10 kHz pole and a gain of 1e4, a 1 kOhm source and a 1 pF load, whose loop gain has 61.2 degrees of margin at 87.6 MHz. The deck reads 61.2 degrees at 87.6 MHz, and the unit tests run it. On the same network a voltage injection alone reads 90 degrees and a current injection alone gives no valid loop.
+
+Newton's method from the nodesets never converged in these benches before gmin stepping took over, and its failed iterations cost more than the stepping. With `.option noopiter` one code took 11 s of CPU instead of 27 s (typ, fast mode) with results equal within 1e-8. A run of one corner and mode (eight codes, six AC runs each at 20 points a decade) took 20 to 114 s on a loaded machine, about 11 CPU-minutes for both benches at the three corners and both modes.
+
+## Miller zero moved for the gate load
+
+With the gate load in the network, OTA1 missed its row. The figures below are the worst over the eight codes, from `signoff sim signoff/cupfir.toml int1_loop int2_loop --corner typ,slow,fast` on the schematic, with the Miller resistors RZ1 and RZ2 at 0.5u x 2u (1.16 kOhm at typ) in both cells.
+
+| Bench | Corner | Mode | pm_dm_deg | Crossover | pm_cm_deg | Crossover |
+|---|---|---|---|---|---|---|
+| int1_loop | typ | slow | 67.75 (code 7) | 9.76 MHz | 70.79 (code 0) | 1.97 MHz |
+| int1_loop | typ | fast | 52.37 (code 7) | 21.84 MHz | 72.76 (code 0) | 4.70 MHz |
+| int1_loop | slow | slow | 71.86 (code 7) | 10.00 MHz | 72.90 (code 0) | 2.01 MHz |
+| int1_loop | slow | fast | 60.58 (code 7) | 22.94 MHz | 76.92 (code 0) | 5.12 MHz |
+| int1_loop | fast | slow | 63.77 (code 7) | 9.73 MHz | 69.59 (code 0) | 1.96 MHz |
+| int1_loop | fast | fast | 48.47 (code 7) | 19.62 MHz | 69.26 (code 0) | 4.21 MHz |
+| int2_loop | typ | slow | 73.89 (code 7) | 10.22 MHz | 70.97 (code 0) | 2.11 MHz |
+| int2_loop | typ | fast | 58.29 (code 7) | 25.14 MHz | 73.72 (code 0) | 4.99 MHz |
+| int2_loop | slow | slow | 77.86 (code 7) | 10.34 MHz | 73.13 (code 0) | 2.12 MHz |
+| int2_loop | slow | fast | 66.26 (code 7) | 25.98 MHz | 77.79 (code 0) | 5.37 MHz |
+| int2_loop | fast | slow | 70.57 (code 7) | 10.42 MHz | 69.70 (code 0) | 2.12 MHz |
+| int2_loop | fast | fast | 54.62 (code 7) | 23.12 MHz | 70.34 (code 0) | 4.49 MHz |
+
+At code 3 the fast corner in fast mode read 50.28 degrees on int1, against 61.96 on the gate break. The differential margin falls with the code at every corner, by 3.9 degrees from code 0 to code 7 at the fast corner in fast mode, because a larger C1 raises the feedback factor against the gate capacitance and moves the crossover up. The CMFB margins move by less than 0.3 degrees over the codes.
+
+The cause is the output pole. In fast mode M5 has a gm of 1.09 mS at the slow corner, 0.99 mS at typ and 0.93 mS at the fast corner (operating points of int1_loop), so at typ 1/gm was within 15% of RZ and the zero of the Miller branch sat near 250 MHz, where it gave no phase. The output carries C1 in series with the virtual-ground capacitance, plus the next stage, about 3 to 4 pF by a hand estimate, so its pole falls near 40 to 50 MHz, about twice the crossover.
+
+RZ now sets the zero close to that pole. We swept the resistor's length in a scratch copy of the netlists, at codes 0 and 7, schematic. The last column adds 1 pF on each OTA1 output as a rough stand-in for the bank units' bottom plates that extraction will add; it is an assumption, not an extracted figure.
+
+| RZ (OTA1) | typ, fast | slow, fast | fast, fast | fast, fast, 1 pF more on x1 |
+|---|---|---|---|---|
+| 0.5u x 3u | 65.49 | 74.54 | 59.22 | 55.30 |
+| 0.5u x 3.5u | | 78.10 | 63.93 | 59.81 |
+| 0.5u x 4u | 74.19 | 77.39 | 68.10 | 63.83 |
+| 0.5u x 5u | 73.84 | 63.18 | 74.10 | |
+
+At 5 um the zero flattens the loop gain between 10 and 50 MHz at the slow corner, where both RZ and gm are highest, and the crossover runs out to 53 MHz into the higher poles. At 4 um the slow corner in fast mode crosses over at 36.7 MHz with 9.0 dB of gain margin, and the fast corner keeps 12.4 dB. On OTA2, 0.5u x 3u gave 67.86 degrees at the fast corner in fast mode, and 4 um gave 78.86 but moved the slow-corner crossover from 31.6 to 48.5 MHz.
+
+- OTA1: RZ1 and RZ2 at 0.5u x 4u, 2.17 kOhm at typ, zero near 30 MHz.
+- OTA2: RZ1 and RZ2 at 0.5u x 3u, 1.66 kOhm at typ, zero near 55 MHz. The smaller step keeps int2's response closer to the one that theta and kc were fitted to, and the quarter-area input pair stays.
+- CC stays at 4.4 pF and no current changes, so the power is unchanged.
+
+cells/ota.sch was a grid of devices joined by labels. It is now drawn with wires on the drawing of ota2.sch, with OTA1's 240u/3u pair, and its netlist equals the old one device for device apart from RZ1 and RZ2.
+
+After the change, from the same command:
+
+| Bench | Corner | Mode | pm_dm_deg | Crossover | pm_cm_deg | Crossover | gate_cm_loop_db |
+|---|---|---|---|---|---|---|---|
+| int1_loop | typ | slow | 81.75 (code 7) | 10.12 MHz | 73.86 (code 0) | 1.98 MHz | -19.46 |
+| int1_loop | typ | fast | 74.20 (code 7) | 27.40 MHz | 80.10 (code 0) | 4.76 MHz | -17.75 |
+| int1_loop | slow | slow | 88.65 (code 7) | 10.83 MHz | 76.67 (code 0) | 2.02 MHz | -17.90 |
+| int1_loop | slow | fast | 77.41 (code 7) | 36.70 MHz | 86.56 (code 0) | 5.26 MHz | -15.73 |
+| int1_loop | fast | slow | 75.45 (code 7) | 9.89 MHz | 72.10 (code 0) | 1.97 MHz | -20.64 |
+| int1_loop | fast | fast | 68.10 (code 7) | 21.58 MHz | 74.65 (code 0) | 4.23 MHz | -19.07 |
+| int2_loop | typ | slow | 81.64 (code 7) | 10.31 MHz | 72.63 (code 0) | 2.11 MHz | -23.55 |
+| int2_loop | typ | fast | 74.01 (code 7) | 27.47 MHz | 77.65 (code 0) | 5.01 MHz | -21.79 |
+| int2_loop | slow | slow | 87.14 (code 7) | 10.61 MHz | 75.14 (code 0) | 2.12 MHz | -23.44 |
+| int2_loop | slow | fast | 82.36 (code 7) | 31.63 MHz | 82.87 (code 7) | 5.43 MHz | -19.36 |
+| int2_loop | fast | slow | 77.17 (code 7) | 10.43 MHz | 71.08 (code 0) | 2.12 MHz | -24.05 |
+| int2_loop | fast | fast | 67.86 (code 7) | 23.87 MHz | 73.26 (code 0) | 4.50 MHz | -22.35 |
+
+The inner common-mode loop of int1 rose to -15.7 dB near 100 MHz at the slow corner in fast mode, still well below unity.
+
+The halved-Miller fault (both CC at 38.2 um square) now reads 40.27 degrees at the fast corner in fast mode (code 7, 33.0 MHz) and misses the row at four of the six corners and modes (int1_loop, schematic, on a patched scratch copy).
+
+The faster crossover changes int1's and int2's response, while cupfir/measured_blocks.json, to which the tap script fits theta and kc, was measured with the old RZ. `make blocks` has not been rerun.
