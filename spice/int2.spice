@@ -1,4 +1,4 @@
-.subckt int2 vdd vss vref vcm ib mode rst t2 t1 t0 x1p x1n dc dcb x2p x2n
+.subckt int2 vdd vss vref vcm ib mode rst t2 t1 t0 x1p x1n dc dcb vgp vgn gp gn cmo cmi x2p x2n
 
 * SLOW-MODE SWITCHES
 * Each mode has its own kc and theta, so the switches short the mode segments of R2 and Rz in slow
@@ -55,8 +55,9 @@ xrzn8 rzn7 rzn8 vss rppd w=rz_seg_w l=rz_seg_l m=1 b=0
 xrzn9 rzn8 zn vss rppd w=rz_mode_w l=rz_mode_l m=1 b=0
 xc2 vdd vss zp x2n zn x2p mode rst t2 t1 t0 capbank
 
-* OTA2, COMMON-MODE LOOP CLOSED HERE
-xota vdd vss vgp vgn x2p x2n vcm ib mode cmfb cmfb ota2
+* OTA2
+* Its gates and CMFB nodes are pins, joined one level up, so that the loop benches can open them.
+xota vdd vss gp gn x2p x2n vcm ib mode cmo cmi ota2
 
 * ESTIMATED WIRE LOADS
 cwvgp vgp vss 20f
