@@ -40,15 +40,22 @@ def int2_model(x, s):
     return (g / (s + p) + theta) * (1 + c * s + d * s * s) / (1 + a * s + b * s * s)
 
 
-def _fit(model, s, response, starts):
-    """Least squares over the relative error; leaks and poles are kept stable."""
+def _fit(model, s, response, starts, theta=None):
+    """Least squares over the relative error; leaks and poles are kept stable.
+
+    In int2 a zero c near theta can stand in for theta itself, so theta is held within half of its
+    designed value, which Rz and C2 built within their tolerance never leave.
+    """
     def residual(x):
         error = model(x, s) / response - 1
         return np.concatenate([error.real, error.imag])
     size = len(starts[0])
     low = np.full(size, -np.inf)
+    high = np.full(size, np.inf)
     low[[1, -2, -1]] = 0.0
-    best = min((least_squares(residual, np.maximum(start, low), bounds=(low, np.inf)) for start in starts),
+    if theta is not None:
+        low[2], high[2] = 0.5 * theta, 1.5 * theta
+    best = min((least_squares(residual, np.clip(start, low, high), bounds=(low, high)) for start in starts),
                key=lambda result: result.cost)
     return best.x, float(np.abs(model(best.x, s) / response - 1).max())
 
@@ -71,7 +78,7 @@ def fit_integrators(path, period, k1, k2, theta):
     h2 *= np.sign(np.real(h2[0] * s[0]))
     starts = [(c, 0.0, a, b) for c in (-0.1, 0.0, 0.1) for a in (0.01, 0.1, 0.3) for b in (0.0, 0.001, 0.01)]
     one, error_one = _fit(int1_model, s, h1, [(1.0, 0.001) + start for start in starts])
-    two, error_two = _fit(int2_model, s, h2, [(1.0, 0.001, theta) + start for start in starts])
+    two, error_two = _fit(int2_model, s, h2, [(1.0, 0.001, theta) + start for start in starts], theta)
     return {"g1": one[0], "p1": one[1], "c1": one[2], "d1": one[3], "a1": one[4], "b1": one[5],
             "g2": two[0], "p2": two[1], "theta_gain": two[2] / theta, "c2": two[3], "d2": two[4],
             "a2": two[5], "b2": two[6], "fit_error_int1": error_one, "fit_error_int2": error_two}

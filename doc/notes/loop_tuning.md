@@ -250,10 +250,11 @@ numerator for the taps of the build before it.
 | second | 0.438, 2.421 | 0.379, 2.371 | 2.016, -1.065, 0.026 | 2.016, -1.045, 0.011 |
 | aimed off the pulse error | 0.424, 2.434 | 0.371, 2.370 | 1.996, -1.020, -0.003 | 1.996, -1.012, -0.005 |
 | R2 switch widened to 48 um | 0.422, 2.436 | 0.370, 2.371 | 1.992, -1.011, -0.008 | 1.994, -1.007, -0.006 |
+| Miller resistors of both OTAs lengthened (OTA notes) | 0.422, 2.436 | 0.370, 2.371 | 1.992, -1.010, -0.006 | 1.995, -1.007, -0.008 |
 
-The last build holds theta 0.4217 and 0.3702, kc 2.436 and 2.371. Both numerators are within 0.02 of
+The build after the last row holds theta 0.4209 and 0.3704, kc 2.439 and 2.370. Both numerators are within 0.02 of
 2 and -1. The pooled estimator of the tap script (eight bins, two phases, 2^15 samples) cannot
-resolve the remaining difference: run as loops, the pulse numerators of the last row give 69.50 dB
+resolve the remaining difference: run as loops, the pulse numerators of the row before the last give 69.50 dB
 (fast) and 69.78 dB (slow) against 70.11 and 69.59 dB for the target numerator with the same theta
 in the input path, and the row before gave 69.65 against 69.78 dB and 69.65 against 69.90 dB.
 With eight phases (64 records a figure) the last row gives 69.66 against 70.06 dB (fast) and 69.67
@@ -261,3 +262,7 @@ against 69.96 dB (slow). With the numerator cut after lag 4 it gives 70.22 and 7
 0.2 dB of the target in both modes. The rest of the loss is in the terms from lag 5 on (-0.012 and -0.006
 at lag 5), which theta and kc cannot reach because the last tap ends within lag 4. Their cause in
 the blocks is not traced here.
+
+With the Miller resistors lengthened, int2's fit in fast mode first took theta_gain = -0.016 with a
+zero c2 = 0.43 in its place, which gives the same response to within the fit error, and the refit
+then asked for theta 0.474. The fit now holds theta within half of its designed value.
