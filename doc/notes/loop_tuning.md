@@ -131,6 +131,8 @@ how many.
 | attempt 1: ota2 and the refit | slow | 64.00 dB | 66.99 dB | 67.0 to 71.8 dB, mean 69.5 | 69.1 dB; 70.4 dB without the cycles after the 170 stepped-over clock edges | 69.75 dB | 161; 2 besides those cycles |
 | attempt 2: short steps after each rising edge | fast | running when this note was written | | | | | |
 | attempt 2: short steps after each rising edge | slow | stopped unfinished for lack of time; a slow-mode cut of its deck stepped over 60 of 700 clock edges, so its record would fail the new check (below) | | | | | |
+| attempt 3: edge marks, KLU, one set of theta and kc a mode | fast | 68.37 dB (hd3 -73.9 dBc) | 71.12 dB | 66.9 to 72.8 dB, mean 69.8 | 69.69 dB | 70.01 dB | none |
+| attempt 3: edge marks, KLU, one set of theta and kc a mode | slow | 69.27 dB (hd3 -72.4 dBc) | 70.57 dB | 66.6 to 71.9 dB, mean 69.5 | 69.65 dB | 69.46 dB | none |
 
 The fitted and target loops of a row share one estimator, whose own scatter is up to 0.8 dB (the
 target loop reads 69.8 to 70.5 dB with different values of theta in the input path).
@@ -266,3 +268,30 @@ the blocks is not traced here.
 With the Miller resistors lengthened, int2's fit in fast mode first took theta_gain = -0.016 with a
 zero c2 = 0.43 in its place, which gives the same response to within the fit error, and the refit
 then asked for theta 0.474. The fit now holds theta within half of its designed value.
+
+## Sine records with one set of theta and kc a mode
+
+Attempt 3 ran `make sine` on the build with one set of theta and kc a mode (theta 0.4217 and 0.3702,
+kc 2.436 and 2.371), the bank of 13 units at code 3 and the states scaled at the untrimmed corners,
+before the Miller resistors were lengthened. Both runs used the sg13_lv cards with the gate current
+off and the kit's other cards, the edge-marked deck with KLU, and took about 45 minutes each. No rising
+edge was stepped over, and the latest decision took 1.25 ns (fast) and 1.11 ns (slow).
+
+- Fast mode: 68.37 dB against 71.12 dB for the ideal loop on the same stimulus, third harmonic
+  -73.9 dBc. The loop fitted to the run reads 1.957, -0.945, -0.043, 0.007, -0.014 with a residual
+  of 0.0002 and no outliers, and gives 69.69 dB averaged against 70.01 dB for the target.
+- Slow mode: 69.27 dB against 70.57 dB, third harmonic -72.4 dBc. The fitted loop reads 1.971,
+  -0.969, -0.017, -0.013, -0.005 (residual 0.00016, no outliers) and gives 69.65 dB against 69.46 dB.
+
+Neither record is within 1 dB of the ideal loop on the same stimulus (2.75 and 1.30 dB below). What
+remains is not the loop's tuning: the fitted loops are within 0.3 dB of the target by the pooled
+estimator. A single record cannot separate the rest from its own scatter. Run on the record's own
+stimulus, the fitted fast-mode loop gives 70.08 dB, and the fitted slow-mode loop 65.25 dB with its
+small terms in two and three decisions and 68.62 dB without them, while the ideal loop spreads over
+about 6 dB with the start phase. The fast-mode record's third harmonic stands 5.6 dB above the ideal
+loop's on the same stimulus (-79.5 dBc), and the slow-mode record's is at the ideal loop's level
+(-73.3 dBc), which is a tone of the quantisation pattern. 53 (fast) and 46 (slow) decisions went
+against the sign of x2 at the clock edge. The fast-mode loop fit misses the numerator target by
+0.055 at z^-2, more than the 0.05 that the pulse run showed after the refit, so the closed loop and
+the pulse run differ by about 0.04 at z^-1 and z^-2 in both modes. The distortion of int1 on the
+model's distortion table, and the model's sndr over many records, are what can judge the remainder.
