@@ -292,6 +292,7 @@ about 6 dB with the start phase. The fast-mode record's third harmonic stands 5.
 loop's on the same stimulus (-79.5 dBc), and the slow-mode record's is at the ideal loop's level
 (-73.3 dBc), which is a tone of the quantisation pattern. 53 (fast) and 46 (slow) decisions went
 against the sign of x2 at the clock edge. The fast-mode loop fit misses the numerator target by
-0.055 at z^-2, more than the 0.05 that the pulse run showed after the refit, so the closed loop and
-the pulse run differ by about 0.04 at z^-1 and z^-2 in both modes. The distortion of int1 on the
+0.055 at z^-2, just over the 0.05 that the review asks, while the pulse run after the refit was
+within 0.011, so the closed loop and the pulse run differ by about 0.04 at z^-1 and z^-2 in both
+modes. The refit aims off the pulse run only. The distortion of int1 on the
 model's distortion table, and the model's sndr over many records, are what can judge the remainder.
