@@ -1,7 +1,8 @@
 """Block responses of the loop as measured on transistors, for the loop model of cupfir.ctloop.
 
 loop_ac gives int1 and int2 in their own network against frequency; loop_pulse gives the tap edges
-against the clock and the loop's sampled response to one decision, which checks the model.
+against the clock and the loop's sampled response to one decision, which checks the model; a short
+cut of the sine deck gives the loop as it runs, closed, fitted as cupfir.loopfit fits the records.
 """
 import argparse
 import json
@@ -12,11 +13,13 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from cupfir import command, bitstream, ctloop, gateoff
+from cupfir import command, bitstream, ctloop, gateoff, loopfit
 
 ROOT = gateoff.ROOT
 AC_DECK = ROOT / "benches" / "loop_ac.sp"
 PULSE_DECK = ROOT / "benches" / "loop_pulse.sp"
+SINE_DECK = ROOT / "benches" / "adc_sine.sp"
+CUT_SAMPLES = 384
 PERIOD = {0: 312.5e-9, 1: 78.125e-9}
 FULL_SCALE = 0.8
 # The fit spans the band to the clock frequency: the sampled loop hardly sees the response above it.
@@ -153,6 +156,21 @@ def run_deck(deck, mode, cards, folder):
     gateoff.check_log(text)
 
 
+def closed_loop(mode, out, models, k1, k2):
+    """Numerator of the loop fitted to a short sine run, its residual and its outliers."""
+    out.mkdir(parents=True, exist_ok=True)
+    text = SINE_DECK.read_text()
+    record = ".param samples = 4096"
+    if record not in text:
+        raise ValueError(f"{SINE_DECK.name} has no line '{record}' to shorten")
+    deck = out / "adc_sine_cut.sp"
+    deck.write_text(text.replace(record, f".param samples = {CUT_SAMPLES}"))
+    run_deck(deck, mode, models, out)
+    _, y, _, u, bits = loopfit.edge_samples(out / "sine_wave.txt", k1, k2)
+    numerator, _, residual, outliers = loopfit.fit(y, bits, u)
+    return numerator, residual, len(outliers)
+
+
 def measure(mode, out, models):
     """loop_ac on the kit's cards and loop_pulse with the gate current off, at typ, and their readings."""
     built = design()
@@ -169,6 +187,10 @@ def measure(mode, out, models):
     supply = float(gateoff.corner_settings("typ")["vdd"])
     results["edge"], results["skew"] = tap_edges(base, period, supply)
     results["pulse"] = sampled_response(base, flip, period, supply, k1, k2).tolist()
+    numerator, residual, outliers = closed_loop(mode, out / "loop_cut", models, k1, k2)
+    results["loop_fit"] = numerator.tolist()
+    results["loop_fit_residual"] = residual
+    results["loop_fit_outliers"] = outliers
     return {name: (float(value) if np.isscalar(value) else [float(item) for item in value])
             for name, value in results.items()}
 
@@ -210,7 +232,8 @@ def main(argv=None):
         worst = max(worst, results["fit_error_int1"], results["fit_error_int2"])
         print(f"{name}: " + ", ".join(f"{key} = {value:.5g}" for key, value in results.items() if np.isscalar(value)))
         print(f"{name}: numerator measured {np.round(np.convolve(results['pulse'], [1, -2, 1])[:6], 4).tolist()}, "
-              f"model {np.round(np.convolve(predicted, [1, -2, 1])[:6], 4).tolist()}")
+              f"model {np.round(np.convolve(predicted, [1, -2, 1])[:6], 4).tolist()}, "
+              f"closed loop {np.round(results['loop_fit'][:6], 4).tolist()}")
     args.json.write_text(json.dumps(data, indent=1) + "\n")
     if worst > FIT_ERROR_LIMIT:
         print(f"error: the integrator fit misses the measured response by {worst:.3f}", file=sys.stderr)

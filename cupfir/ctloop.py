@@ -48,8 +48,8 @@ class Blocks:
     # per tap f0 f1 f2 f3 kc: start after the ideal edge, and current lag, in periods
     edge: tuple = (0.0, 0.0, 0.0, 0.0, 0.0)
     tau: tuple = (0.0, 0.0, 0.0, 0.0, 0.0)
-    # numerator of the measured pulse response less this model's, for the taps it was measured with
-    pulse_error: tuple = ()
+    # numerator of the loop as measured, closed, less this model's, for the taps it was measured with
+    loop_error: tuple = ()
 
 
 IDEAL = Blocks()

@@ -223,9 +223,9 @@ def refit(counts, tau=0.0, duty=0.5):
 
 
 def _aim(blocks, rows):
-    """The target less what the measured pulse showed beyond the model, so that the circuit meets it."""
+    """The target less what the measured loop showed beyond the model, so that the circuit meets it."""
     error = np.zeros(rows)
-    measured = np.asarray(blocks.pulse_error, dtype=float)[:rows]
+    measured = np.asarray(blocks.loop_error, dtype=float)[:rows]
     error[:measured.size] = measured
     return _target(rows) - error
 
@@ -442,13 +442,13 @@ def average_sqnr(design, amplitude=0.5, duty=0.5, tau=0.0, gain=1.0, samples=SAM
 
 # MEASURED BLOCKS
 
-def read_blocks(path, pulse_error=True):
+def read_blocks(path, loop_error=True):
     """Each mode's loop as measured at typ (make blocks), with the units' own settling on the kc tap.
 
     int1 is measured from the input pins through Rin, whose segments settle as the FIR units do, so
     only the kc tap, which int2 is not measured through, carries the unit's settling here. With
-    pulse_error the file must also hold the model's pulse for the measured taps, and the difference
-    of the two numerators goes into the blocks for the refit to aim off.
+    loop_error the file must also hold the loop fitted to a sine run and the model's pulse for the
+    same taps, and the difference of the two numerators goes into the blocks for the refit to aim off.
     """
     data = json.loads(Path(path).read_text())
     tau = unit_settling()[1]
@@ -459,15 +459,17 @@ def read_blocks(path, pulse_error=True):
         measured = data["modes"][mode]
         fields = {name: float(measured[name]) for name in ctloop.FIT_FIELDS}
         error = ()
-        if pulse_error:
-            if "pulse_model" not in measured:
-                raise ValueError(f"{path}: {mode} mode has no pulse_model to compare the pulse with")
+        if loop_error:
+            for name in ("loop_fit", "pulse_model"):
+                if name not in measured:
+                    raise ValueError(f"{path}: {mode} mode has no {name}")
             # Only the lags that the taps reach: later terms are the OTAs' leak, which the numerator
             # over an exact double pole leaves out.
-            difference = np.subtract(measured["pulse"], measured["pulse_model"])
-            error = tuple(np.convolve(difference, [1.0, -2.0, 1.0])[:ctloop.HISTORY + 1])
+            lags = ctloop.HISTORY + 1
+            model = np.convolve(measured["pulse_model"], [1.0, -2.0, 1.0])[:lags]
+            error = tuple(np.asarray(measured["loop_fit"], dtype=float)[:lags] - model)
         blocks[mode] = ctloop.Blocks(**fields, edge=tuple(float(edge) for edge in measured["edge"]),
-                                     tau=(0.0, 0.0, 0.0, 0.0, tau / PERIOD[mode]), pulse_error=error)
+                                     tau=(0.0, 0.0, 0.0, 0.0, tau / PERIOD[mode]), loop_error=error)
     return blocks
 
 

@@ -155,8 +155,11 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - high
      - Rz and R2 each carry one segment that a switch shorts in slow mode, and the tap script
        refits theta and kc to each mode's measured loop, aiming off what the pulse run showed beyond
-       the loop model. Fast mode: theta 0.422, kc 2.436; slow mode: theta 0.370, kc 2.371.
-     - ``make blocks`` at typ: the pulse numerators read 1.992, -1.011 (fast) and 1.994, -1.007
-       (slow). Cut after lag 4 they give 70.22 and 70.03 dB against 70.06 and 69.96 dB for the
-       target by the pooled estimator with eight phases; the whole numerators give 69.66 and
-       69.67 dB (loop tuning notes). Tap script tests of the per-mode refit.
+       the loop model in the closed loop of a short sine run. Fast mode: theta 0.423, kc 2.497;
+       slow mode: theta 0.374, kc 2.397.
+     - ``make blocks`` at typ fits the closed loop of a 384-sample sine cut in each mode: 1.997,
+       -1.001 (fast) and 1.994, -1.004 (slow), within 0.05 of 2 and -1. By the pooled estimator
+       with eight phases they give 69.53 and 69.43 dB against 69.96 and 70.00 dB for the target,
+       so the review's 0.2 dB is not met after three recorded attempts; the rest lies at lags 4 and
+       5, which theta and kc hardly reach (loop tuning notes). ``make sine`` at typ in both modes.
+       Tap script tests of the per-mode refit and its aim.

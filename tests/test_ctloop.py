@@ -125,7 +125,7 @@ def test_refit_brings_the_measured_loop_closer():
     # had their own set); the committed blocks were measured with the refitted sets themselves
     data = json.loads(JOINT_TAPS.read_text())
     taken = data["measured_with"]
-    measured = taps.read_blocks(JOINT_TAPS)
+    measured = taps.read_blocks(JOINT_TAPS, loop_error=False)
     refitted = taps.refit_modes(taken["counts"], measured)
     for mode in taps.PERIOD:
         built = refitted[mode]
@@ -187,7 +187,7 @@ def test_committed_blocks_read_back():
 def _numerators(path):
     """Measured and modelled loop numerators of a blocks file, for the taps that it was measured with."""
     data = json.loads(path.read_text())
-    measured = taps.read_blocks(path, pulse_error=False)
+    measured = taps.read_blocks(path, loop_error=False)
     taken = data["measured_with"]
     found = {}
     for mode in taps.PERIOD:
@@ -202,8 +202,9 @@ def _numerators(path):
 
 @pytest.mark.parametrize("path", [
     pytest.param(taps.ROOT_BLOCKS, marks=pytest.mark.xfail(
-        reason="listed miss: the model misses the fast-mode pulse by 0.063 at z^-2 since the bank of 13 units "
-               "and the states scaled at the untrimmed corners; the refit aims off that error", strict=False)),
+        reason="listed miss: the model misses the fast-mode pulse by more than 0.06 at z^-2 since the bank of "
+               "13 units and the states scaled at the untrimmed corners; the refit aims off the closed loop's "
+               "error", strict=False)),
     taps.ROOT / "tests" / "cases" / "blocks_before_cure.json",
     JOINT_TAPS])
 def test_model_predicts_the_measured_pulse(path):
@@ -267,16 +268,32 @@ def test_loop_fit_recovers_a_known_numerator():
     assert max(abs(value) for _, value in products) < 0.002
 
 
-def test_refit_aims_off_what_the_pulse_showed():
+def test_refit_aims_off_what_the_measured_loop_showed():
     ideal = {"fast": ctloop.Blocks()}
     counts = (3, 3, 3, 1)
     plain = taps.refit_measured(counts, ideal)
     error = (0.0, 0.01, -0.04, 0.01)
-    aimed = taps.refit_measured(counts, {"fast": ctloop.Blocks(pulse_error=error)})
+    aimed = taps.refit_measured(counts, {"fast": ctloop.Blocks(loop_error=error)})
     # the aimed set's model lands on the target less the error, not on the target
     matrix = ctloop.loop_matrix(ctloop.Blocks(), aimed["theta"])
     numerator = matrix @ np.append(aimed["fir"], aimed["kc"])
     assert numerator[2] == pytest.approx(-1.0 + 0.04, abs=0.01)
     assert aimed["theta"] != pytest.approx(plain["theta"], abs=1e-3)
-    assert taps.joint_residual(aimed["fir"], aimed["kc"], aimed["theta"], {"fast": ctloop.Blocks(pulse_error=error)}) \
+    assert taps.joint_residual(aimed["fir"], aimed["kc"], aimed["theta"], {"fast": ctloop.Blocks(loop_error=error)}) \
         == pytest.approx(aimed["residual"], rel=1e-6)
+
+
+def test_closed_loop_cut_needs_the_record_length_line(monkeypatch, tmp_path):
+    deck = tmp_path / "adc_sine.sp"
+    deck.write_text("title\n.param samples = 2048\n.end\n")
+    monkeypatch.setattr(blocks, "SINE_DECK", deck)
+    with pytest.raises(ValueError, match="to shorten"):
+        blocks.closed_loop(1, tmp_path / "cut", tmp_path, 0.14, 0.12)
+
+
+def test_committed_blocks_hold_the_closed_loop():
+    data = json.loads(taps.ROOT_BLOCKS.read_text())
+    for mode in taps.PERIOD:
+        numerator = data["modes"][mode]["loop_fit"]
+        assert numerator[0] == 0.0 and 1.5 < numerator[1] < 2.5 and -1.5 < numerator[2] < -0.5, mode
+        assert data["modes"][mode]["loop_fit_residual"] < 0.01

@@ -232,9 +232,12 @@ mode wanted theta 0.439 and kc 2.41 and the slow mode theta 0.387 and kc 2.36, w
   one-bit quantiser.
 - The tap script refits each mode to its own measured loop (`cupfir.taps.refit_modes`) and builds
   the slow value from eight segments and the difference from the mode segment.
-- The loop model from loop_ac predicts the pulse run within about 0.06, and the refit now aims off
-  that difference. The numerator of the measured pulse less the model's, at lags 1 to 4 and for the
-  taps that the blocks were measured with, is taken off the target before the solve.
+- The loop model from loop_ac predicts the pulse run within about 0.06, and the closed loop differs
+  from the pulse run by about 0.04 more, so the refit aims off the loop as it runs. `make blocks`
+  also runs a 384-sample cut of the sine deck in each mode and fits its loop as cupfir.loopfit fits
+  the records. That numerator less the model's, at lags 1 to 4 and for the taps that the blocks were
+  measured with, is taken off the target before the solve. For two builds the refit aimed off the
+  pulse run's error in the same way.
 
 The states are now scaled at the untrimmed extremes of the RC product (gains of 0.81 and 1.25,
 review R3.2), which made C1 and C2 1.34 times larger. With R2 kept above 40 kOhm the
@@ -253,6 +256,7 @@ numerator for the taps of the build before it.
 | aimed off the pulse error | 0.424, 2.434 | 0.371, 2.370 | 1.996, -1.020, -0.003 | 1.996, -1.012, -0.005 |
 | R2 switch widened to 48 um | 0.422, 2.436 | 0.370, 2.371 | 1.992, -1.011, -0.008 | 1.994, -1.007, -0.006 |
 | Miller resistors of both OTAs lengthened (OTA notes) | 0.422, 2.436 | 0.370, 2.371 | 1.992, -1.010, -0.006 | 1.995, -1.007, -0.008 |
+| aimed off the closed loop's error | 0.423, 2.491 | 0.374, 2.392 | 2.043, -1.057, -0.010 | 2.021, -1.037, -0.003 |
 
 The build after the last row holds theta 0.4209 and 0.3704, kc 2.439 and 2.370. Both numerators are within 0.02 of
 2 and -1. The pooled estimator of the tap script (eight bins, two phases, 2^15 samples) cannot
@@ -296,3 +300,29 @@ against the sign of x2 at the clock edge. The fast-mode loop fit misses the nume
 within 0.011, so the closed loop and the pulse run differ by about 0.04 at z^-1 and z^-2 in both
 modes. The refit aims off the pulse run only. The distortion of int1 on the
 model's distortion table, and the model's sndr over many records, are what can judge the remainder.
+
+## Aimed at the closed loop
+
+The closed-loop cut of `make blocks` on the build with the lengthened Miller resistors read 1.951,
+-0.958, 0.001 (fast) and 1.968, -0.973, -0.009 (slow), close to the long records' fits above. With the
+refit aimed off that error (theta 0.4235 and 0.3740, kc 2.491 and 2.392), the cut reads 1.997,
+-1.001, 0.001, -0.018, -0.017 (fast) and 1.994, -1.004, -0.003, -0.005, -0.013 (slow), with residuals
+of 0.0002 and 0.0001. The pulse run now misses the target by 0.057 and 0.037, which is the
+difference between the two runs.
+
+The aim of the review, each mode's fitted loop within 0.2 dB of the target loop by the pooled
+estimator, is not met. The table gives the three attempts by the pooled estimator with eight phases
+(64 records of 2^15 samples a figure, whose own scatter is about 0.2 dB on a difference).
+
+| Attempt | Fitted loop of | Fast mode | Slow mode |
+|---|---|---|---|
+| per-mode refit aimed off the pulse error | pulse run | 69.66 against 70.06 dB | 69.67 against 69.96 dB |
+| the same build | 4096-sample records (attempt 3 above) | 69.31 against 70.03 dB | 69.24 against 69.91 dB |
+| aimed off the closed loop's error | 384-sample cut | 69.53 against 69.96 dB | 69.43 against 70.00 dB |
+
+The numerators at lags 1 and 2 are now within 0.006 of 2 and -1. What is left lies at lags 4 and 5
+(-0.018 and -0.017 in fast mode, -0.005 and -0.013 in slow mode), which theta and kc hardly reach,
+because they act through the compensation tap half a period after each decision. The taps' own
+settling and the int1 poles put terms there, but which one dominates is not traced. The pulse runs'
+numerators cut after lag 4 gave 70.22 and 70.03 dB (above), within the estimator's scatter of the
+target.
