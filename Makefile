@@ -9,7 +9,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory clean
+.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory overload clean
 .DELETE_ON_ERROR:
 
 all: demo
@@ -58,6 +58,15 @@ build/comp_memory/%/figures.txt: $(NETLISTS) benches/comp_memory.sp spice/delay_
 	$(PYTHON) -m cupfir.compmemory --run $* --out $(@D)
 
 comp-memory: $(MEMORY_RUNS:%=build/comp_memory/%/figures.txt)
+	@cat $^
+
+# overload recovery at the slow and fast corners, outside CI; a run that the kit's cards stop is
+# repeated with the gate current off
+OVERLOAD_RUNS = slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
+build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/overload.sp spice/*.spice cupfir/overload.py
+	$(PYTHON) -m cupfir.overload --run $* --models $(GATEOFF_MODELS) --out $(@D)
+
+overload: $(OVERLOAD_RUNS:%=build/overload/%/figures.txt)
 	@cat $^
 
 demo: build

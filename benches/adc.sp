@@ -68,6 +68,17 @@ cbs bs 0 10f
 .meas tran x2n_max_v max v(xdut.x2n) from={tmeas} to={tstop}
 .meas tran x2n_min_v min v(xdut.x2n) from={tmeas} to={tstop}
 
+* RESET STATE
+* The first decision after the release reaches bs 1.5 periods later, so a first 1 makes bs rise
+* within 2 periods of the release.
+.save v(xdut.rst)
+.meas tran t_release when v(xdut.rst)={vdd / 2} fall=1
+.meas tran x2p_release_v find v(xdut.x2p) when v(xdut.rst)={vdd / 2} fall=1
+.meas tran x2n_release_v find v(xdut.x2n) when v(xdut.rst)={vdd / 2} fall=1
+.meas tran x2_release_mv param='abs(x2p_release_v - x2n_release_v) * 1000'
+.meas tran t_first_one when v(bs)={vdd / 2} rise=1
+.meas tran first_decision_one param='t_first_one > t_release && t_first_one - t_release < 2 * tclk ? 1 : 0'
+
 .control
 set num_threads=1
 save v(clk) v(bs) v(xdut.dq) v(inp) v(inn) v(vref) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvref)

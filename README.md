@@ -100,6 +100,7 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make blocks` | measures int1, int2 and the tap edges at typ in both modes (loop_ac, loop_pulse) and rewrites cupfir/measured_blocks.json, to which the tap script refits theta and kc |
 | `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about three and a half hours a run |
 | `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
+| `make overload` | the overload bench at the slow and fast corners in both modes, repeated with the gate current off where the kit's cards stop |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -113,7 +114,7 @@ numpy, scipy and pytest (requirements.txt).
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: ota (OTA1), ota2, capbank, dac_unit, comparator, bias |
-| spice/ | hand-written levels: delay_line, fir_dac, comp_dac, int1, int2, cupfir |
+| spice/ | hand-written levels: delay_line, fir_dac, comp_dac, int1, int2, overload (reset release and overload detector), cupfir |
 | cupfir/ | tap script (taps.py, loopsim.py, ctloop.py with the measured blocks in measured_blocks.json) and the measurements that benches use |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
@@ -130,6 +131,6 @@ numpy, scipy and pytest (requirements.txt).
 | clk | input | 12.8 or 3.2 MHz |
 | mode | input | 1 fast, 0 slow |
 | trim2, trim1, trim0 | input | capacitor bank trim, code 4 is nominal |
-| rst_n | input | clears the delay line |
+| rst_n | input | clears the delay line and the integrators; the loop is released 17 periods after rst_n rises, on a falling clock edge |
 | inp, inn | input | differential input, common mode 0.40 V |
 | bs | output | bitstream, valid after the rising clock edge |
