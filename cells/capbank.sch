@@ -213,6 +213,10 @@ T {in reset: outputs joined and virtual grounds joined, so the
 states are cleared without tying an OTA output to its own input
 20u: a few mV at the joined virtual grounds with every tap at 0,
 so the OTA drives the joined outputs apart by a few mV only} 2950 450 0 0 0.2 0.2 {}
+T {20u: about 120 ohm at VGS = 0.68 V,
+2 ns against 18 pF in slow mode} 1040 20 0 0 0.15 0.15 {}
+T {top plate on the virtual ground,
+bottom plate on the low-impedance output} -280 250 0 0 0.15 0.15 {}
 T {trim unit: series switch sized with its capacitor, and an
 idle unit shorted to its output plate so it holds no charge} -100 450 0 0 0.15 0.15 {}
 N -300 -410 -300 -350 {}

@@ -14,6 +14,6 @@ Fix: the capacitor bank has a reset switch across each side, driven from rst_n t
 in cupfir, so both integrators start from zero states. The same short run then settled within about
 35 cycles of the reset release and followed all three input levels.
 
-The loop still has no overload recovery of its own. An input far beyond the stable range, or any
-event that winds x2 up to the rails, may leave it in the same limit cycle until rst_n is pulsed. We
-have not simulated such an overload.
+That reset switch tied each OTA output to its own virtual ground, which left OTA2 at its low rail
+in reset. The reset that replaced it, and the overload detector that now brings the loop back
+without rst_n, are described in the reset and overload notes.
