@@ -26,13 +26,6 @@ xclock_gate comparator_clk clk run vdd vss sg13g2_and2_2
 xcomp vdd vss x2p x2n comparator_clk dq dqb comparator
 xdelay vdd vss clk run dq q0 q0b bs q1b q2 q2b q3 q3b delay_line
 
-* INTEGRATOR OUTPUTS JOINED IN RESET
-* OTA2 has no common-mode reference at its inputs other than R2 from x1, and its bank couples the
-* outputs back to them. Joining its outputs to OTA1's in reset lets OTA1 hold the common mode while
-* OTA2's virtual grounds come up, so OTA2 cannot latch at the low rail after the supply ramp.
-xjoin_p x1p rst x2p vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xjoin_n x1n rst x2n vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-
 * ESTIMATED WIRE LOADS BETWEEN BLOCKS
 cwx1p x1p vss 50f
 cwx1n x1n vss 50f
