@@ -31,6 +31,8 @@ xhold clear equal count4 rst_n vdd vss sg13g2_o21ai_1
 xclear clear_n clear vdd vss sg13g2_inv_1
 
 * RIPPLE COUNTER OF FALLING EDGES
+* A count of 16 is a run of 17 equal bits. The ideal loop's longest run at 0.8 of full scale is 13,
+* and 14 at a gain of 1.03, the edge of the trimmed range.
 xcount0 count0 count0_b clk_fall count0_b clear_n vdd vss sg13g2_dfrbp_1
 xcount1 count1 count1_b count0_b count1_b clear_n vdd vss sg13g2_dfrbp_1
 xcount2 count2 count2_b count1_b count2_b clear_n vdd vss sg13g2_dfrbp_1

@@ -25,14 +25,14 @@ marked otherwise. The run that made each figure is named in the last column.
 
 | Row | Limit | Corner | Mode | Figure | From |
 |---|---|---|---|---|---|
-| function_typ, DC tracking | at most 1 %FS | typ | fast | pending (tool): since the reset change the kit's model stops the transient at 15.586 us; with the gate current off 0.119 %FS | schematic, gateoff |
+| function_typ, DC tracking | at most 1 %FS | typ | fast | pending (tool): since the reset change the kit's model stops the transient at 15.586 us; with the gate current off 0.036 %FS | schematic, gateoff |
 | function_typ, DC tracking | at most 1 %FS | typ | slow | pending (tool): the kit's model stops the transient (94.532 us since the reset change); with the gate current off 0.122 %FS | schematic, gateoff |
 | dc_track | at most 1 %FS | all | both | pending (tool): the kit's model stops three of the six runs; the other three give 0.174 (typ fast), 0.100 (slow fast) and 0.120 %FS (fast slow); with the gate current off 0.219 / 0.174 (typ), 0.052 / 0.072 (slow) and 0.120 / 0.056 %FS (fast), slow / fast mode | schematic, adc and gateoff |
 | power_fast | at most 1.6 mW | typ | fast | pending (tool): since the reset change the kit's model stops the transient; 0.757 mW with the gate current off | schematic, gateoff |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | schematic, gateoff |
-| reset_state | at most 50 mV | typ, slow | both | pending (tool) on the full adc runs, which the kit's model stops after the release; 17.4 / 13.3 mV at typ with the gate current off, 38.0 / 28.0 mV at slow on the kit's cards in a short cut of the adc deck (fast / slow mode) | schematic, gateoff and adc cut |
-| reset_first_decision | a 1 | typ, slow | both | pending (tool), as reset_state; a 1 in every run | schematic, gateoff and adc cut |
-| overload_recovery | at most 1 %FS | typ | both | 0.106 (fast) and 0.057 %FS (slow), back in range 130 and 128 samples after the return | schematic, overload |
+| reset_state | at most 50 mV | typ, slow | both | pending (tool) on the full adc runs, which the kit's model stops after the release; 17.4 / 13.0 mV at typ and 5.1 / 19.6 mV at slow in a short cut of the adc deck on the kit's cards (fast / slow mode) | schematic, adc cut |
+| reset_first_decision | a 1 | typ, slow | both | pending (tool), as reset_state; a 1 in every run | schematic, adc cut |
+| overload_recovery | at most 1 %FS | typ | both | 0.057 %FS in slow mode; fast mode pending (tool), the kit's model stops the transient, 0.106 %FS with the gate current off | schematic, overload |
 | agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
 | sndr | at least 68 dB | all | both | not measured: the model is not built yet; the loop with the blocks measured at typ gives 69.5 (fast) and 69.8 dB (slow), the ideal loop 70.0 to 70.6 dB at -6 dBFS | loop model (cupfir.ctloop), tap script |
 | ota1_pm | at least 55 deg | worst: fast | fast | 62.0 deg | schematic, int1_loop |

@@ -95,9 +95,72 @@ CI could not have run there. They were removed, and the longer reset alone was k
 
 ## Reset state after the change
 
-Short cut of the adc testbench as above, 60 cycles after rst_n, schematic. x2 is read when rst falls
-through half the supply, so it holds the first few mV of the step that the kc current makes through
-Rz as the joins open.
+Short cut of the adc testbench as above (60 cycles after rst_n), schematic, kit's cards. The input
+steps from 0.25 to -0.5 of full scale three periods after the release, so only the first run after
+the release belongs to the start. x2 is read when rst falls through half the supply, so it holds the
+first mV of the step that the kc current makes through Rz as the joins open.
 
-| Corner | Mode | Cards | x2 at release | First decision | Runs after release |
+| Corner | Mode | x1, x2 in reset | OTA2 common mode in reset | x2 at release | First decision | First run |
+|---|---|---|---|---|---|---|
+| typ | fast | 2.0 mV, 5.7 mV | 0.406 V | 17.4 mV | 1 | 4 ones |
+| typ | slow | 1.8 mV, 4.4 mV | 0.407 V | 13.0 mV | 1 | 3 ones |
+| slow | fast | 15.5 mV, 2.4 mV | 0.467 V, still settling | 5.1 mV | 1 | 6 ones |
+| slow | slow | 11.7 mV, 9.2 mV | 0.405 V | 19.6 mV | 1 | 4 ones |
+
+The limit of 50 mV and a first decision of 1 are checked by the adc testbench (x2_release_mv and
+first_decision_one) as rows reset_state and reset_first_decision, at typ and slow. No adc run on the
+kit's cards has printed them yet, because the kit's gate-current model stops both typical runs after
+the release (fast mode at 15.586 us, slow mode at 94.532 us). They stand pending under 'tool:'.
+
+## Overload
+
+The overload testbench holds the input at 0.5 of full scale, steps it to 1.2 for 64 cycles and back
+to 0.5, and runs 264 cycles after the return, with the integration settings and the rising-edge
+marks of the sine testbench. cupfir.overload reads the bitstream at the falling edges and takes the
+triangular reading of every 128-sample window that ends after the return. recovery_error_pct is the
+worst error of the windows that end 256 or more samples after the return, and must be at most
+1 %FS (row overload_recovery, at typ in both modes). recovery_cycles is the end of the first window
+after which every reading stays within 1 %FS, counted in samples after the return, so 128 means
+that the first window free of over-range samples already reads correctly.
+
+| Run | Cards | Mode | recovery_error_pct | recovery_cycles | Resets before, after the overload | Worst decision |
+|---|---|---|---|---|---|---|
+| typ, signoff sim | kit | slow | 0.0574 %FS | 128 | 0, 2 | 1.106 ns |
+| typ, signoff sim | kit | fast | stopped at 33.399 us, after the return | | | |
+| typ | gate current off | fast | 0.1056 %FS | 129 | 0, 2 | 1.150 ns |
+
+At typ in fast mode (gate current off) the detector first fired 19 periods after the input went over
+range and again 54 periods after it, and each reset lasted 17 periods. In slow mode on the kit's
+cards it fired after 17 and 52 periods. During the overload x1 reached 0.76 V and x2 0.50 V
+differential in both modes, against 0.30 V and 0.06 V before it. The loop read 0.5 of full scale
+again in the first window that held no over-range sample, so no wound-up state is left behind. An
+earlier build that also joined OTA1's outputs to OTA2's in reset read 0.1055 %FS (fast) and
+0.0574 %FS (slow) on the kit's cards. The fast-mode run of the final build stops on the kit's cards,
+so its row stands pending under 'tool:'.
+
+`make overload` runs the same testbench at the slow and fast corners, first on the kit's cards and,
+where they stop, again with the gate current off.
+
+| Corner | Mode | Cards | recovery_error_pct | recovery_cycles | Resets before, after the overload |
 |---|---|---|---|---|---|
+
+## Failures met on the way
+
+- OTA2 latched at its low rail in reset. Cause: the reset switch from each virtual ground to its
+  output closed OTA2's positive common-mode loop. Fix: the bank joins its outputs and its virtual
+  grounds instead.
+- OTA2 still sat at its rail after the supply ramp, and x2 read 85 mV at the release (typ, fast
+  mode). Cause: no common-mode reference at OTA2's inputs but R2, against the C2 bank. Fix: the
+  release 16 periods later.
+- The joined outputs drifted 26 to 33 mV apart in reset. Cause: the tap current through 4u switches.
+  Fix: 20u switches.
+- The kit's cards stopped a cut at typ in reset. Cause: the comparator regenerating on a few mV. Fix:
+  the comparator clock is held low in reset.
+- With OTA1's outputs joined to OTA2's, the copy of the cards with the gate current off found no
+  operating point at the slow corner in fast mode. Fix: the joins were removed.
+- The detector fired on a run of 9 equal bits. Cause: clearing the ripple stages from a count of 8
+  or more made count3_b rise, which clocked the last stage. Fix: the last stage is synchronous. A
+  scratch testbench of the logic alone (runs of 9, 16 and 17 equal bits, typ, not kept in the
+  repository) then fired only on the run of 17, and released 16 periods later.
+- A .meas of par('v(a) - v(b)') failed in the adc testbench, because the node that par() makes is not
+  in the deck's save list. Fix: x2p and x2n are measured apart and subtracted.
