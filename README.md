@@ -134,6 +134,6 @@ numpy, scipy and pytest (requirements.txt).
 | clk | input | 12.8 or 3.2 MHz |
 | mode | input | 1 fast, 0 slow |
 | trim2, trim1, trim0 | input | capacitor bank trim, code 4 is nominal |
-| rst_n | input | clears the delay line and the integrators, which are released on a falling clock edge 17 periods after rst_n rises |
+| rst_n | input | clears the delay line and the integrators, which are released on a falling clock edge 16 periods after rst_n rises |
 | inp, inn | input | differential input, common mode 0.40 V |
 | bs | output | bitstream, valid after the rising clock edge |

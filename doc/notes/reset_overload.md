@@ -9,9 +9,9 @@ held low in reset.
 
 The reset is released by two flip-flops of sg13g2_stdcell (reset_sync in the overload netlist).
 A request is sampled on a rising clock edge and passed on at the following falling edge, so the
-loop always starts half a period ahead of its first decision. rst_n itself leaves the overload
-counter at 16, so the loop stays in reset for 16 more periods after rst_n rises and is released 17
-periods after it. The delay line, the integrators and the comparator clock are released together.
+loop always starts half a period ahead of its first decision. rst_n leaves the overload counter at
+16, so the loop stays in reset for 16 more periods and is released on a falling edge 16 periods
+after rst_n (17 if rst_n rises within about 1 ns before a falling edge). The delay line, the integrators and the comparator clock are released together.
 
 The overload detector counts falling clock edges while two consecutive decisions (bs and q3) are
 equal, and clears the count when they differ. At a count of 16, which is a run of 17 equal bits, it
@@ -77,7 +77,7 @@ then swung in runs of about 20, as the review had fitted from the stored bitstre
 - MXa and MXb join the virtual grounds and the outputs of each bank, 20u each. With 4u switches the
   DAC current through the joined virtual grounds (about 13 uA in int1 with every tap at 0) drove the
   joined outputs 26 to 33 mV apart, and with 20u they stay 2 to 15 mV apart.
-- The loop is released 17 periods after rst_n, on a falling edge. OTA2 can still sit at its low rail
+- The loop is released 16 periods after rst_n, on a falling edge. OTA2 can still sit at its low rail
   after the supply ramp, and it comes up once R2 has charged its inputs. At the slow corner in fast
   mode that took until 2.2 to 2.4 us, 1 to 4 periods before the release at 2.50 us, which is the
   smallest margin that we saw.
@@ -162,5 +162,12 @@ where they stop, again with the gate current off.
   or more made count3_b rise, which clocked the last stage. Fix: the last stage is synchronous. A
   scratch testbench of the logic alone (runs of 9, 16 and 17 equal bits, typ, not kept in the
   repository) then fired only on the run of 17, and released 16 periods later.
+- The kit's cards stopped the overload testbench at the slow corner in fast mode at 1.2497 us, where
+  the testbench's rst_n rises 1 ns before a falling edge, inside the recovery time of the counter
+  flip-flops at that corner. A flip-flop that took rst_n on the rising edge first and released the
+  counter half a period later moved that stop to the typical corner and made the copy with the gate
+  current off fail its operating point at the slow corner in fast mode, so it was not kept. As built,
+  rst_n that rises within about 1 ns of a falling edge may start the count one period later, which
+  only lengthens the reset by one period. The overload run was repeated with the gate current off.
 - A .meas of par('v(a) - v(b)') failed in the adc testbench, because the node that par() makes is not
   in the deck's save list. Fix: x2p and x2n are measured apart and subtracted.
