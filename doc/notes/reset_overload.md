@@ -11,7 +11,8 @@ The reset is released by two flip-flops of sg13g2_stdcell (reset_sync in the ove
 A request is sampled on a rising clock edge and passed on at the following falling edge, so the
 loop always starts half a period ahead of its first decision. rst_n leaves the overload counter at
 16, so the loop stays in reset for 16 more periods and is released on a falling edge 16 periods
-after rst_n (17 if rst_n rises within about 1 ns before a falling edge). The delay line, the integrators and the comparator clock are released together.
+after rst_n (17 if rst_n rises within about 1 ns before a falling edge). The delay line, the
+integrators and the comparator clock are released together.
 
 The overload detector counts falling clock edges while two consecutive decisions (bs and q3) are
 equal, and clears the count when they differ. At a count of 16, which is a run of 17 equal bits, it
@@ -46,13 +47,13 @@ trim procedure must therefore have set the code before inputs above 0.7 of full 
 ## Reset state before the change
 
 Each bank had one reset switch per side, from its virtual-ground plate to its output plate. We
-measured the state at release with a short cut of the adc testbench (its schedule cut to 20 cycles a
+measured the state at release with a short cut of the adc testbench (its schedule cut to 14 cycles a
 level, the release and first-decision measures of the adc testbench added), schematic, on the kit's
-cards.
+cards. The input steps from 0.25 to -0.5 of full scale 14 periods after the release.
 
 | Corner | Mode | x1p, x1n at release | x2p, x2n at release | First decisions after release |
 |---|---|---|---|---|
-| typ | fast | 0.418 V, 0.386 V | 0.007 V, 0.013 V | 5 zeros, 17 ones, 22 zeros |
+| typ | fast | 0.418 V, 0.386 V | 0.007 V, 0.013 V | 4 zeros, 17 ones, 19 zeros |
 
 Both outputs of OTA2 sat 7 to 13 mV above ground, so its differential state of -6 mV meant nothing.
 It stayed at that rail for five periods after the release while x1 wound up to 0.65 V, and the loop
@@ -68,9 +69,8 @@ then swung in runs of about 20, as the review had fitted from the stored bitstre
   the C2 bank, which couples its outputs back to its inputs. After the supply ramp OTA2's inputs sat
   at 0.1 to 0.24 V, its tail was off and its outputs stayed at ground until about 1.2 us, just before
   the release at typ in fast mode (x2 then read 85 mV at release).
-- At the slow corner the supply ramp pulled all four joined outputs to ground, and both OTAs came up
-  only 1.1 to 1.3 us after the start, about one period before the release. OTA2's inputs had not
-  settled, and it fell back to its rail after the release for six periods.
+- At the slow corner in fast mode OTA2 came off its rail only 2.2 to 2.4 us after the start, 28 to 31
+  periods, while rst_n releases the loop after 17 periods in the adc testbench.
 
 ## Fix
 
@@ -95,10 +95,10 @@ CI could not have run there. They were removed, and the longer reset alone was k
 
 ## Reset state after the change
 
-Short cut of the adc testbench as above (60 cycles after rst_n), schematic, kit's cards. The input
+Short cut of the adc testbench as above with 20 cycles a level, schematic, kit's cards. The input
 steps from 0.25 to -0.5 of full scale three periods after the release, so only the first run after
 the release belongs to the start. x2 is read when rst falls through half the supply, so it holds the
-first mV of the step that the kc current makes through Rz as the joins open.
+first mV of the step that the kc current makes through Rz as MXa and MXb open.
 
 | Corner | Mode | x1, x2 in reset | OTA2 common mode in reset | x2 at release | First decision | First run |
 |---|---|---|---|---|---|---|
