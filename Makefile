@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory noise crossings clean
+.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory noise crossings overload clean
 .DELETE_ON_ERROR:
 
 all: demo
@@ -92,6 +92,15 @@ crossings: build
 	@$(MAKE) --no-print-directory -k -j 2 $(CROSSING_LOGS)
 	@for log in $(CROSSING_LOGS); do echo "== $$log"; cat $$log; done
 	@! grep -l "exit status\|ERROR" $(CROSSING_LOGS)
+
+# overload recovery at the slow and fast corners, outside CI; a run that the kit's cards stop is
+# repeated with the gate current off
+OVERLOAD_RUNS = slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
+build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/overload.sp spice/*.spice cupfir/overload.py
+	$(PYTHON) -m cupfir.overload --run $* --models $(GATEOFF_MODELS) --out $(@D)
+
+overload: $(OVERLOAD_RUNS:%=build/overload/%/figures.txt)
+	@cat $^
 
 demo: build
 	signoff sim signoff/cupfir.toml adc --corner typ

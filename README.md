@@ -25,11 +25,14 @@ marked otherwise. The run that made each figure is named in the last column.
 
 | Row | Limit | Corner | Mode | Figure | From |
 |---|---|---|---|---|---|
-| function_typ, DC tracking | at most 1 %FS | typ | fast | 0.174 %FS | schematic, adc |
-| function_typ, DC tracking | at most 1 %FS | typ | slow | pending (tool): the kit's model stops the transient; with the gate current off 0.219 %FS | schematic, gateoff |
+| function_typ, DC tracking | at most 1 %FS | typ | fast | pending (tool): since the reset change the kit's model stops the transient at 15.586 us; with the gate current off 0.036 %FS | schematic, gateoff |
+| function_typ, DC tracking | at most 1 %FS | typ | slow | pending (tool): the kit's model stops the transient (94.532 us since the reset change); with the gate current off 0.074 %FS | schematic, gateoff |
 | dc_track | at most 1 %FS | all | both | pending (tool): the kit's model stops three of the six runs; the other three give 0.174 (typ fast), 0.100 (slow fast) and 0.120 %FS (fast slow); with the gate current off 0.219 / 0.174 (typ), 0.052 / 0.072 (slow) and 0.120 / 0.056 %FS (fast), slow / fast mode | schematic, adc and gateoff |
-| power_fast | at most 1.6 mW | typ | fast | 0.756 mW | schematic, adc |
+| power_fast | at most 1.6 mW | typ | fast | pending (tool): since the reset change the kit's model stops the transient; 0.757 mW with the gate current off | schematic, gateoff |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | schematic, gateoff |
+| reset_state | at most 50 mV | typ, slow | both | pending (tool) on the full adc runs, which the kit's model stops after the release; 17.4 / 13.0 mV at typ and 5.1 / 19.6 mV at slow in a short cut of the adc deck on the kit's cards (fast / slow mode) | schematic, adc cut |
+| reset_first_decision | a 1 | typ, slow | both | pending (tool), as reset_state; a 1 in every run | schematic, adc cut |
+| overload_recovery | at most 1 %FS | typ | both | 0.057 %FS in slow mode; fast mode pending (tool), the kit's model stops the transient, 0.106 %FS with the gate current off | schematic, overload |
 | agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
 | sndr | at least 68 dB | all | both | not measured: the model is not built yet; the loop with the blocks measured at typ gives 69.5 (fast) and 69.8 dB (slow), the ideal loop 70.0 to 70.6 dB at -6 dBFS | loop model (cupfir.ctloop), tap script |
 | ota1_pm | at least 55 deg | worst: fast | fast | 62.0 deg | schematic, int1_loop |
@@ -43,7 +46,7 @@ marked otherwise. The run that made each figure is named in the last column.
 | comp_offset (project, stretch) | none | worst: fast, 20 mismatch samples a corner | 12.8 MHz clock | sigma 6.65 mV, memory 0.84 to 1.08 mV | schematic, comp_offset by signoff sim, not yet from the CI job |
 | decimator rows | | | | not built yet | |
 
-Every figure comes from the CI job in a clean clone: `signoff run signoff/cupfir.toml`, and
+The reset, overload and typical adc figures since the reset change come from single runs outside CI, which the reset and overload notes in doc/notes name. Every other figure comes from the CI job in a clean clone: `signoff run signoff/cupfir.toml`, and
 `make gateoff` for the adc runs that the kit's cards stop. All are on the schematic netlists with kit
 devices; no block is drawn yet, so nothing is extracted. Worst means the
 worst of the three corners and of the modes named. The mismatch rows draw fixed seeds.
@@ -110,6 +113,7 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
 | `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (crossings notes in doc) |
+| `make overload` | the overload bench at the slow and fast corners in both modes, repeated with the gate current off where the kit's cards stop |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -123,7 +127,7 @@ numpy, scipy and pytest (requirements.txt).
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: ota (OTA1), ota2, capbank, dac_unit, comparator, bias |
-| spice/ | hand-written levels: delay_line, fir_dac, comp_dac, int1, int2, cupfir |
+| spice/ | hand-written levels: delay_line, fir_dac, comp_dac, int1, int2, overload (reset release and overload detector), cupfir |
 | cupfir/ | tap script (taps.py, loopsim.py, ctloop.py with the measured blocks in measured_blocks.json) and the measurements that benches use |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
@@ -140,6 +144,6 @@ numpy, scipy and pytest (requirements.txt).
 | clk | input | 12.8 or 3.2 MHz |
 | mode | input | 1 fast, 0 slow |
 | trim2, trim1, trim0 | input | capacitor bank trim, code 4 is nominal |
-| rst_n | input | clears the delay line |
+| rst_n | input | clears the delay line and the integrators, which are released on a falling clock edge 16 periods after rst_n rises |
 | inp, inn | input | differential input, common mode 0.40 V |
 | bs | output | bitstream, valid after the rising clock edge |

@@ -1,0 +1,173 @@
+# Reset state and overload recovery
+
+## Design
+
+While rst_n is low the delay line is cleared, so every tap is at 0, and each capacitor bank joins
+its two virtual-ground plates (MXa) and its two output plates (MXb). The differential charge of
+both integrators is then zero, while each OTA keeps its own common-mode loop. The comparator clock is
+held low in reset.
+
+The reset is released by two flip-flops of sg13g2_stdcell (reset_sync in the overload netlist).
+A request is sampled on a rising clock edge and passed on at the following falling edge, so the
+loop always starts half a period ahead of its first decision. rst_n leaves the overload counter at
+16, so the loop stays in reset for 16 more periods and is released on a falling edge 16 periods
+after rst_n (17 if rst_n rises within about 1 ns before a falling edge). The delay line, the
+integrators and the comparator clock are released together.
+
+The overload detector counts falling clock edges while two consecutive decisions (bs and q3) are
+equal, and clears the count when they differ. At a count of 16, which is a run of 17 equal bits, it
+requests a reset. The count is then no longer cleared, so it runs on to 32 and wraps, which gives an
+overload reset of 16 periods followed by the normal release. Everything is built from sg13g2_stdcell
+cells at transistor level (five dfrbp_1, and4, xor2, xnor2, o21ai and inverters).
+
+| Signal | Meaning |
+|---|---|
+| rst_n | port, low clears the delay line and the integrators |
+| overload_n | low while the detector requests a reset |
+| request_n | rst_n and overload_n together, clears the release flip-flops at once |
+| run | high while the loop runs, clears the delay line when low |
+| rst | inverse of run, drives the bank reset switches |
+
+## Threshold
+
+The threshold must lie above the longest run of equal bits that a normal input gives. In the ideal
+loop (loopsim, the built taps, DC and sine inputs of that peak, 8192 samples) the longest runs are:
+
+| Input (of full scale) | Gain 0.81 | Gain 0.97 | Gain 1.0 | Gain 1.03 | Gain 1.25 |
+|---|---|---|---|---|---|
+| 0.7 | 8 | 9 | 9 | 10 | 13 |
+| 0.8 | 11 | 13 | 13 | 14 | 20 |
+| step from -0.5 to 0.7 (adc bench) | 8 | 9 | 10 | 9 | 13 |
+
+A run of 17 bits is above every case inside the trimmed gain range (0.97 to 1.03) and above every
+level of the adc bench at the untrimmed extremes. Note that the untrimmed loop at the fast corner
+(gain 1.25) reaches runs of 20 at 0.8 of full scale, so it would see overload resets there. The
+trim procedure must therefore have set the code before inputs above 0.7 of full scale are applied.
+
+## Reset state before the change
+
+Each bank had one reset switch per side, from its virtual-ground plate to its output plate. We
+measured the state at release with a short cut of the adc testbench (its schedule cut to 14 cycles a
+level, the release and first-decision measures of the adc testbench added), schematic, on the kit's
+cards. The input steps from 0.25 to -0.5 of full scale 14 periods after the release.
+
+| Corner | Mode | x1p, x1n at release | x2p, x2n at release | First decisions after release |
+|---|---|---|---|---|
+| typ | fast | 0.418 V, 0.386 V | 0.007 V, 0.013 V | 4 zeros, 17 ones, 19 zeros |
+
+Both outputs of OTA2 sat 7 to 13 mV above ground, so its differential state of -6 mV meant nothing.
+It stayed at that rail for five periods after the release while x1 wound up to 0.65 V, and the loop
+then swung in runs of about 20, as the review had fitted from the stored bitstreams.
+
+## Cause
+
+- With each virtual ground tied to an output, the input common mode of each OTA follows its output
+  common mode. OTA2's gain from input to output common mode is about 46 dB (OTA notes), so this is a
+  positive loop that the CMFB cannot hold, and OTA2 latches at its low rail in reset.
+- With the outputs joined and the virtual grounds joined instead, the loop is broken, but OTA2 has no
+  common-mode reference at its inputs other than R2 from x1 and the kc units, about 31 kOhm, against
+  the C2 bank, which couples its outputs back to its inputs. After the supply ramp OTA2's inputs sat
+  at 0.1 to 0.24 V, its tail was off and its outputs stayed at ground until about 1.2 us, just before
+  the release at typ in fast mode (x2 then read 85 mV at release).
+- At the slow corner in fast mode OTA2 came off its rail only 2.2 to 2.4 us after the start, 28 to 31
+  periods, while rst_n releases the loop after 17 periods in the adc testbench.
+
+## Fix
+
+- MXa and MXb join the virtual grounds and the outputs of each bank, 20u each. With 4u switches the
+  DAC current through the joined virtual grounds (about 13 uA in int1 with every tap at 0) drove the
+  joined outputs 26 to 33 mV apart, and with 20u they stay 2 to 15 mV apart.
+- The loop is released 16 periods after rst_n, on a falling edge. OTA2 can still sit at its low rail
+  after the supply ramp, and it comes up once R2 has charged its inputs. At the slow corner in fast
+  mode that took until 2.2 to 2.4 us, 1 to 4 periods before the release at 2.50 us, which is the
+  smallest margin that we saw.
+- The taps are held at 0 in reset. A code of less current (two units at best with 3, 3, 3 and 1)
+  was not needed once the switches were wide, and code 0 makes the first decision a 1.
+- The comparator clock is held low in reset. With x2 within a few mV of zero, the kit's cards stopped
+  the typ fast-mode cut at 0.587 us, during reset, while the comparator regenerated on such a small
+  input. The gated clock ran through.
+
+Two switches that joined the outputs of OTA1 to those of OTA2 in reset held OTA2's common mode at
+typ, but at the slow corner the supply ramp pulled all four joined outputs to ground as well. With
+them, the copy of the cards with the gate current off found no operating point at the slow corner in
+fast mode (gmin and source stepping failed, then the transient operating point), so the stand-in of
+CI could not have run there. They were removed, and the longer reset alone was kept.
+
+## Reset state after the change
+
+Short cut of the adc testbench as above with 20 cycles a level, schematic, kit's cards. The input
+steps from 0.25 to -0.5 of full scale three periods after the release, so only the first run after
+the release belongs to the start. x2 is read when rst falls through half the supply, so it holds the
+first mV of the step that the kc current makes through Rz as MXa and MXb open.
+
+| Corner | Mode | x1, x2 in reset | OTA2 common mode in reset | x2 at release | First decision | First run |
+|---|---|---|---|---|---|---|
+| typ | fast | 2.0 mV, 5.7 mV | 0.406 V | 17.4 mV | 1 | 4 ones |
+| typ | slow | 1.8 mV, 4.4 mV | 0.407 V | 13.0 mV | 1 | 3 ones |
+| slow | fast | 15.5 mV, 2.4 mV | 0.467 V, still settling | 5.1 mV | 1 | 6 ones |
+| slow | slow | 11.7 mV, 9.2 mV | 0.405 V | 19.6 mV | 1 | 4 ones |
+
+The limit of 50 mV and a first decision of 1 are checked by the adc testbench (x2_release_mv and
+first_decision_one) as rows reset_state and reset_first_decision, at typ and slow. No adc run on the
+kit's cards has printed them yet, because the kit's gate-current model stops both typical runs after
+the release (fast mode at 15.586 us, slow mode at 94.532 us). They stand pending under 'tool:'.
+
+## Overload
+
+The overload testbench holds the input at 0.5 of full scale, steps it to 1.2 for 64 cycles and back
+to 0.5, and runs 264 cycles after the return, with the integration settings and the rising-edge
+marks of the sine testbench. cupfir.overload reads the bitstream at the falling edges and takes the
+triangular reading of every 128-sample window that ends after the return. recovery_error_pct is the
+worst error of the windows that end 256 or more samples after the return, and must be at most
+1 %FS (row overload_recovery, at typ in both modes). recovery_cycles is the end of the first window
+after which every reading stays within 1 %FS, counted in samples after the return, so 128 means
+that the first window free of over-range samples already reads correctly.
+
+| Run | Cards | Mode | recovery_error_pct | recovery_cycles | Resets before, after the overload | Worst decision |
+|---|---|---|---|---|---|---|
+| typ, signoff sim | kit | slow | 0.0574 %FS | 128 | 0, 2 | 1.106 ns |
+| typ, signoff sim | kit | fast | stopped at 33.399 us, after the return | | | |
+| typ | gate current off | fast | 0.1056 %FS | 129 | 0, 2 | 1.150 ns |
+
+At typ in fast mode (gate current off) the detector first fired 19 periods after the input went over
+range and again 54 periods after it, and each reset lasted 17 periods. In slow mode on the kit's
+cards it fired after 17 and 52 periods. During the overload x1 reached 0.76 V and x2 0.50 V
+differential in both modes, against 0.30 V and 0.06 V before it. The loop read 0.5 of full scale
+again in the first window that held no over-range sample, so no wound-up state is left behind. An
+earlier build that also joined OTA1's outputs to OTA2's in reset read 0.1055 %FS (fast) and
+0.0574 %FS (slow) on the kit's cards. The fast-mode run of the final build stops on the kit's cards,
+so its row stands pending under 'tool:'.
+
+`make overload` runs the same testbench at the slow and fast corners, first on the kit's cards and,
+where they stop, again with the gate current off.
+
+| Corner | Mode | Cards | recovery_error_pct | recovery_cycles | Resets before, after the overload |
+|---|---|---|---|---|---|
+
+## Failures met on the way
+
+- OTA2 latched at its low rail in reset. Cause: the reset switch from each virtual ground to its
+  output closed OTA2's positive common-mode loop. Fix: the bank joins its outputs and its virtual
+  grounds instead.
+- OTA2 still sat at its rail after the supply ramp, and x2 read 85 mV at the release (typ, fast
+  mode). Cause: no common-mode reference at OTA2's inputs but R2, against the C2 bank. Fix: the
+  release 16 periods later.
+- The joined outputs drifted 26 to 33 mV apart in reset. Cause: the tap current through 4u switches.
+  Fix: 20u switches.
+- The kit's cards stopped a cut at typ in reset. Cause: the comparator regenerating on a few mV. Fix:
+  the comparator clock is held low in reset.
+- With OTA1's outputs joined to OTA2's, the copy of the cards with the gate current off found no
+  operating point at the slow corner in fast mode. Fix: the joins were removed.
+- The detector fired on a run of 9 equal bits. Cause: clearing the ripple stages from a count of 8
+  or more made count3_b rise, which clocked the last stage. Fix: the last stage is synchronous. A
+  scratch testbench of the logic alone (runs of 9, 16 and 17 equal bits, typ, not kept in the
+  repository) then fired only on the run of 17, and released 16 periods later.
+- The kit's cards stopped the overload testbench at the slow corner in fast mode at 1.2497 us, where
+  the testbench's rst_n rises 1 ns before a falling edge, inside the recovery time of the counter
+  flip-flops at that corner. A flip-flop that took rst_n on the rising edge first and released the
+  counter half a period later moved that stop to the typical corner and made the copy with the gate
+  current off fail its operating point at the slow corner in fast mode, so it was not kept. As built,
+  rst_n that rises within about 1 ns of a falling edge may start the count one period later, which
+  only lengthens the reset by one period. The overload run was repeated with the gate current off.
+- A .meas of par('v(a) - v(b)') failed in the adc testbench, because the node that par() makes is not
+  in the deck's save list. Fix: x2p and x2n are measured apart and subtracted.
