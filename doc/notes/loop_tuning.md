@@ -257,6 +257,7 @@ numerator for the taps of the build before it.
 | R2 switch widened to 48 um | 0.422, 2.436 | 0.370, 2.371 | 1.992, -1.011, -0.008 | 1.994, -1.007, -0.006 |
 | Miller resistors of both OTAs lengthened (OTA notes) | 0.422, 2.436 | 0.370, 2.371 | 1.992, -1.010, -0.006 | 1.995, -1.007, -0.008 |
 | aimed off the closed loop's error | 0.423, 2.491 | 0.374, 2.392 | 2.043, -1.057, -0.010 | 2.021, -1.037, -0.003 |
+| reset that joins the outputs and virtual grounds (reset and overload notes) | 0.423, 2.497 | 0.374, 2.397 | 2.015, -1.000, -0.039 | 2.003, -1.001, -0.021 |
 
 The build after the last row holds theta 0.4209 and 0.3704, kc 2.439 and 2.370. Both numerators are within 0.02 of
 2 and -1. The pooled estimator of the tap script (eight bins, two phases, 2^15 samples) cannot
@@ -307,8 +308,11 @@ The closed-loop cut of `make blocks` on the build with the lengthened Miller res
 -0.958, 0.001 (fast) and 1.968, -0.973, -0.009 (slow), close to the long records' fits above. With the
 refit aimed off that error (theta 0.4235 and 0.3740, kc 2.491 and 2.392), the cut reads 1.997,
 -1.001, 0.001, -0.018, -0.017 (fast) and 1.994, -1.004, -0.003, -0.005, -0.013 (slow), with residuals
-of 0.0002 and 0.0001. The pulse run now misses the target by 0.057 and 0.037, which is the
-difference between the two runs.
+of 0.0002 and 0.0001. The pulse run then missed the target by 0.057 and 0.037. After the reset was
+reworked, the pulse run agrees with the loop model within 0.013 (fast) and 0.003 (slow), and the
+cut reads 1.998, -1.005 (fast) and 1.999, -1.003 (slow): the old reset had left int2's common mode
+disturbed for several cycles after its release, which the pulse run, released a few cycles before
+its flip, carried.
 
 The aim of the review, each mode's fitted loop within 0.2 dB of the target loop by the pooled
 estimator, is not met. The table gives the three attempts by the pooled estimator with eight phases
