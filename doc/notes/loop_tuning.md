@@ -310,9 +310,10 @@ refit aimed off that error (theta 0.4235 and 0.3740, kc 2.491 and 2.392), the cu
 -1.001, 0.001, -0.018, -0.017 (fast) and 1.994, -1.004, -0.003, -0.005, -0.013 (slow), with residuals
 of 0.0002 and 0.0001. The pulse run then missed the target by 0.057 and 0.037. After the reset was
 reworked, the pulse run agrees with the loop model within 0.013 (fast) and 0.003 (slow), and the
-cut reads 1.998, -1.005 (fast) and 1.999, -1.003 (slow): the old reset had left int2's common mode
-disturbed for several cycles after its release, which the pulse run, released a few cycles before
-its flip, carried.
+cut reads 1.998, -1.005 (fast) and 1.999, -1.003 (slow): the pulse run releases the reset 12 cycles
+before its flip, and the old reset left int2 latched at its common-mode rail for 12 cycles in the
+run with two compensation units (above). That the same happened, less, with three units is likely
+but was not checked.
 
 The aim of the review, each mode's fitted loop within 0.2 dB of the target loop by the pooled
 estimator, is not met. The table gives the three attempts by the pooled estimator with eight phases
