@@ -12,7 +12,9 @@ from cupfir import command, bitstream
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cupfir.limits.toml"
 OWN_ROWS = ROOT / "signoff" / "cupfir.toml"
-CHECKED_ROWS = ("dc_track", "x1_swing", "x2_swing", "ota_output_low")
+# the adc rows that the stand-in judges where the kit's cards stop the run
+CHECKED_ROWS = ("function_typ", "dc_track", "power_fast", "power_slow", "x1_swing", "x2_swing", "ota_output_low",
+                "reset_state", "reset_first_decision")
 DECK = ROOT / "benches" / "adc.sp"
 STOP_DECK = ROOT / "benches" / "comparator_stop.sp"
 CELLS = ["bias", "capbank", "comparator", "dac_unit", "ota", "ota2"]
@@ -84,30 +86,37 @@ def corner_settings(name, limits=LIMITS):
 
 
 def row_limits(names=CHECKED_ROWS, files=(LIMITS, OWN_ROWS)):
-    """Figure name, bound and sense ('max' or 'min') of each adc row that the stand-in judges."""
+    """Each adc row that the stand-in judges: its figure, bound, sense, corners, modes and stretch."""
     rows = {}
     for path in files:
         with open(path, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
                 if spec["name"] in names:
                     sense = "max" if "max" in spec else "min"
-                    rows[spec["name"]] = (spec["figure"].split(".", 1)[1], float(spec[sense]), sense)
+                    modes = spec.get("at", {}).get("mode", [0, 1])
+                    rows[spec["name"]] = {
+                        "figure": spec["figure"].split(".", 1)[1], "bound": float(spec[sense]), "sense": sense,
+                        "corners": spec.get("corners"), "modes": [int(mode) for mode in np.atleast_1d(modes)],
+                        "stretch": bool(spec.get("stretch", False))}
     missing = [name for name in names if name not in rows]
     if missing:
         raise ValueError(f"no row {', '.join(missing)} in the configuration")
     return rows
 
 
-def judge(figures, rows):
-    """A line for each row, and whether every row was met."""
+def judge(figures, rows, corner, mode):
+    """A line for each row that applies at this corner and mode, and whether every binding one was met."""
     lines, met = [], True
-    for name, (figure, bound, sense) in rows.items():
-        if figure not in figures:
-            raise ValueError(f"the run printed no {figure} for row {name}")
-        value = figures[figure]
-        held = value <= bound if sense == "max" else value >= bound
-        met = met and held
-        lines.append(f"{name} {'met' if held else 'MISSED'}: {figure} = {value:.4g} ({sense} {bound:g})")
+    for name, row in rows.items():
+        if (row["corners"] is not None and corner not in row["corners"]) or mode not in row["modes"]:
+            continue
+        if row["figure"] not in figures:
+            raise ValueError(f"the run printed no {row['figure']} for row {name}")
+        value = figures[row["figure"]]
+        held = value <= row["bound"] if row["sense"] == "max" else value >= row["bound"]
+        verdict = "met" if held else ("missed, stretch" if row["stretch"] else "MISSED")
+        met = met and (held or row["stretch"])
+        lines.append(f"{name} {verdict}: {row['figure']} = {value:.4g} ({row['sense']} {row['bound']:g})")
     return lines, met
 
 
@@ -285,7 +294,8 @@ def main(argv=None):
         return 0
 
     figures = run(args.run, args.models, args.out)
-    verdicts, met = judge(figures, row_limits())
+    corner_name, _, mode = args.run.rpartition("_mode_")
+    verdicts, met = judge(figures, row_limits(), corner_name, int(mode))
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     lines += [f"# {verdict} at {args.run}, schematic, sg13_lv gate current off" for verdict in verdicts]
     (args.out / "figures.txt").write_text("\n".join(lines) + "\n")

@@ -61,22 +61,40 @@ def test_corners_come_from_the_limits():
     with pytest.raises(ValueError, match="not in"):
         gateoff.corner_settings("nokit")
     rows = gateoff.row_limits()
-    assert rows["dc_track"] == ("dc_error_pct", 1.0, "max")
-    assert rows["x1_swing"] == ("x1_peak_v", 0.6, "max")
-    assert rows["ota_output_low"] == ("output_min_v", 0.15, "min")
+    assert (rows["dc_track"]["figure"], rows["dc_track"]["bound"], rows["dc_track"]["sense"]) == ("dc_error_pct", 1.0, "max")
+    assert rows["x1_swing"]["bound"] == 0.6 and rows["dc_track"]["corners"] is None
+    assert (rows["ota_output_low"]["bound"], rows["ota_output_low"]["sense"]) == (0.15, "min")
+    assert rows["power_fast"]["corners"] == ["typ"] and rows["power_fast"]["modes"] == [1]
+    assert rows["power_slow"]["stretch"] and not rows["power_fast"]["stretch"]
     with pytest.raises(ValueError, match="no row nokit_row"):
         gateoff.row_limits(("dc_track", "nokit_row"))
 
 
+def _row(figure, bound, sense, corners=None, modes=(0, 1), stretch=False):
+    return {"figure": figure, "bound": bound, "sense": sense, "corners": corners, "modes": list(modes),
+            "stretch": stretch}
+
+
 def test_rows_judged_on_either_side_of_their_bound():
-    rows = {"dc_track": ("dc_error_pct", 1.0, "max"), "ota_output_low": ("output_min_v", 0.15, "min")}
-    lines, met = gateoff.judge({"dc_error_pct": 0.2, "output_min_v": 0.2}, rows)
+    rows = {"dc_track": _row("dc_error_pct", 1.0, "max"), "ota_output_low": _row("output_min_v", 0.15, "min")}
+    lines, met = gateoff.judge({"dc_error_pct": 0.2, "output_min_v": 0.2}, rows, "slow", 0)
     assert met and all("met" in line for line in lines)
     for figures in ({"dc_error_pct": 1.2, "output_min_v": 0.2}, {"dc_error_pct": 0.2, "output_min_v": 0.1}):
-        lines, met = gateoff.judge(figures, rows)
+        lines, met = gateoff.judge(figures, rows, "slow", 0)
         assert not met and sum("MISSED" in line for line in lines) == 1
     with pytest.raises(ValueError, match="printed no output_min_v"):
-        gateoff.judge({"dc_error_pct": 0.2}, rows)
+        gateoff.judge({"dc_error_pct": 0.2}, rows, "slow", 0)
+
+
+def test_rows_apply_at_their_corners_and_modes_only():
+    rows = {"power_fast": _row("power_mw", 1.6, "max", ["typ"], (1,)),
+            "power_slow": _row("power_mw", 0.5, "max", ["typ"], (0,), stretch=True)}
+    # the fast-mode row ignores the slow corner and slow mode, and a stretch row never fails the run
+    assert gateoff.judge({"power_mw": 2.0}, rows, "slow", 1) == ([], True)
+    lines, met = gateoff.judge({"power_mw": 0.9}, rows, "typ", 0)
+    assert met and lines == ["power_slow missed, stretch: power_mw = 0.9 (max 0.5)"]
+    lines, met = gateoff.judge({"power_mw": 1.7}, rows, "typ", 1)
+    assert not met and "MISSED" in lines[0]
 
 
 def test_header_of_each_corner(monkeypatch, tmp_path):
