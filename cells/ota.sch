@@ -21,10 +21,10 @@ T {passes nb to the
 slow-mode loads} 745 -195 0 0 0.2 0.2 {}
 T {holds the slow-mode
 loads off in fast mode} 675 -65 0 0 0.2 0.2 {}
-T {nmos pair, 720 um2 for
-flicker noise, weak inversion} 1670 -600 0 1 0.2 0.2 {}
+T {nmos pair, 720 um2 for flicker noise,
+5u long for 0.17 V across it at ff, 1.08 V, 125 C} 1670 -600 0 1 0.2 0.2 {}
 T {matches M1} 1930 -600 0 0 0.2 0.2 {}
-T {tail, twice ib, 0.16 V left
+T {tail, twice ib, 0.13 V left
 at the slow corner} 1875 -445 0 0 0.2 0.2 {}
 T {fixed half of the
 load current} 1500 -912 0 0 0.2 0.2 {}
@@ -225,9 +225,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 580 -170 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -40 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.29p as=0.29p pd=2.58u ps=2.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -640 0 0 {name=M1 l=3u w=240u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=69.6p as=69.6p pd=480.6u ps=480.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -640 0 0 {name=M1 l=5u w=144u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=41.76p as=41.76p pd=288.6u ps=288.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -640 0 1 {name=M2 l=3u w=240u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=69.6p as=69.6p pd=480.6u ps=480.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -640 0 1 {name=M2 l=5u w=144u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=41.76p as=41.76p pd=288.6u ps=288.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -420 0 0 {name=MNT l=8u w=32u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X ad=9.28p as=9.28p pd=64.58u ps=64.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

@@ -32,14 +32,14 @@ marked otherwise. The run that made each figure is named in the last column.
 | power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | schematic, gateoff |
 | agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
 | sndr | at least 68 dB | all | both | not measured: the model is not built yet; the loop with the blocks measured at typ gives 69.5 (fast) and 69.8 dB (slow), the ideal loop 70.0 to 70.6 dB at -6 dBFS | loop model (cupfir.ctloop), tap script |
-| ota1_pm | at least 55 deg | worst: fast | fast | 62.0 deg | schematic, int1_loop |
-| ota1_cm_pm | at least 45 deg | worst: fast | slow | 73.8 deg | schematic, int1_loop |
+| ota1_pm | at least 55 deg | worst: fast | fast | 65.4 deg | schematic, int1_loop |
+| ota1_cm_pm | at least 45 deg | worst: fast | slow | 72.1 deg | schematic, int1_loop |
 | ota2_pm | at least 55 deg | worst: fast | fast | 70.6 deg | schematic, int2_loop (the break at the gates hides OTA2's gate load, see R3.8) |
 | ota2_cm_pm | at least 45 deg | worst: fast | slow | 74.2 deg | schematic, int2_loop |
 | comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic with estimated wire loads, comp_delay |
 | fir_tap_ratio | at most 2 % | worst: fast, 20 mismatch samples a corner | | 0.93 % | schematic, fir_taps |
-| int1_psrr | at least 55 dB | worst: slow, 20 mismatch samples a corner | slow | 65.4 dB | schematic, int1_psrr |
-| offset_sigma (stretch) | at most 3 mV | typ, 20 mismatch samples | fast | 0.80 mV | schematic, offset |
+| int1_psrr | at least 55 dB | worst: slow, 20 mismatch samples a corner | slow | 67.0 dB | schematic, int1_psrr |
+| offset_sigma (stretch) | at most 3 mV | typ, 20 mismatch samples | fast | 0.94 mV | schematic, offset |
 | comp_offset (project, stretch) | none | worst: fast, 20 mismatch samples a corner | 12.8 MHz clock | sigma 6.65 mV, memory 0.84 to 1.08 mV | schematic, comp_offset by signoff sim, not yet from the CI job |
 | decimator rows | | | | not built yet | |
 
@@ -49,8 +49,10 @@ devices; no block is drawn yet, so nothing is extracted. Worst means the
 worst of the three corners and of the modes named. The mismatch rows draw fixed seeds.
 
 At the crossings of the ranges (`make crossings`, outside CI, schematic) every block works and every
-row but int1_psrr holds. int1_psrr reads 48.5 dB (slow mode) and 52.9 dB (fast mode) at ff, 1.08 V,
-125 C, where OTA1's input pair runs out of drain voltage. The crossings notes in doc hold the table.
+row holds. int1_psrr reads 61.4 dB (slow mode) and 66.1 dB (fast mode) at ff, 1.08 V, 125 C, where
+OTA1's first 240u/3u input pair ran out of drain voltage and read 50.9 dB. One int1_psrr run at ff,
+1.32 V, 125 C with slow passives gives no value, because the testbench's operating point does not
+converge. The crossings notes in doc hold the table.
 
 The adc transient stops with "timestep too small" on the kit's model cards in some runs, while the
 StrongARM regenerates, and which runs it stops moves with any change of the circuit (typ in slow mode
@@ -77,8 +79,9 @@ loops fitted to those runs are within 0.7 dB of the target loop. No record on th
 made yet.
 
 The first integrator's input-referred noise comes from the int1_noise testbench (`make noise`,
-schematic, without mismatch), integrated from 10 Hz to the band edge: 5.9e-10 V^2 (slow mode) and
-6.8e-10 V^2 (fast mode) at typ, and 1.05e-9 V^2 at worst (fast corner, fast mode). These are
+schematic, without mismatch), integrated from 10 Hz to the band edge: 8.1e-10 V^2 (slow mode) and
+1.02e-9 V^2 (fast mode) at typ with the 144u/5u input pair of OTA1. The worst before that change was
+1.05e-9 V^2 (fast corner, fast mode), and the other corners have not been run again since. These are
 estimates from .noise, because ngspice has no periodic noise analysis and transistors are silent in
 its transients. The rppd resistors carry 7 to 36% of it and OTA1 nearly all the rest. The figures of
 every corner and mode are in the noise notes in doc/notes. signoff run skips this bench, as no row

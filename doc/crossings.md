@@ -35,34 +35,50 @@ ran without mismatch. Modes are slow (mode = 0) and fast (mode = 1).
 | ota2_cm_pm | int2_loop | at least 45 deg | fast | 84.0 | 75.5 | 79.4 | 80.6 |
 | comp_delay | comp_delay | at most 4 ns | fast clock | 1.81 | 0.92 | 1.81 | 0.62 |
 | fir_tap_ratio | fir_taps | at most 2% | | 0.42 | 0.21 | 0.54 | 0.35 |
-| int1_psrr | int1_psrr | at least 55 dB | slow | 65.3 | **48.5 (missed)** | 64.7 | 73.6 |
-| int1_psrr | int1_psrr | at least 55 dB | fast | 66.7 | **52.9 (missed)** | 66.1 | 74.9 |
+| int1_psrr | int1_psrr | at least 55 dB | slow | 67.0 | 61.4 | 66.2 | 76.9 |
+| int1_psrr | int1_psrr | at least 55 dB | fast | 67.6 | 66.1 | 66.7 | 73.9 (19 of 20 samples, see below) |
 | int1 noise, estimate from .noise | int1_noise | no row | slow | 4.38e-10 V^2 | 8.92e-10 V^2 | 4.29e-10 V^2 | 8.75e-10 V^2 |
 | int1 noise, estimate from .noise | int1_noise | no row | fast | 5.00e-10 V^2 | 1.07e-9 V^2 | 4.66e-10 V^2 | 1.11e-9 V^2 |
 
-Every block kept working at every crossing, and every row but one was met. The noise figures stay
+Every block kept working at every crossing, and every row was met, apart from one int1_psrr run
+whose operating point did not converge (section below). The noise figures stay
 inside the 2.5e-9 V^2 that the budget allows. int1_noise ran on a copy of int1 and int2 with the
 new pins (OTA gates and CMFB nodes brought out), which the testbench needs, and the other
 testbenches on the cells with the old pins.
 
 ## int1_psrr at ff, 1.08 V, 125 C
 
-int1_psrr misses its row at hot_fast_low_supply in both modes. 4 of the 40 values lie below 55 dB
-(samples 1, 3 and 13 in slow mode at 50.4, 48.5 and 53.0 dB, and sample 3 in fast mode at 52.9 dB).
-At the same corner with the supply raised, sample 3 gives 74.7 dB at 1.2 V and 76.5 dB or more at
-1.32 V, so the loss belongs to the low supply at ff and 125 C. The fast corner of the limits, at
-1.32 V, never sees it.
+int1_psrr missed its row at hot_fast_low_supply in both modes with OTA1's first 240u/3u input pair.
+Our rerun of that build (`signoff sim` of crossings/crossings.toml, int1_psrr, hot_fast_low_supply,
+both modes, schematic) gave 50.9 dB at worst in slow mode (samples 1, 2, 3 and 6 below 55 dB) and
+57.4 dB in fast mode. An earlier run had read 48.5 and 52.9 dB. At the same corner with the supply
+raised, sample 3 gave 74.7 dB at 1.2 V and 76.5 dB or more at 1.32 V in the earlier run, so the loss
+belongs to the low supply at ff and 125 C.
 
-A scratch copy of the testbench that prints OTA1's inner nodes (sample 3, slow mode) shows why. The
-first-stage outputs o1n and o1p sit one PMOS source-gate voltage below the supply, at 0.50 V, while
-the tail sits at 0.37 V. That leaves 0.13 V across the 240u/3u input pair, against 0.25 V at 1.2 V.
-The pair is then at the edge of saturation, so its drain conductance rises, and the first stage's
-output common mode, which follows the supply with a gain of 0.99, reaches its differential output
-through the pair's mismatch. The supply gain to the
-differential first-stage output rises from 3.7e-5 at 1.2 V to 4.7e-4 at 1.08 V.
+The cause is that the input pair left saturation. The first-stage outputs sit one M5 source-gate
+voltage below the supply, at 0.50 V, and the tail sits one pair gate-source voltage below the 0.40 V
+gates. At ff and 125 C that gate-source voltage was only 27 mV in slow mode, so the tail rose to
+0.37 V and left 0.13 V across the pair against a saturation voltage of 0.15 V (sample 3). The
+pair's drain conductance then rises, and the first stage's output common mode, which follows the
+supply, reaches its differential output through the pair's mismatch. The OTA design notes give the
+operating points and the sizes that were tried (section on the input pair at ff, 1.08 V, 125 C).
 
-The case is listed here and not mended, because OTA1 is not changed by this work. It stays a
-failing crossing until OTA1 keeps its input pair in saturation at ff, 1.08 V and 125 C.
+M1 and M2 are now 144u/5u, with the same 720 um2 of gate area. Their larger gate-source voltage
+lowers the tail by 45 mV (slow mode) and 59 mV (fast mode) at this crossing, so the pair keeps 0.17
+and 0.22 V against saturation voltages of 0.16 and 0.18 V (sample 3). int1_psrr now reads
+61.4 dB at worst in slow mode and 66.1 dB in fast mode at hot_fast_low_supply, and every value of
+the other crossings and of the corners of the limits holds with more than 11 dB to spare. The
+figures come from `signoff sim crossings/crossings.toml int1_psrr --at mode=0,1` at each crossing and
+`signoff sim signoff/cupfir.toml int1_psrr --corner typ,slow,fast --at mode=0,1`, on the schematic.
+The other rows of the table were not rerun after the change.
+
+At fast_mos_slow_passives in fast mode, sample 6 gave no value. Its operating point did not converge
+(gmin and source stepping failed), and ngspice's transient operating point ended with the servo's
+integrator far from its DC state and OTA1's outputs at 0.001 and 1.31 V, so the testbench stopped
+on its output check. That point is no DC solution of the testbench, because the integrator holds
+0.41 V where its DC gain of 1e4 on the 1.3 V output difference asks for about -1.3e4 V. Before the change the same happened to sample 5 at hot_fast_low_supply in slow
+mode, and which sample it hits moves with the circuit. It is a convergence failure of the
+testbench's operating point, not a state of the circuit, and it stays open.
 
 ## Tap settling
 

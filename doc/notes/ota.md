@@ -125,3 +125,63 @@ The inner common-mode loop of int1 rose to -15.7 dB near 100 MHz at the slow cor
 The halved-Miller fault (both CC at 38.2 um square) now reads 40.27 degrees at the fast corner in fast mode (code 7, 33.0 MHz) and misses the row at four of the six corners and modes (int1_loop, schematic, on a patched scratch copy).
 
 The faster crossover changes int1's and int2's response, while cupfir/measured_blocks.json, to which the tap script fits theta and kc, was measured with the old RZ. `make blocks` has not been rerun.
+
+## Input pair out of saturation at ff, 1.08 V, 125 C
+
+int1_psrr missed its 55 dB row at the hot_fast_low_supply crossing (crossings notes in doc). The cause is OTA1's input pair, which left saturation there. The first-stage outputs sit one M5 source-gate voltage below the supply, while the tail follows the gates down by one pair gate-source voltage from the 0.40 V common mode. At ff and 125 C the 240u/3u pair ran in deep weak inversion with the lowest threshold of any corner, so its VGS was only 27 mV in slow mode and the tail rose to 0.37 V. The low supply took another 0.12 V off the first-stage outputs, and the pair's saturation voltage, a few thermal voltages in weak inversion, is largest at 125 C. At ss and -40 C the pair needs about 0.24 V of VGS, so the slow corner never saw it.
+
+Operating points of int1_psrr at the crossing, sample 3, schematic (scratch copies of the before and after runs with the OP printed):
+
+| Pair | Mode | o1n | Tail | M1 VDS | M1 VDSsat | M1 gm | M1 gds |
+|---|---|---|---|---|---|---|---|
+| 240u/3u | slow | 0.502 V | 0.373 V | 0.129 V | 0.147 V | 295 uS | 19.8 uS |
+| 240u/3u | fast | 0.482 V | 0.320 V | 0.161 V | 0.159 V | 731 uS | 35.7 uS |
+| 144u/5u | slow | 0.502 V | 0.328 V | 0.174 V | 0.157 V | 241 uS | 8.6 uS |
+| 144u/5u | fast | 0.482 V | 0.261 V | 0.221 V | 0.182 V | 542 uS | 17.7 uS |
+
+With the pair in triode its drain conductance rises, and the first stage's common mode, which follows the supply, reaches the differential output through the pair's mismatch.
+
+The budget below o1n is shared by the pair and the tail device MNT, and the two ends of the ranges pull it opposite ways. A pair with a lower W/L has a larger VGS and leaves more for itself at ff and 125 C, but takes the same from MNT at ss and -40 C, where MNT's own VDSsat is 0.123 V in fast mode. We tried four changes in a scratch copy of the int1_psrr runs (sample 3, schematic):
+
+| Change | PSRR at the crossing, slow mode | M1 VDS / VDSsat at the crossing, fast mode | Tail / MNT VDSsat at the slow corner, fast mode |
+|---|---|---|---|
+| none (240u/3u) | 53.3 dB | 0.161 / 0.159 V | 0.161 / 0.123 V |
+| pair 160u/4.5u | 61.7 dB | 0.207 / 0.176 V | 0.139 / 0.123 V |
+| pair 144u/5u | 64.8 dB | 0.221 / 0.182 V | 0.132 / 0.123 V |
+| pair 120u/6u | 69.8 dB | 0.248 / 0.195 V | 0.118 / 0.123 V |
+| M5, M6 at 240u/0.5u | 62.6 dB | | |
+
+The 120u/6u pair pushes MNT out of saturation at the slow corner. Doubling M5 raises o1n by only 21 mV at the crossing and doubles the gate load on the Miller node. 160u/4.5u reached 58.8 dB at worst over the 20 samples in slow mode.
+
+- M1 and M2 are now 144u/5u. The gate area stays 720 um2, so the pair's own flicker noise and threshold mismatch are unchanged to first order.
+- The pair's gm falls with its W/L, by about a quarter at typ, so OTA1's crossover falls (27.4 to 19.1 MHz at typ in fast mode) and its margins change. No current changes, so the power is unchanged.
+- At the slow corner in fast mode MNT keeps only about 10 mV above its VDSsat. This is the limit of a pair-only change.
+
+cells/ota.sch keeps its drawing, and its netlist equals the old one apart from M1 and M2.
+
+After the change (schematic, worst of 20 fixed-seed mismatch samples for int1_psrr, worst of the eight codes for int1_loop):
+
+| Testbench | Corner | Mode | Figure | Before | After |
+|---|---|---|---|---|---|
+| int1_psrr | hot_fast_low_supply | slow | worst of 20 | 50.9 dB, one sample without a value | 61.4 dB |
+| int1_psrr | hot_fast_low_supply | fast | worst of 20 | 57.4 dB | 66.1 dB |
+| int1_psrr | typ, slow, fast | both | worst of 20 | 65.4 dB | 67.0 dB (slow, slow mode) |
+| offset | typ | fast | sigma of 20 | 0.80 mV | 0.94 mV |
+| fir_taps | typ | | fir_tap_ratio, worst of 20 | not recorded at typ | 0.46 % |
+| int1_noise | typ | slow | in band, from .noise | 5.9e-10 V^2 | 8.1e-10 V^2 |
+| int1_noise | typ | fast | in band, from .noise | 6.8e-10 V^2 | 1.02e-9 V^2 |
+
+| Bench | Corner | Mode | pm_dm_deg | Crossover | pm_cm_deg | Crossover | gate_cm_loop_db |
+|---|---|---|---|---|---|---|---|
+| int1_loop | typ | slow | 77.42 (code 7) | 8.29 MHz | 73.82 (code 0) | 1.96 MHz | -22.48 |
+| int1_loop | typ | fast | 72.06 (code 7) | 19.07 MHz | 80.00 (code 0) | 4.72 MHz | -20.04 |
+| int1_loop | slow | slow | 83.55 (code 7) | 8.78 MHz | 76.60 (code 0) | 2.00 MHz | -20.59 |
+| int1_loop | slow | fast | 79.56 (code 7) | 23.33 MHz | 86.36 (code 0) | 5.19 MHz | -17.12 |
+| int1_loop | fast | slow | 71.30 (code 7) | 7.96 MHz | 72.07 (code 0) | 1.96 MHz | -23.62 |
+| int1_loop | fast | fast | 65.44 (code 7) | 15.58 MHz | 74.59 (code 0) | 4.20 MHz | -21.39 |
+
+The before figures of int1_psrr at the crossing are from our rerun of the old build, and the others are those of the last runs recorded in these notes and the README. The crossover fell with the pair's gm, from 21.6 to 15.6 MHz at the fast corner in fast mode, and yet the differential margin there fell from 68.10 to 65.44 degrees. We have not traced which pole or zero moved. The halved-Miller fault still applies and reads 35.1 degrees there (code 7, int1_loop on a patched build), so ota1_pm catches it.
+
+The in-band noise at typ rose by 37% in slow mode and 50% in fast mode, and OTA1 now carries 94% and 79% of it. The likely cause is the pair's lower gm, which raises the input-referred noise of the load devices. We did not split the noise by device. It stays inside the 2.5e-9 V^2 that the budget allows at typ, but int1_noise was not rerun at the slow and fast corners or at the crossings. The offset sigma rose for the same reason.
+
+int2_loop contains no OTA1 device. cupfir/measured_blocks.json was measured with the old pair, and `make blocks` has not been rerun, so theta and kc are not fitted to the slower int1 yet.
