@@ -77,8 +77,11 @@ At fast_mos_slow_passives in fast mode, sample 6 gave no value. Its operating po
 integrator far from its DC state and OTA1's outputs at 0.001 and 1.31 V, so the testbench stopped
 on its output check. That point is no DC solution of the testbench, because the integrator holds
 0.41 V where its DC gain of 1e4 on the 1.3 V output difference asks for about -1.3e4 V. Before the change the same happened to sample 5 at hot_fast_low_supply in slow
-mode, and which sample it hits moves with the circuit. It is a convergence failure of the
-testbench's operating point, not a state of the circuit, and it stays open.
+mode, and which sample it hits moves with the circuit. In a scratch copy of the run with nodesets
+added on OTA1's first-stage outputs (0.45 V), tail (0.25 V) and CMFB node (0.6 V), the operating point
+converges without stepping and sample 6 reads 86.0 dB, while sample 1 reads the same as in the
+signoff run within 0.01 dB. It is a convergence failure of the testbench, not a state of the
+circuit. The testbench is not changed by this work, so the run stays without a value.
 
 ## Tap settling
 
