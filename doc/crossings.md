@@ -25,10 +25,10 @@ ran without mismatch. Modes are slow (mode = 0) and fast (mode = 1).
 
 | Row | Testbench | Limit | Mode | cold_slow | hot_fast_low_supply | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|---|
-| ota1_pm | int1_loop | at least 55 deg | slow | 80.7 | 72.4 | 75.0 | 77.7 |
-| ota1_pm | int1_loop | at least 55 deg | fast | 78.3 | 60.2 | 64.6 | 72.5 |
-| ota1_cm_pm | int1_loop | at least 45 deg | slow | 77.3 | 73.7 | 73.9 | 76.8 |
-| ota1_cm_pm | int1_loop | at least 45 deg | fast | 82.9 | 74.0 | 78.1 | 79.6 |
+| ota1_pm | int1_loop | at least 55 deg | slow | 83.6 | 70.1 | 74.4 | 79.4 |
+| ota1_pm | int1_loop | at least 55 deg | fast | 79.6 | 64.4 | 68.7 | 76.9 |
+| ota1_cm_pm | int1_loop | at least 45 deg | slow | 76.6 | 72.0 | 71.7 | 76.3 |
+| ota1_cm_pm | int1_loop | at least 45 deg | fast | 86.4 | 73.7 | 78.4 | 81.7 |
 | ota2_pm | int2_loop | at least 55 deg | slow | 84.7 | 76.8 | 79.6 | 81.6 |
 | ota2_pm | int2_loop | at least 55 deg | fast | 86.9 | 69.1 | 74.3 | 80.4 |
 | ota2_cm_pm | int2_loop | at least 45 deg | slow | 77.7 | 74.1 | 74.3 | 77.2 |
@@ -70,7 +70,9 @@ and 0.22 V against saturation voltages of 0.16 and 0.18 V (sample 3). int1_psrr 
 the other crossings and of the corners of the limits holds with more than 11 dB to spare. The
 figures come from `signoff sim crossings/crossings.toml int1_psrr --at mode=0,1` at each crossing and
 `signoff sim signoff/cupfir.toml int1_psrr --corner typ,slow,fast --at mode=0,1`, on the schematic.
-The other rows of the table were not rerun after the change.
+The ota1_pm and ota1_cm_pm rows of the table come from int1_loop at the four crossings after the
+change (worst of the eight codes). The other rows were not rerun, and OTA2, the comparator and the
+taps contain no device of OTA1.
 
 At fast_mos_slow_passives in fast mode, sample 6 gave no value. Its operating point did not converge
 (gmin and source stepping failed), and ngspice's transient operating point ended with the servo's
