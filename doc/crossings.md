@@ -34,7 +34,7 @@ ran without mismatch. Modes are slow (mode = 0) and fast (mode = 1).
 | ota2_cm_pm | int2_loop | at least 45 deg | slow | 77.7 | 74.1 | 74.3 | 77.2 |
 | ota2_cm_pm | int2_loop | at least 45 deg | fast | 84.0 | 75.5 | 79.4 | 80.6 |
 | comp_delay | comp_delay | at most 4 ns | fast clock | 1.81 | 0.92 | 1.81 | 0.62 |
-| fir_tap_ratio | fir_taps | at most 2% | | 0.42 | 0.21 | 0.54 | 0.35 |
+| fir_tap_ratio | fir_taps | at most 2% | | 0.42 | 0.62 | 0.54 | 0.35 |
 | int1_psrr | int1_psrr | at least 55 dB | slow | 67.0 | 61.4 | 66.2 | 76.9 |
 | int1_psrr | int1_psrr | at least 55 dB | fast | 67.6 | 66.1 | 66.7 | 73.9 (19 of 20 samples, see below) |
 | int1 noise, estimate from .noise | int1_noise | no row | slow | 4.38e-10 V^2 | 8.92e-10 V^2 | 4.29e-10 V^2 | 8.75e-10 V^2 |
@@ -71,8 +71,9 @@ the other crossings and of the corners of the limits holds with more than 11 dB 
 figures come from `signoff sim crossings/crossings.toml int1_psrr --at mode=0,1` at each crossing and
 `signoff sim signoff/cupfir.toml int1_psrr --corner typ,slow,fast --at mode=0,1`, on the schematic.
 The ota1_pm and ota1_cm_pm rows of the table come from int1_loop at the four crossings after the
-change (worst of the eight codes). The other rows were not rerun, and OTA2, the comparator and the
-taps contain no device of OTA1.
+change (worst of the eight codes), and fir_tap_ratio at hot_fast_low_supply from fir_taps after it.
+The other rows were not rerun. OTA2 and the comparator contain
+no device of OTA1, while fir_taps and int1_noise do.
 
 At fast_mos_slow_passives in fast mode, sample 6 gave no value. Its operating point did not converge
 (gmin and source stepping failed), and ngspice's transient operating point ended with the servo's
@@ -88,7 +89,9 @@ circuit. The testbench is not changed by this work, so the run stays without a v
 ## Tap settling
 
 fir_taps also prints each tap's settling time to 1% in the virtual ground, which is no row but a
-parameter of the model. It is 42 to 46 ns at cold_slow, 73 to 77 ns at hot_fast_low_supply, 52 to 57
-ns with slow MOS and fast passives, and 55 to 57 ns with fast MOS and slow passives. The corners of
+parameter of the model. It is 42 to 46 ns at cold_slow, 52 to 57 ns with slow MOS and fast
+passives, and 55 to 57 ns with fast MOS and slow passives. The corners of
 the limits give 45 ns (slow), 61 ns (typ) and 69 ns (fast) without mismatch. At hot_fast_low_supply
-the taps settle in nearly a whole fast-mode period (78.1 ns).
+the taps took 73 to 77 ns, nearly a whole fast-mode period (78.1 ns), with OTA1's input pair out of
+saturation, and take 42 to 58 ns with the 144u/5u pair. The other figures are from before that
+change.
