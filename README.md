@@ -80,8 +80,9 @@ made yet.
 
 The first integrator's input-referred noise comes from the int1_noise testbench (`make noise`,
 schematic, without mismatch), integrated from 10 Hz to the band edge: 8.1e-10 V^2 (slow mode) and
-1.02e-9 V^2 (fast mode) at typ with the 144u/5u input pair of OTA1. The worst before that change was
-1.05e-9 V^2 (fast corner, fast mode), and the other corners have not been run again since. These are
+1.02e-9 V^2 (fast mode) at typ, and 1.66e-9 V^2 at worst (fast corner, fast mode), with the 144u/5u
+input pair of OTA1. The worst before that change was 1.05e-9 V^2, and the crossings have not been run
+again since. These are
 estimates from .noise, because ngspice has no periodic noise analysis and transistors are silent in
 its transients. The rppd resistors carry 7 to 36% of it and OTA1 nearly all the rest. The figures of
 every corner and mode are in the noise notes in doc/notes. signoff run skips this bench, as no row

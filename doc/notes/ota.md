@@ -170,6 +170,8 @@ After the change (schematic, worst of 20 fixed-seed mismatch samples for int1_ps
 | fir_taps | typ | | fir_tap_ratio, worst of 20 | not recorded at typ | 0.46 % |
 | int1_noise | typ | slow | in band, from .noise | 5.9e-10 V^2 | 8.1e-10 V^2 |
 | int1_noise | typ | fast | in band, from .noise | 6.8e-10 V^2 | 1.02e-9 V^2 |
+| int1_noise | slow | slow, fast | in band, from .noise | | 5.9e-10, 7.3e-10 V^2 |
+| int1_noise | fast | slow, fast | in band, from .noise | fast mode 1.05e-9 V^2 | 1.24e-9, 1.66e-9 V^2 |
 
 | Bench | Corner | Mode | pm_dm_deg | Crossover | pm_cm_deg | Crossover | gate_cm_loop_db |
 |---|---|---|---|---|---|---|---|
@@ -182,6 +184,6 @@ After the change (schematic, worst of 20 fixed-seed mismatch samples for int1_ps
 
 The before figures of int1_psrr at the crossing are from our rerun of the old build, and the others are those of the last runs recorded in these notes and the README. The crossover fell with the pair's gm, from 21.6 to 15.6 MHz at the fast corner in fast mode, and yet the differential margin there fell from 68.10 to 65.44 degrees. We have not traced which pole or zero moved. The halved-Miller fault still applies and reads 35.1 degrees there (code 7, int1_loop on a patched build), so ota1_pm catches it.
 
-The in-band noise at typ rose by 37% in slow mode and 50% in fast mode, and OTA1 now carries 94% and 79% of it. The likely cause is the pair's lower gm, which raises the input-referred noise of the load devices. We did not split the noise by device. It stays inside the 2.5e-9 V^2 that the budget allows at typ, but int1_noise was not rerun at the slow and fast corners or at the crossings. The offset sigma rose for the same reason.
+The in-band noise at typ rose by 37% in slow mode and 50% in fast mode, and OTA1 now carries 94% and 79% of it. The likely cause is the pair's lower gm, which raises the input-referred noise of the load devices. We did not split the noise by device. The worst, 1.66e-9 V^2 (40.7 uV) at the fast corner in fast mode, stays inside the 2.5e-9 V^2 that the budget allows and the 50 uV of the int1_noise row, with less margin than before. int1_noise was not rerun at the crossings. The offset sigma rose for the same reason.
 
 int2_loop contains no OTA1 device. cupfir/measured_blocks.json was measured with the old pair, and `make blocks` has not been rerun, so theta and kc are not fitted to the slower int1 yet.
