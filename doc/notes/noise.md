@@ -20,6 +20,8 @@ The bench gets the new int1 and int2 pins (OTA gates and CMFB nodes brought out,
 instance). It runs through signoff sim only, because signoff run skips a bench that no row uses
 (`make noise`).
 
+With OTA1's first 240u/3u input pair:
+
 | Corner | Mode | Band | In-band noise | rms | Density at band edge | Rin | DAC | OTA1 |
 |---|---|---|---|---|---|---|---|---|
 | typ | slow | 10 Hz to 25 kHz | 5.88e-10 V^2 | 24.2 uV | 73 nV/rtHz | 4.2% | 4.3% | 91.4% |
@@ -32,6 +34,22 @@ instance). It runs through signoff sim only, because signoff run skips a bench t
 The shares are of the input-referred noise power. All figures are schematic, estimates from .noise,
 from int1_noise runs made with `signoff sim` without mismatch, on a copy of int1 and int2 with the
 new pins. The rest (bias cell, servo, int2, DAC drivers) is below 0.1%.
+
+OTA1's input pair is now 144u/5u, which keeps it in saturation at ff, 1.08 V and 125 C (OTA design
+notes, section on the input pair). The same runs with that pair give:
+
+| Corner | Mode | Band | In-band noise | rms | Density at band edge | Rin | DAC | OTA1 |
+|---|---|---|---|---|---|---|---|---|
+| typ | slow | 10 Hz to 25 kHz | 8.06e-10 V^2 | 28.4 uV | 82 nV/rtHz | 3.1% | 3.1% | 93.8% |
+| typ | fast | 10 Hz to 100 kHz | 1.02e-9 V^2 | 31.9 uV | 56 nV/rtHz | 10.3% | 10.4% | 79.2% |
+| slow | slow | 10 Hz to 25 kHz | 5.93e-10 V^2 | 24.4 uV | 72 nV/rtHz | 3.6% | 3.6% | 92.8% |
+| slow | fast | 10 Hz to 100 kHz | 7.26e-10 V^2 | 26.9 uV | 50 nV/rtHz | 12.3% | 12.3% | 75.3% |
+| fast | slow | 10 Hz to 25 kHz | 1.24e-9 V^2 | 35.2 uV | 99 nV/rtHz | 2.5% | 2.5% | 95.1% |
+| fast | fast | 10 Hz to 100 kHz | 1.66e-9 V^2 | 40.7 uV | 66 nV/rtHz | 7.7% | 7.8% | 84.5% |
+
+The density at the band edge rose by 8 to 15%, and the integrated figures by 35 to 60%, so most of
+the rise is flicker noise below the band edge. The worst, 1.66e-9 V^2 at the fast corner in fast
+mode, is still inside the 2.5e-9 V^2 of the budget. The bullets below refer to the first table.
 
 - The resistors make noise. Rin alone gives 1.05e-10 V^2 at typ in fast mode, close to the 9.9e-11
   V^2 of 4kTR for 30 kOhm a side over 100 kHz, and the DAC gives as much again.
