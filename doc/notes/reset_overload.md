@@ -54,10 +54,15 @@ cards. The input steps from 0.25 to -0.5 of full scale 14 periods after the rele
 | Corner | Mode | x1p, x1n at release | x2p, x2n at release | First decisions after release |
 |---|---|---|---|---|
 | typ | fast | 0.418 V, 0.386 V | 0.007 V, 0.013 V | 4 zeros, 17 ones, 19 zeros |
+| typ | slow | 0.421 V, 0.389 V | 0.007 V, 0.013 V | 3 zeros, 14 ones, 18 zeros |
+| slow | fast | 0.008 V, 0.044 V | 0.000 V, 0.004 V | 9 zeros, 20 ones, 13 zeros |
+| slow | slow | 0.008 V, 0.056 V | 0.001 V, 0.004 V | 1 zero, 2 ones, 6 zeros, 15 ones, 15 zeros |
 
-Both outputs of OTA2 sat 7 to 13 mV above ground, so its differential state of -6 mV meant nothing.
-It stayed at that rail for five periods after the release while x1 wound up to 0.65 V, and the loop
-then swung in runs of about 20, as the review had fitted from the stored bitstreams.
+Both outputs of OTA2 sat within 13 mV of ground, so its differential state of a few mV meant
+nothing, and at the slow corner OTA1 sat at its low rail as well. The first decision was a 0 in
+every case. At typ in fast mode OTA2 stayed at its rail for five periods after the release while x1
+wound up to 0.65 V, and the loop then swung in runs of 15 to 20, as the review had fitted from the
+stored bitstreams.
 
 ## Cause
 
@@ -143,6 +148,9 @@ where they stop, again with the gate current off.
 
 | Corner | Mode | Cards | recovery_error_pct | recovery_cycles | Resets before, after the overload |
 |---|---|---|---|---|---|
+| slow | fast | kit, stopped at 1.2497 us in reset | | | |
+| slow | fast | gate current off | 0.0930 %FS | 129 | 0, 2 |
+| fast | fast | kit | 0.1191 %FS | 129 | 0, 2 |
 
 ## Failures met on the way
 
