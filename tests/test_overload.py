@@ -112,3 +112,10 @@ def test_garbled_or_missing_wave_fails(tmp_path):
     np.savetxt(path, data, header=overload.COLUMNS, comments="")
     with pytest.raises(ValueError):
         overload.figures(path)
+
+
+def test_run_rejects_a_garbled_run_name(tmp_path):
+    with pytest.raises(ValueError):
+        overload.run("slow", tmp_path, tmp_path)
+    with pytest.raises(ValueError):
+        overload.main([])
