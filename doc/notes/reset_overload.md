@@ -151,6 +151,13 @@ where they stop, again with the gate current off.
 | slow | fast | kit, stopped at 1.2497 us in reset | | | |
 | slow | fast | gate current off | 0.0930 %FS | 129 | 0, 2 |
 | fast | fast | kit | 0.1191 %FS | 129 | 0, 2 |
+| slow | slow | kit, stopped at 65.470 us, during the overload | | | |
+| slow | slow | gate current off | 0.0930 %FS | 129 | 0, 2 |
+| fast | slow | kit | 0.1213 %FS | 129 | 0, 2 |
+
+Every run is back within 1 %FS in the first window that holds no over-range sample. The kit's cards
+stopped both slow-corner runs, in fast mode during the reset at the release of rst_n and in slow
+mode during the overload, and those two figures come from the copy with the gate current off.
 
 ## Failures met on the way
 
