@@ -25,9 +25,9 @@ marked otherwise. The run that made each figure is named in the last column.
 
 | Row | Limit | Corner | Mode | Figure | From |
 |---|---|---|---|---|---|
-| function_typ, DC tracking | at most 1 %FS | typ | fast | pending (tool): since the reset change the kit's model stops the transient at 15.586 us; with the gate current off 0.036 %FS | schematic, gateoff |
-| function_typ, DC tracking | at most 1 %FS | typ | slow | pending (tool): the kit's model stops the transient (94.532 us since the reset change); with the gate current off 0.074 %FS | schematic, gateoff |
-| dc_track | at most 1 %FS | all | both | pending (tool): the kit's model stops three of the six runs; the other three give 0.174 (typ fast), 0.100 (slow fast) and 0.120 %FS (fast slow); with the gate current off 0.219 / 0.174 (typ), 0.052 / 0.072 (slow) and 0.120 / 0.056 %FS (fast), slow / fast mode | schematic, adc and gateoff |
+| function_typ, DC tracking | at most 1 %FS | typ | fast | pending (tool): since the reset change the kit's model stops the transient at 13.009 us; with the gate current off 0.036 %FS | schematic, gateoff |
+| function_typ, DC tracking | at most 1 %FS | typ | slow | pending (tool): the kit's model stops the transient (125.469 us since the reset change); with the gate current off 0.074 %FS | schematic, gateoff |
+| dc_track | at most 1 %FS | all | both | pending (tool): the kit's model stops three of the six runs; the other three give 0.174 (typ fast), 0.100 (slow fast) and 0.120 %FS (fast slow); with the gate current off 0.219 / 0.174 (typ), 0.052 / 0.072 (slow) and 0.120 / 0.056 %FS (fast), slow / fast mode. Since the reset change both typical runs stop too, the gate current off gives 0.074 / 0.036 %FS there, and the other corners were not rerun | schematic, adc and gateoff |
 | power_fast | at most 1.6 mW | typ | fast | pending (tool): since the reset change the kit's model stops the transient; 0.757 mW with the gate current off | schematic, gateoff |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | schematic, gateoff |
 | reset_state | at most 50 mV | typ, slow | both | pending (tool) on the full adc runs, which the kit's model stops after the release; 17.4 / 13.0 mV at typ and 5.1 / 19.6 mV at slow in a short cut of the adc deck on the kit's cards (fast / slow mode) | schematic, adc cut |

@@ -115,7 +115,7 @@ first mV of the step that the kc current makes through Rz as MXa and MXb open.
 The limit of 50 mV and a first decision of 1 are checked by the adc testbench (x2_release_mv and
 first_decision_one) as rows reset_state and reset_first_decision, at typ and slow. No adc run on the
 kit's cards has printed them yet, because the kit's gate-current model stops both typical runs after
-the release (fast mode at 15.586 us, slow mode at 94.532 us). They stand pending under 'tool:'.
+the release (fast mode at 13.009 us, slow mode at 125.469 us). They stand pending under 'tool:'.
 
 ## Overload
 
