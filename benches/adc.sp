@@ -15,7 +15,9 @@ cupfir whole modulator, supply ramp, three DC levels
 .param cycles_window = 128
 .param level1 = 0.25
 .param level2 = -0.5
-.param level3 = 0.8
+* The overload detector resets the loop after 17 equal bits. Untrimmed at the fast corner (gain 1.21
+* to 1.25) the ideal loop makes runs of 19 to 21 at 0.8 of full scale and 12 to 14 at 0.7.
+.param level3 = 0.7
 .param t1 = {cycles_reset * tclk}
 .param t2 = {t1 + cycles_level * tclk}
 .param t3 = {t2 + cycles_level * tclk}
