@@ -201,10 +201,7 @@ def _numerators(path):
 
 
 @pytest.mark.parametrize("path", [
-    pytest.param(taps.ROOT_BLOCKS, marks=pytest.mark.xfail(
-        reason="listed miss: the model misses the fast-mode pulse by more than 0.06 at z^-2 since the bank of "
-               "13 units and the states scaled at the untrimmed corners; the refit aims off the closed loop's "
-               "error", strict=False)),
+    taps.ROOT_BLOCKS,
     taps.ROOT / "tests" / "cases" / "blocks_before_cure.json",
     JOINT_TAPS])
 def test_model_predicts_the_measured_pulse(path):
