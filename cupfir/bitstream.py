@@ -140,13 +140,13 @@ def dc_errors(time, clock, bitstream, differential_input, reference, supply, lev
 COLUMNS = "time clk bs vin vref vdd dq x1 x2"
 
 
-def read_wave(path):
+def read_wave(path, columns=COLUMNS):
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS.split()) or len(data) < 10:
-        raise ValueError(f"{path}: expected columns {COLUMNS}")
+    if data.ndim != 2 or data.shape[1] != len(columns.split()) or len(data) < 10:
+        raise ValueError(f"{path}: expected columns {columns}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite values")
     return data.T

@@ -22,10 +22,7 @@ FULL_SCALE = 0.8
 
 def edge_samples(path, k1, k2):
     """x2 and x1 at each rising clock edge in loop units, the input, and the decision taken there."""
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 9 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected finite columns time clk bs vin vref vdd dq x1 x2")
-    time, clock, _, vin, vref, vdd, decision, x1, x2 = data.T
+    time, clock, _, vin, vref, vdd, decision, x1, x2 = bitstream.read_wave(path)
     supply = bitstream.supply_level(vdd)
     rising = bitstream.crossings(time, clock, supply / 2, True)
     falling = bitstream.crossings(time, clock, supply / 2, False)

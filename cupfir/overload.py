@@ -13,15 +13,7 @@ DECK = gateoff.ROOT / "benches" / "overload.sp"
 
 
 def read_wave(path):
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS.split()) or len(data) < 10:
-        raise ValueError(f"{path}: expected columns {COLUMNS}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite values")
-    return data.T
+    return bitstream.read_wave(path, COLUMNS)
 
 
 def overload_span(ratio):

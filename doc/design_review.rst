@@ -129,7 +129,9 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        edges, and the comparator decided against its input at 70 of them; without those cycles its
        fitted loop is on target (70.4 against 69.75 dB). The sine deck now marks each rising ramp
        with breakpoints, and cupfir.sine fails a record with a stepped-over edge. A record in each mode on a deck clear of
-       both faults of the integration is still to run.
+       both faults of the integration is still to run. Since then int2_loop measures the phase margin
+       with the gate load in the network (R3.6, R4.2), and the sine records on the mended deck are in
+       the loop tuning notes (R4.8).
    * - R3.5
      - The bank gave 12 to 19 units (gains of 0.75 to 1.19 of nominal) while the corners' RC
        products need 0.81 to 1.25; at res and cap bcs and -40 C code 7 left a gain of 1.05.
@@ -163,3 +165,85 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        so the review's 0.2 dB is not met after three recorded attempts; the rest lies at lags 4 and
        5, which theta and kc hardly reach (loop tuning notes). ``make sine`` at typ in both modes.
        Tap script tests of the per-mode refit and its aim.
+   * - R3.2
+     - At the fast corner the RC product gives an integrator gain of 1.21, so at the nominal code x1
+       would reach about 0.65 V differential. In slow mode at typ the first circuit's x1 reached
+       0.537 V, 20 to 45% more than the ideal loop.
+     - high
+     - The tap script scales the states at the untrimmed extremes of the RC product (gains of 0.81
+       and 1.25), which makes C1 and C2 1.34 times larger (18.5 pF in fast mode). The extra swing in
+       slow mode went with the edge marks (R4.6): on the mended deck the x1 peaks at typ are 0.341 V
+       (fast) and 0.334 V (slow) against 0.353 and 0.346 V for the ideal loop with the same levels
+       (schematic, gate current off, before the reset rework). The old deck on the new circuit
+       stopped at 30.3 us even on the gate-current-off cards, so the two decks were not compared on
+       one circuit.
+     - Rows of the project's own on every adc run: x1_swing and x2_swing (at most 0.6 V) and
+       ota_output_low (at least 0.15 V), judged by signoff where the kit's cards run through and by
+       ``make gateoff`` at every corner and mode.
+   * - R3.3
+     - The reset tied each OTA output to its own virtual ground, which closed OTA2's positive
+       common-mode loop. Both OTA2 outputs sat within 13 mV of ground (OTA1's too at the slow
+       corner), the first decision was a 0 and the loop started with runs of 14 to 20 equal bits.
+     - high
+     - The banks join their outputs together and their virtual grounds together with 20 um switches,
+       the taps are held at 0, the comparator's clock is held low in reset, and the loop is released
+       on a falling clock edge 16 periods after rst_n, once OTA2 has its common mode (reset and
+       overload notes).
+     - Rows of the project's own, reset_state (x2 at release at most 50 mV) and
+       reset_first_decision, at typ and slow in both modes, inside the adc run. Short cuts of the adc
+       deck on the kit's cards read 17.4 and 13.0 mV at typ and 5.1 and 19.6 mV at slow (fast and
+       slow mode), each with a first 1.
+   * - R3.4
+     - Nothing brought the loop back from overload. At 1.2 of full scale x1 reached 0.76 V and x2
+       0.50 V.
+     - high
+     - An overload detector of sg13g2_stdcell cells counts equal bits and resets the integrators
+       and the delay line for 16 periods after 17 of them. The ideal loop's longest run is 13 at 0.8
+       of full scale at the nominal gain. Untrimmed at the fast corner 0.8 of full scale already
+       makes runs of 19 to 21, so the adc bench's largest level is 0.7 there.
+     - The overload bench (0.5, then 1.2 for 64 cycles, then 0.5) with a row of the project's own,
+       overload_recovery, at typ in both modes in CI, and ``make overload`` at the slow and fast
+       corners (0.093 to 0.121 %FS, back within 1 %FS 128 to 129 samples after the return;
+       reset and overload notes).
+   * - R3.6
+     - int1_loop rebuilt int1 from its leaf cells and opened the loop at the OTA gates, so on the
+       drawn int1 it would still print a schematic figure.
+     - medium
+     - int1 and int2 bring the OTA gates (gp, gn) and the CMFB nodes (cmo, cmi) out as pins, joined
+       in cupfir. int1_loop and int2_loop instantiate the cells and open the loops between the pins.
+     - int1_loop and int2_loop at every corner, mode and trim code in CI. The halved-Miller fault
+       fails ota1_pm (35.1 deg at the fast corner in fast mode with the 144u/5u pair).
+   * - R4.2
+     - The ideal gate break hid the input pair's gate capacitance. By double injection ota1_pm read
+       48.5 deg and ota2_pm 54.6 deg at the fast corner in fast mode and code 7, against 62.0 and
+       70.6 deg on the gate break.
+     - high
+     - Middlebrook double injection at the gate pins and at cmo/cmi over all eight trim codes
+       (cupfir.stability, with a known-loop test that also runs the benches' break elements in
+       ngspice). The Miller resistors are lengthened so that the zero sits near the output pole
+       (OTA1 2.17 kOhm, OTA2 1.66 kOhm), with no change of power.
+     - ota1_pm and ota2_pm at every corner, mode and code (OTA notes; the README gives the CI
+       figures). Unit tests of the injection and of the worst code.
+   * - R3.7
+     - The README quoted an int1 .noise estimate from a testbench outside the repository.
+     - medium
+     - int1_noise: the DC servo, the int2 load and a static code, input-referred from 10 Hz to the
+       band edge, with each device group's share. It fails if the Rin or DAC resistors make no noise.
+     - int1_noise at every corner and mode in CI through a stretch row of the project's own
+       (50 uV rms, the budget's 2.5e-9 V^2). Estimates from .noise, schematic (noise notes).
+   * - R4.1
+     - CI used 299 CPU-minutes, about 150 minutes on two cores.
+     - high
+     - KLU and the edge marks in every whole-modulator deck (about 5 CPU-minutes for a typ adc run
+       against 13 to 40 before), a job count from the machine's cores, signoff and the stand-ins one
+       after the other so that no adc run shares its core with another job on a small machine, and
+       the overload case at typ only.
+     - .ci/run prints its wall and CPU time; the README records them with the longest single run.
+   * - Crossings
+     - At ff, 1.08 V, 125 C OTA1's input pair left saturation (27 mV of gate-source voltage in weak
+       inversion, tail at 0.37 V) and int1_psrr read 50.9 dB (slow mode) and 57.4 dB (fast mode)
+       over 20 samples.
+     - high
+     - OTA1's pair is 144u/5u instead of 240u/3u, with the same gate area; the tail sits 45 to 59 mV
+       lower. int1 noise rose by 35 to 60% and the offset sigma by about 18%, inside their budgets.
+     - ``make crossings`` (crossings notes): 61.4 and 66.1 dB at that crossing.

@@ -20,83 +20,88 @@ comparator's decision time.
 
 ## Results
 
-Figures are from the schematic (transistors, kit rppd and cap_cmim, estimated wire loads) unless
-marked otherwise. The run that made each figure is named in the last column.
+Figures are from the schematic (transistors, kit rppd and cap_cmim, estimated wire loads), since no
+block is drawn yet. Each comes from the CI job of this landing in a clean clone (`.ci/run`):
+`signoff run signoff/cupfir.toml` on the kit's cards, and `make gateoff` for the same adc deck on a
+copy of the sg13_lv cards with the gate current off. Worst means the worst of the three corners of
+the limits (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C), of the modes named and, for the
+loop benches, of the eight trim codes. The mismatch rows draw fixed seeds.
 
 | Row | Limit | Corner | Mode | Figure | From |
 |---|---|---|---|---|---|
-| function_typ, DC tracking | at most 1 %FS | typ | fast | pending (tool): since the reset change the kit's model stops the transient at 13.009 us; with the gate current off 0.036 %FS | schematic, gateoff |
-| function_typ, DC tracking | at most 1 %FS | typ | slow | pending (tool): the kit's model stops the transient (125.469 us since the reset change); with the gate current off 0.074 %FS | schematic, gateoff |
-| dc_track | at most 1 %FS | all | both | pending (tool): the kit's model stops three of the six runs; the other three give 0.174 (typ fast), 0.100 (slow fast) and 0.120 %FS (fast slow); with the gate current off 0.219 / 0.174 (typ), 0.052 / 0.072 (slow) and 0.120 / 0.056 %FS (fast), slow / fast mode. Since the reset change both typical runs stop too, the gate current off gives 0.074 / 0.036 %FS there, and the other corners were not rerun | schematic, adc and gateoff |
-| power_fast | at most 1.6 mW | typ | fast | pending (tool): since the reset change the kit's model stops the transient; 0.757 mW with the gate current off | schematic, gateoff |
-| power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | schematic, gateoff |
-| reset_state | at most 50 mV | typ, slow | both | pending (tool) on the full adc runs, which the kit's model stops after the release; 17.4 / 13.0 mV at typ and 5.1 / 19.6 mV at slow in a short cut of the adc deck on the kit's cards (fast / slow mode) | schematic, adc cut |
-| reset_first_decision | a 1 | typ, slow | both | pending (tool), as reset_state; a 1 in every run | schematic, adc cut |
-| overload_recovery | at most 1 %FS | typ | both | 0.057 %FS in slow mode; fast mode pending (tool), the kit's model stops the transient, 0.106 %FS with the gate current off | schematic, overload |
+| function_typ | at most 1 %FS | typ | fast / slow | 0.0216 %FS / pending (tool): the kit's cards stop the slow-mode run; 0.0778 %FS with the gate current off | adc; gateoff |
+| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop three of six runs; the others give 0.0216 (typ fast), 0.0885 (fast slow) and 0.0597 %FS (fast fast); with the gate current off every run meets it, at worst 0.148 %FS (slow corner, fast mode) | adc; gateoff |
+| power_fast | at most 1.6 mW | typ | fast | 0.756 mW | adc |
+| power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | gateoff |
 | agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
-| sndr | at least 68 dB | all | both | not measured: the model is not built yet; the loop with the blocks measured at typ gives 69.5 (fast) and 69.8 dB (slow), the ideal loop 70.0 to 70.6 dB at -6 dBFS | loop model (cupfir.ctloop), tap script |
-| ota1_pm | at least 55 deg | worst: fast | fast | 65.4 deg | schematic, int1_loop |
-| ota1_cm_pm | at least 45 deg | worst: fast | slow | 72.1 deg | schematic, int1_loop |
-| ota2_pm | at least 55 deg | worst: fast | fast | 70.6 deg | schematic, int2_loop (the break at the gates hides OTA2's gate load, see R3.8) |
-| ota2_cm_pm | at least 45 deg | worst: fast | slow | 74.2 deg | schematic, int2_loop |
-| comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic with estimated wire loads, comp_delay |
-| fir_tap_ratio | at most 2 % | worst: fast, 20 mismatch samples a corner | | 0.93 % | schematic, fir_taps |
-| int1_psrr | at least 55 dB | worst: slow, 20 mismatch samples a corner | slow | 67.0 dB | schematic, int1_psrr |
-| offset_sigma (stretch) | at most 3 mV | typ, 20 mismatch samples | fast | 0.94 mV | schematic, offset |
-| comp_offset (project, stretch) | none | worst: fast, 20 mismatch samples a corner | 12.8 MHz clock | sigma 6.65 mV, memory 0.84 to 1.08 mV | schematic, comp_offset by signoff sim, not yet from the CI job |
+| sndr | at least 68 dB | all | both | not measured: the model is not built yet; see the loop tuning below | |
+| ota1_pm | at least 55 deg | worst: fast | fast | 65.3 deg | int1_loop, double injection at the gate pins |
+| ota1_cm_pm | at least 45 deg | worst: fast | slow | 72.0 deg | int1_loop |
+| ota2_pm | at least 55 deg | worst: fast | fast | 68.0 deg | int2_loop, double injection at the gate pins |
+| ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.8 deg | int2_loop |
+| comp_delay | at most 4 ns | worst: slow | | 1.81 ns | comp_delay, estimated wire loads |
+| fir_tap_ratio | at most 2 % | worst: fast, 20 samples a corner | | 0.56 % | fir_taps |
+| int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | slow | 67.1 dB | int1_psrr |
+| offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.94 mV | offset |
+| reset_state (project) | at most 50 mV | typ and slow | both | 16.1 mV at typ fast on the kit's cards, where the other three runs stop (pending, tool); 11.5 to 37.3 mV with the gate current off | adc; gateoff |
+| reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | adc; gateoff |
+| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.500 V and x2 0.193 V at worst (fast corner, fast mode) on either set of cards (pending, tool, for the stopped runs) | adc; gateoff |
+| ota_output_low (project) | at least 0.15 V | all | both | 0.154 V at worst (fast corner, fast mode) on either set of cards (pending, tool, for the stopped runs) | adc; gateoff |
+| overload_recovery (project) | at most 1 %FS | typ | both | 0.040 %FS (slow) and 0.0085 %FS (fast) | overload |
+| int1_noise (project, stretch) | at most 50 uV rms | all | both | 24.4 to 40.7 uV rms (5.9e-10 to 1.66e-9 V^2), worst at the fast corner in fast mode; estimates from .noise | int1_noise |
+| comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | comp_offset |
 | decimator rows | | | | not built yet | |
 
-The reset, overload and typical adc figures since the reset change come from single runs outside CI, which the reset and overload notes in doc/notes name. Every other figure comes from the CI job in a clean clone: `signoff run signoff/cupfir.toml`, and
-`make gateoff` for the adc runs that the kit's cards stop. All are on the schematic netlists with kit
-devices; no block is drawn yet, so nothing is extracted. Worst means the
-worst of the three corners and of the modes named. The mismatch rows draw fixed seeds.
+The rows marked project are the project's own, in signoff/cupfir.toml: the states must keep inside
+the specification's 0.6 V without trim, because the transistor runs use the nominal code at every
+corner, and the loop must leave reset near zero state and come back from overload by itself. Noise
+is an estimate from .noise, because ngspice has no periodic noise analysis and transistors are
+silent in its transients. The int1_noise row holds it to the plan's budget for thermal and flicker
+noise, 2.5e-9 V^2, and shows that the rppd resistors make noise (noise notes).
 
-At the crossings of the ranges (`make crossings`, outside CI, schematic) every block works and every
-row holds. int1_psrr reads 61.4 dB (slow mode) and 66.1 dB (fast mode) at ff, 1.08 V, 125 C, where
-OTA1's first 240u/3u input pair ran out of drain voltage and read 50.9 dB. One int1_psrr run at ff,
-1.32 V, 125 C with slow passives gives no value, because the testbench's operating point does not
-converge. The crossings notes in doc hold the table.
+### Transient stops and the stand-in
 
-The adc transient stops with "timestep too small" on the kit's model cards in some runs, while the
-StrongARM regenerates, and which runs it stops moves with any change of the circuit (typ in slow mode
-among them now). The cause is the kit's PSP gate-current model (swigate = 1),
-which carries picoamperes at our biases. Those runs stay on the pending list with a reason that
-starts with 'tool:', and `make gateoff` stands in for them in CI: it runs the unchanged adc deck on
-a copy of the sg13_lv cards with swigate = 0, made from the kit at build time and never committed,
-and fails above the specification's 1 %FS. Where both sets of cards run, their level readings agree
-within 0.05 %FS. A comparator decision that is not at a logic level at a falling clock edge fails the
-run on either set. The notes on transient stops in doc/notes give the runs.
+The adc transient stops with "timestep too small" on the kit's model cards in some runs while the
+StrongARM regenerates, and which runs it stops moves with any change of the circuit. The cause is the
+kit's PSP gate-current model (swigate = 1), which carries picoamperes at our biases. Those rows stand
+pending under 'tool:', and `make gateoff` judges every adc row at every corner and mode on a copy of
+the sg13_lv cards with swigate = 0, made from the kit at build time and never committed. Where both
+sets of cards ran through in this job, their DC readings agree within 0.05 %FS. A comparator decision
+that is not at a logic level at a falling clock edge, or a rising clock edge that one time step
+crosses, fails the run on either set. The notes on transient stops in doc/notes give the runs.
 
-The tap script solves theta and kc against int1, int2 and the tap edges as measured at typ in both
-modes (`make blocks`, cupfir/measured_blocks.json), not against ideal integrators. With OTA2 drawn as
-OTA1, int2 rang after each compensation step and the fast-mode loop lost about 4 dB; OTA2 is now
-its own cell with a quarter-area input pair. The loop with the measured blocks gives 69.5 dB (fast)
-and 69.8 dB (slow) at -6 dBFS, against 70.0 dB for the ideal loop (cupfir.ctloop, averaged over
-eight input bins and two phases; `python3 -m cupfir.taps --blocks cupfir/measured_blocks.json
---measured-figures` prints them). The whole-modulator sine runs at typ (`make sine`, noiseless) are
-recorded in the loop tuning notes in doc/notes, failures included. Their deck marks each rising
-clock edge with breakpoints, because at the deck's largest step the simulated latch hangs on a
-decision near balance, which made the fast-mode record of the first attempt read 60.0 dB, and in
-slow mode ngspice steps over some clock edges, which made its slow-mode record read 64.0 dB; the
-loops fitted to those runs are within 0.7 dB of the target loop. No record on the mended deck is
-made yet.
+### Loop tuning and the sine records
 
-The first integrator's input-referred noise comes from the int1_noise testbench (`make noise`,
-schematic, without mismatch), integrated from 10 Hz to the band edge: 8.1e-10 V^2 (slow mode) and
-1.02e-9 V^2 (fast mode) at typ, and 1.66e-9 V^2 at worst (fast corner, fast mode), with the 144u/5u
-input pair of OTA1. The worst before that change was 1.05e-9 V^2, and the crossings have not been run
-again since. These are
-estimates from .noise, because ngspice has no periodic noise analysis and transistors are silent in
-its transients. The rppd resistors carry 7 to 36% of it and OTA1 nearly all the rest. The figures of
-every corner and mode are in the noise notes in doc/notes. signoff run skips this bench, as no row
-uses it.
+Each mode has its own theta and kc: a switch shorts one segment of Rz and one of R2 in slow mode. The
+tap script refits them to int1, int2 and the tap edges as measured at typ (`make blocks`), aiming off
+what the closed loop of a short sine run showed beyond the loop model. The closed loop then reads
+1.998, -1.005 (fast) and 1.999, -1.003 (slow) against 2, -1. By the pooled estimator with eight
+phases the fitted loops give 69.53 and 69.43 dB against about 70.0 dB for the target loop, which is
+0.4 to 0.6 dB short of the review's 0.2 dB after three recorded attempts. The rest lies in terms four
+and five periods after each decision, which theta and kc hardly reach.
 
-The CI job (`.ci/run` in a clean clone, 8 cores, empty HOME) took 43 minutes of wall time, over the
-30 minutes that we aim at. The six runs of `make gateoff` start together with `signoff run`, which
-runs at a lower priority, so signoff's adc transient at typ in fast mode took 40 minutes there,
-inside its 60-minute time-out; the longest run of the stand-ins is the slow corner in fast mode,
-39 minutes. The adc deck does not use the KLU solver yet, which gave the same points in two thirds of
-the time on the sine runs.
+The transistor sine records at typ (`make sine`, noiseless, gate current off) read 68.37 dB (fast)
+and 69.27 dB (slow) on one 4096-sample record each, 2.75 and 1.30 dB below the ideal loop on the same
+stimulus, with the third harmonic at -73.9 and -72.4 dBc. A single record scatters by about 6 dB over
+its start phase, and the loops fitted to these records are within 0.75 dB of the target. The loop
+tuning notes in doc/notes hold every record, failures included, and which build made it.
+
+### Crossings
+
+At the crossings of the ranges (`make crossings`, outside CI: ss at 1.08 V and -40 C, ff at 1.08 V
+and 125 C, and each process with the other extreme of the passives) every block works. At ff,
+1.08 V, 125 C OTA1's first 240u/3u input pair ran out of drain voltage and int1_psrr read 50.9 dB;
+the 144u/5u pair of the same area holds it at 61.4 dB. The crossings notes in doc hold the table.
+
+### CI time
+
+The CI job of this landing (`.ci/run` in a clean clone, 8 cores, empty HOME) took 30 minutes of wall
+time and 152.7 CPU-minutes (user plus system), while two sine runs of 45 minutes each shared the
+machine. At that CPU time a 2-core machine needs about 80 minutes. `make test` runs signoff first and
+the six stand-ins after it, each with the machine's core count, so no adc run shares its core on a
+small machine. The longest single runs were signoff's adc transients at typ and at the fast corner in
+fast mode, 11 minutes of wall time each on the shared machine; an adc run costs about 5 CPU-minutes
+at typ with KLU and the edge marks.
 
 ## Use
 
@@ -105,15 +110,15 @@ Two commands do all the set-up and work from a clean clone:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the netlists and tap values, then runs the whole modulator at the typical corner in both modes |
-| `make test` | the unit tests, then `signoff run` on each configuration in signoff/ beside `make gateoff` |
+| `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then `make gateoff` |
 
 Longer runs, outside CI, whose results are recorded in doc/notes:
 
 | Command | What it does |
 |---|---|
 | `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
-| `make blocks` | measures int1, int2 and the tap edges at typ in both modes (loop_ac, loop_pulse) and rewrites cupfir/measured_blocks.json, to which the tap script refits theta and kc |
-| `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about three and a half hours a run |
+| `make blocks` | measures int1, int2, the tap edges and the closed loop at typ in both modes (loop_ac, loop_pulse, a 384-sample cut of the sine deck) and rewrites cupfir/measured_blocks.json, to which the tap script refits each mode's theta and kc |
+| `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about 45 minutes a run |
 | `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
 | `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (crossings notes in doc) |
@@ -147,7 +152,7 @@ numpy, scipy and pytest (requirements.txt).
 | ibias | input | 10 uA bias current, sunk by the IP |
 | clk | input | 12.8 or 3.2 MHz |
 | mode | input | 1 fast, 0 slow |
-| trim2, trim1, trim0 | input | capacitor bank trim, code 4 is nominal |
+| trim2, trim1, trim0 | input | capacitor bank trim, code 3 is nominal (13 fixed units and 1, 2 and 4) |
 | rst_n | input | clears the delay line and the integrators, which are released on a falling clock edge 16 periods after rst_n rises |
 | inp, inn | input | differential input, common mode 0.40 V |
 | bs | output | bitstream, valid after the rising clock edge |

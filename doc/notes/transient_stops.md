@@ -186,7 +186,18 @@ Slow-mode cuts of the sine deck, 700 cycles at typ on the copy's cards:
 The sine deck now carries the third. cupfir.sine fails a record in which any rising edge was
 stepped over.
 
-The adc bench of CI keeps the pulse source alone, so the slow-mode dc_track figures of CI's adc
-runs (0.2189 %FS at typ on the copy) carry decisions taken at stepped-over edges; how much they move
-is not measured yet. Its breakpoints are left as they are here because any change of the deck moves
-the stops of the kit's cards (above), and with them the power rows of the runs that go through.
+The adc bench of CI then kept the pulse source alone, so its slow-mode dc_track figures (0.2189 %FS
+at typ on the copy) carried decisions taken at stepped-over edges.
+
+## One set of marks for every whole-modulator deck
+
+The adc, sine and overload decks now include one file, benches/clock_marks.inc, with the breakpoint
+source above and the integration settings (trapezoidal rule at 1e-3 with KLU), and the adc reading
+fails a run with a rising edge crossed in one time step, as the sine reading does. On the copy's
+cards the adc run at typ took 291 s (fast mode) and 316 s (slow mode) of CPU, against 13 to 40
+minutes a run with the pulse source alone and the default solver, and none of its edges was stepped
+over. The old deck on the same circuit (pulse source alone, no KLU) stopped with a time step too
+small at 30.3 us at typ in slow mode even on the copy's cards, so the two decks could not be compared
+on one circuit. Which runs the kit's own cards stop moved again with this change: after the reset
+rework both typ runs stop there (reset and overload notes), and the power rows of those runs stand
+pending under 'tool:' with the stand-in's figures.
