@@ -89,9 +89,11 @@ tuning notes in doc/notes hold every record, failures included, and which build 
 ### Crossings
 
 At the crossings of the ranges (`make crossings`, outside CI: ss at 1.08 V and -40 C, ff at 1.08 V
-and 125 C, and each process with the other extreme of the passives) every block works. At ff,
-1.08 V, 125 C OTA1's first 240u/3u input pair ran out of drain voltage and int1_psrr read 50.9 dB;
-the 144u/5u pair of the same area holds it at 61.4 dB. The crossings notes in doc hold the table.
+and 125 C, and each process with the other extreme of the passives) every block works and every run
+that gave a value meets its row. At ff, 1.08 V, 125 C OTA1's first 240u/3u input pair ran out of
+drain voltage and int1_psrr read 50.9 dB; the 144u/5u pair of the same area holds it at 61.4 dB.
+One int1_psrr sample there gives no value, because the testbench's operating point does not
+converge; it is listed in the crossings notes in doc, which hold the table.
 
 ### CI time
 

@@ -18,33 +18,36 @@ from one build.
 
 ## Results
 
-Every figure is from the schematic netlists with estimated wire loads, made by `make crossings`
-(one `signoff sim` of crossings/crossings.toml for each testbench and crossing). fir_tap_ratio and
-int1_psrr are the worst of 20 fixed-seed mismatch samples, as in their rows. The other testbenches
-ran without mismatch. Modes are slow (mode = 0) and fast (mode = 1).
+Every figure is from the schematic netlists with estimated wire loads, made by `make crossings` on
+the build of the landing that closed the corners (one `signoff sim` of crossings/crossings.toml for
+each testbench and crossing, with OTA1's 144u/5u pair, the lengthened Miller resistors, the reworked
+reset and the refitted taps). fir_tap_ratio and int1_psrr are the worst of 20 fixed-seed mismatch
+samples, as in their rows, and the loop benches the worst of the eight trim codes. The other
+testbenches ran without mismatch. Modes are slow (mode = 0) and fast (mode = 1).
 
 | Row | Testbench | Limit | Mode | cold_slow | hot_fast_low_supply | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|---|
-| ota1_pm | int1_loop | at least 55 deg | slow | 83.6 | 70.1 | 74.4 | 79.4 |
-| ota1_pm | int1_loop | at least 55 deg | fast | 79.6 | 64.4 | 68.7 | 76.9 |
-| ota1_cm_pm | int1_loop | at least 45 deg | slow | 76.6 | 72.0 | 71.7 | 76.3 |
-| ota1_cm_pm | int1_loop | at least 45 deg | fast | 86.4 | 73.7 | 78.4 | 81.7 |
-| ota2_pm | int2_loop | at least 55 deg | slow | 84.7 | 76.8 | 79.6 | 81.6 |
-| ota2_pm | int2_loop | at least 55 deg | fast | 86.9 | 69.1 | 74.3 | 80.4 |
-| ota2_cm_pm | int2_loop | at least 45 deg | slow | 77.7 | 74.1 | 74.3 | 77.2 |
-| ota2_cm_pm | int2_loop | at least 45 deg | fast | 84.0 | 75.5 | 79.4 | 80.6 |
+| ota1_pm | int1_loop | at least 55 deg | slow | 83.5 | 70.1 | 74.3 | 79.4 |
+| ota1_pm | int1_loop | at least 55 deg | fast | 79.5 | 64.3 | 68.5 | 76.7 |
+| ota1_cm_pm | int1_loop | at least 45 deg | slow | 76.6 | 71.9 | 71.7 | 76.3 |
+| ota1_cm_pm | int1_loop | at least 45 deg | fast | 86.3 | 73.7 | 78.3 | 81.7 |
+| ota2_pm | int2_loop | at least 55 deg | slow | 86.8 | 76.5 | 79.7 | 83.4 |
+| ota2_pm | int2_loop | at least 55 deg | fast | 82.2 | 66.9 | 70.2 | 79.6 |
+| ota2_cm_pm | int2_loop | at least 45 deg | slow | 74.9 | 70.8 | 70.2 | 74.9 |
+| ota2_cm_pm | int2_loop | at least 45 deg | fast | 82.5 | 72.3 | 75.7 | 79.0 |
 | comp_delay | comp_delay | at most 4 ns | fast clock | 1.81 | 0.92 | 1.81 | 0.62 |
-| fir_tap_ratio | fir_taps | at most 2% | | 0.42 | 0.62 | 0.54 | 0.35 |
-| int1_psrr | int1_psrr | at least 55 dB | slow | 67.0 | 61.4 | 66.2 | 76.9 |
-| int1_psrr | int1_psrr | at least 55 dB | fast | 67.6 | 66.1 | 66.7 | 73.9 (19 of 20 samples, see below) |
-| int1 noise, estimate from .noise | int1_noise | no row | slow | 4.38e-10 V^2 | 8.92e-10 V^2 | 4.29e-10 V^2 | 8.75e-10 V^2 |
-| int1 noise, estimate from .noise | int1_noise | no row | fast | 5.00e-10 V^2 | 1.07e-9 V^2 | 4.66e-10 V^2 | 1.11e-9 V^2 |
+| fir_tap_ratio | fir_taps | at most 2% | | 0.46 | 0.62 | 0.53 | 0.51 |
+| int1_psrr | int1_psrr | at least 55 dB | slow | 67.1 | 61.4 (19 of 20 samples, see below) | 66.2 | 77.1 |
+| int1_psrr | int1_psrr | at least 55 dB | fast | 67.6 | 66.1 | 66.7 | 74.1 |
+| int1_noise, estimate from .noise | int1_noise | stretch, at most 50 uV rms | slow | 24.4 uV (5.9e-10 V^2) | 35.5 uV (1.26e-9 V^2) | 24.2 uV (5.8e-10 V^2) | 35.4 uV (1.26e-9 V^2) |
+| int1_noise, estimate from .noise | int1_noise | stretch, at most 50 uV rms | fast | 26.9 uV (7.3e-10 V^2) | 40.8 uV (1.67e-9 V^2) | 26.3 uV (6.9e-10 V^2) | 41.5 uV (1.72e-9 V^2) |
 
-Every block kept working at every crossing, and every row was met, apart from one int1_psrr run
-whose operating point did not converge (section below). The noise figures stay
-inside the 2.5e-9 V^2 that the budget allows. int1_noise ran on a copy of int1 and int2 with the
-new pins (OTA gates and CMFB nodes brought out), which the testbench needs, and the other
-testbenches on the cells with the old pins.
+Every block kept working at every crossing, and every row was met by every run that gave a value.
+One int1_psrr run gave none: sample 20 at hot_fast_low_supply in slow mode, whose operating point
+did not converge and left the OTA1 outputs outside 0.15 to 0.65 V, which fails the run (section
+below). Which sample this hits moves with the circuit: before the last OTA1 change it was sample 6
+at fast_mos_slow_passives in fast mode. It stands here as a listed failure of the testbench. The
+noise figures stay inside the 2.5e-9 V^2 that the budget allows.
 
 ## int1_psrr at ff, 1.08 V, 125 C
 
@@ -70,12 +73,12 @@ and 0.22 V against saturation voltages of 0.16 and 0.18 V (sample 3). int1_psrr 
 the other crossings and of the corners of the limits holds with more than 11 dB to spare. The
 figures come from `signoff sim crossings/crossings.toml int1_psrr --at mode=0,1` at each crossing and
 `signoff sim signoff/cupfir.toml int1_psrr --corner typ,slow,fast --at mode=0,1`, on the schematic.
-The ota1_pm and ota1_cm_pm rows of the table come from int1_loop at the four crossings after the
-change (worst of the eight codes), and fir_tap_ratio at hot_fast_low_supply from fir_taps after it.
-The other rows were not rerun. OTA2 and the comparator contain
-no device of OTA1, while fir_taps and int1_noise do.
+The table above comes from `make crossings` on the final build, after this change and the others of
+the landing, and shows the same 61.4 dB over the 19 samples that gave a value.
 
-At fast_mos_slow_passives in fast mode, sample 6 gave no value. Its operating point did not converge
+In the run just after the change, sample 6 at fast_mos_slow_passives in fast mode gave no value, and
+in the final run sample 20 at hot_fast_low_supply in slow mode, with OTA1's outputs outside their
+range in the same way. For sample 6 the operating point did not converge
 (gmin and source stepping failed), and ngspice's transient operating point ended with the servo's
 integrator far from its DC state and OTA1's outputs at 0.001 and 1.31 V, so the testbench stopped
 on its output check. That point is no DC solution of the testbench, because the integrator holds

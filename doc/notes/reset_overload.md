@@ -113,9 +113,13 @@ first mV of the step that the kc current makes through Rz as MXa and MXb open.
 | slow | slow | 11.7 mV, 9.2 mV | 0.405 V | 19.6 mV | 1 | 4 ones |
 
 The limit of 50 mV and a first decision of 1 are checked by the adc testbench (x2_release_mv and
-first_decision_one) as rows reset_state and reset_first_decision, at typ and slow. No adc run on the
-kit's cards has printed them yet, because the kit's gate-current model stops both typical runs after
-the release (fast mode at 13.009 us, slow mode at 125.469 us). They stand pending under 'tool:'.
+first_decision_one) as rows reset_state and reset_first_decision, at typ and slow. In these runs the
+kit's gate-current model stopped both typical adc runs after the release (fast mode at 13.009 us,
+slow mode at 125.469 us). In the CI job of the landing, on the final build with the 144u/5u OTA1 pair
+and the refitted taps, the typ fast-mode run went through on the kit's cards with 16.1 mV and a first
+1, and the typ slow-mode and both slow-corner runs stopped (18.907, 1.2497 and 32.033 us), so the
+rows stand pending under 'tool:'. The stand-in read 11.5 and 16.1 mV at typ and 27.3 and 37.3 mV at
+the slow corner (slow and fast mode), each with a first 1.
 
 ## Overload
 
