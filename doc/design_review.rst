@@ -130,8 +130,13 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        fitted loop is on target (70.4 against 69.75 dB). The sine deck now marks each rising ramp
        with breakpoints, and cupfir.sine fails a record with a stepped-over edge. A record in each mode on a deck clear of
        both faults of the integration is still to run. Since then int2_loop measures the phase margin
-       with the gate load in the network (R3.6, R4.2), and the sine records on the mended deck are in
-       the loop tuning notes (R4.8).
+       with the gate load in the network (R3.6, R4.2). On the mended deck, on the final build of the
+       corners work, the records read 67.66 dB (fast) and 70.02 dB (slow), 0.13 and 2.53 dB below
+       the ideal loop on the same stimulus, with no stepped-over edge; the loops fitted to them have
+       numerators within 0.01 of 2 and -1, so the loss is no longer the loop's tuning. The slow-mode
+       third harmonic, -73.9 dBc, stands 9 dB above the ideal loop's, which points to a distortion
+       in slow mode (R2.1), and one record scatters by about 5 dB with its start phase (loop tuning
+       notes). The model's distortion table and its sndr over many records are to judge the rest.
    * - R3.5
      - The bank gave 12 to 19 units (gains of 0.75 to 1.19 of nominal) while the corners' RC
        products need 0.81 to 1.25; at res and cap bcs and -40 C code 7 left a gain of 1.05.
@@ -161,10 +166,12 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        slow mode: theta 0.374, kc 2.397.
      - ``make blocks`` at typ fits the closed loop of a 384-sample sine cut in each mode: 1.997,
        -1.001 (fast) and 1.994, -1.004 (slow), within 0.05 of 2 and -1. By the pooled estimator
-       with eight phases they give 69.53 and 69.43 dB against 69.96 and 70.00 dB for the target,
-       so the review's 0.2 dB is not met after three recorded attempts; the rest lies at lags 4 and
-       5, which theta and kc hardly reach (loop tuning notes). ``make sine`` at typ in both modes.
-       Tap script tests of the per-mode refit and its aim.
+       with eight phases they give 69.53 and 69.43 dB against 69.96 and 70.00 dB for the target.
+       The loops fitted to the final build's sine records read 2.009, -1.000 and 2.000, -1.005 and
+       give 69.10 and 69.74 dB against 69.91 and 69.92 dB, so the review's 0.2 dB is met in slow
+       mode and missed by 0.8 dB in fast mode after four recorded attempts; the rest lies at lags 4
+       and 5, which theta and kc hardly reach (loop tuning notes). ``make sine`` at typ in both
+       modes. Tap script tests of the per-mode refit and its aim.
    * - R3.2
      - At the fast corner the RC product gives an integrator gain of 1.21, so at the nominal code x1
        would reach about 0.65 V differential. In slow mode at typ the first circuit's x1 reached

@@ -74,17 +74,18 @@ crosses, fails the run on either set. The notes on transient stops in doc/notes 
 
 Each mode has its own theta and kc: a switch shorts one segment of Rz and one of R2 in slow mode. The
 tap script refits them to int1, int2 and the tap edges as measured at typ (`make blocks`), aiming off
-what the closed loop of a short sine run showed beyond the loop model. The closed loop then reads
-1.998, -1.005 (fast) and 1.999, -1.003 (slow) against 2, -1. By the pooled estimator with eight
-phases the fitted loops give 69.53 and 69.43 dB against about 70.0 dB for the target loop, which is
-0.4 to 0.6 dB short of the review's 0.2 dB after three recorded attempts. The rest lies in terms four
-and five periods after each decision, which theta and kc hardly reach.
+what the closed loop of a short sine run showed beyond the loop model. The loops fitted to the
+transistor sine records of the final build have numerators within 0.01 of the target 2, -1.
 
-The transistor sine records at typ (`make sine`, noiseless, gate current off) read 68.37 dB (fast)
-and 69.27 dB (slow) on one 4096-sample record each, 2.75 and 1.30 dB below the ideal loop on the same
-stimulus, with the third harmonic at -73.9 and -72.4 dBc. A single record scatters by about 6 dB over
-its start phase, and the loops fitted to these records are within 0.75 dB of the target. The loop
-tuning notes in doc/notes hold every record, failures included, and which build made it.
+The sine records at typ (`make sine`, noiseless, gate current off) read 67.66 dB (fast) and
+70.02 dB (slow) on one 4096-sample record each, 0.13 and 2.53 dB below the ideal loop on the same
+stimulus. The slow-mode record's third harmonic (-73.9 dBc) stands 9 dB above the ideal loop's,
+which points to a distortion in slow mode that the model must carry. By the pooled estimator with
+eight phases the fitted loops give 69.10 dB (fast) and 69.74 dB (slow) against about 69.9 dB for
+the target loop, so the review's aim of 0.2 dB is met in slow mode and missed by 0.8 dB in fast mode
+after four recorded attempts, through terms four and five periods after each decision that theta
+and kc hardly reach. The loop tuning notes in doc/notes hold every record and attempt, failures
+included, and which build made it.
 
 ### Crossings
 
@@ -98,8 +99,9 @@ converge; it is listed in the crossings notes in doc, which hold the table.
 ### CI time
 
 The CI job of this landing (`.ci/run` in a clean clone, 8 cores, empty HOME) took 30 minutes of wall
-time and 152.7 CPU-minutes (user plus system), while two sine runs of 45 minutes each shared the
-machine. At that CPU time a 2-core machine needs about 80 minutes. `make test` runs signoff first and
+time and 150.3 CPU-minutes (user plus system), while two sine runs shared the machine; an earlier
+job on the same circuit took 30 minutes and 152.7 CPU-minutes. At that CPU time a 2-core machine
+needs about 80 minutes. `make test` runs signoff first and
 the six stand-ins after it, each with the machine's core count, so no adc run shares its core on a
 small machine. The longest single runs were signoff's adc transients at typ and at the fast corner in
 fast mode, 11 minutes of wall time each on the shared machine; an adc run costs about 5 CPU-minutes

@@ -133,6 +133,8 @@ how many.
 | attempt 2: short steps after each rising edge | slow | stopped unfinished for lack of time; a slow-mode cut of its deck stepped over 60 of 700 clock edges, so its record would fail the new check (below) | | | | | |
 | attempt 3: edge marks, KLU, one set of theta and kc a mode | fast | 68.37 dB (hd3 -73.9 dBc) | 71.12 dB | 66.9 to 72.8 dB, mean 69.8 | 69.69 dB | 70.01 dB | none |
 | attempt 3: edge marks, KLU, one set of theta and kc a mode | slow | 69.27 dB (hd3 -72.4 dBc) | 70.57 dB | 66.6 to 71.9 dB, mean 69.5 | 69.65 dB | 69.46 dB | none |
+| attempt 4: the final build of the corners work | fast | 67.66 dB (hd3 -73.9 dBc) | 67.80 dB | 66.4 to 71.7 dB, mean 68.6 | 69.87 dB | 69.73 dB | none |
+| attempt 4: the final build of the corners work | slow | 70.02 dB (hd3 -73.9 dBc) | 72.55 dB | 68.1 to 73.0 dB, mean 71.4 | 69.86 dB | 69.46 dB | none |
 
 The fitted and target loops of a row share one estimator, whose own scatter is up to 0.8 dB (the
 target loop reads 69.8 to 70.5 dB with different values of theta in the input path).
@@ -316,7 +318,7 @@ run with two compensation units (above). That the same happened, less, with thre
 but was not checked.
 
 The aim of the review, each mode's fitted loop within 0.2 dB of the target loop by the pooled
-estimator, is not met. The table gives the three attempts by the pooled estimator with eight phases
+estimator, is met in slow mode on the last record and not in fast mode. The table gives the attempts by the pooled estimator with eight phases
 (64 records of 2^15 samples a figure, whose own scatter is about 0.2 dB on a difference).
 
 | Attempt | Fitted loop of | Fast mode | Slow mode |
@@ -324,6 +326,7 @@ estimator, is not met. The table gives the three attempts by the pooled estimato
 | per-mode refit aimed off the pulse error | pulse run | 69.66 against 70.06 dB | 69.67 against 69.96 dB |
 | the same build | 4096-sample records (attempt 3 above) | 69.31 against 70.03 dB | 69.24 against 69.91 dB |
 | aimed off the closed loop's error | 384-sample cut | 69.53 against 69.96 dB | 69.43 against 70.00 dB |
+| final build of the corners work, refitted to the closed loop | 4096-sample records (attempt 4 below) | 69.10 against 69.91 dB | 69.74 against 69.92 dB |
 
 The numerators at lags 1 and 2 are now within 0.006 of 2 and -1. What is left lies at lags 4 and 5
 (-0.018 and -0.017 in fast mode, -0.005 and -0.013 in slow mode), which theta and kc hardly reach,
@@ -331,3 +334,28 @@ because they act through the compensation tap half a period after each decision.
 settling and the int1 poles put terms there, but which one dominates is not traced. The pulse runs'
 numerators cut after lag 4 gave 70.22 and 70.03 dB (above), within the estimator's scatter of the
 target.
+
+Attempt 4 ran `make sine` on the final build of the corners work: the lengthened Miller resistors,
+OTA1's 144u/5u pair, the reworked reset and the overload detector, and theta 0.4097 and 0.3693, kc
+2.571 and 2.419, refitted to the closed loop. The cards were the same as in attempt 3. Both runs
+shared the machine with two CI jobs and the crossings, which stretched them to about 80 minutes. No
+rising edge was stepped over, and the latest decision took 1.30 ns (fast) and 1.27 ns (slow).
+
+- Fast mode: 67.66 dB against 67.80 dB for the ideal loop on the same stimulus, within 1 dB, with
+  the third harmonic at -73.9 dBc. The fitted loop reads 2.009, -1.000, -0.007, -0.028, -0.017
+  (residual 0.00026, no outliers) and gives 69.87 dB averaged against 69.73 dB for the target (two
+  phases, as in the table), or 69.10 against 69.91 dB with eight phases.
+- Slow mode: 70.02 dB against 72.55 dB for the ideal loop on the same stimulus, 2.5 dB below, with the
+  third harmonic at -73.9 dBc. The fitted loop reads 2.000, -1.005, -0.008, -0.007, -0.013
+  (residual 0.00020, no outliers) and gives 69.86 dB against 69.46 dB, or 69.74 against 69.92 dB
+  with eight phases.
+
+The numerators are within 0.01 of 2 and -1 in both modes. With eight phases the slow-mode fit is
+within 0.2 dB of the target, and the fast-mode fit 0.8 dB below it, through its terms at lags 4 and
+5 (-0.028 and -0.017), which theta and kc hardly reach (above). What remains of the slow-mode
+record's 2.5 dB is therefore not the loop's tuning. In slow mode the record's third harmonic stands 9 dB above the ideal loop's on the same
+stimulus (-82.9 dBc), while in fast mode it is at the ideal loop's level (-74.3 dBc), a tone of the
+quantisation pattern. That points to a distortion in slow mode, where the OTAs run at a quarter of
+their first-stage bias (review R2.1), which the loop fit, linear in the input, cannot show. The
+model's distortion table and its sndr over many records are what can judge it; a single record's
+own scatter (68.1 to 73.0 dB for the ideal loop over 16 phases in slow mode) is of the same size.
