@@ -68,7 +68,7 @@ MIM_EDGE = 40e-12  # F/m
 # rppd sheet resistance and its temperature coefficients, and the cap_cmim area factor and its
 # coefficients, from the kit's corner and model cards (res_typ, res_bcs, res_wcs; cap_typ, cap_bcs,
 # cap_wcs)
-SHEET_CORNERS = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+SHEET_CORNERS = {"typ": SHEET, "bcs": 234.0, "wcs": 286.0}
 SHEET_TC = (170e-6, 0.4e-6)
 MIM_CORNERS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 MIM_TC = (3.6e-6, 2e-9)
