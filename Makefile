@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/int1.spice
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 
@@ -10,18 +12,57 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build demo test unit signoff gateoff stop-repro blocks sine comp-memory noise crossings overload clean
+.PHONY: all build layout extract layout-png demo test unit signoff gateoff stop-repro blocks sine comp-memory noise crossings overload clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: demo
 
-build: $(NETLISTS) build/taps.spice
+build: $(NETLISTS) build/lvs/int1.spice build/taps.spice build/layout/int1.gds
 
 # xschem needs a home folder of its own, and several started in one second need the memory undo
-build/netlist/%.spice: cells/%.sch
+build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# LVS reads no .param, so the netlists carry the tap script's sizes as numbers
+build/netlist/%.spice: build/xschem/%.spice build/taps.spice cupfir/sizes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m cupfir.sizes --params build/taps.spice --out $@ $<
+
+build/netlist/int1.spice: spice/rin.spice spice/fir_dac.spice spice/int1.spice build/taps.spice cupfir/sizes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m cupfir.sizes --params build/taps.spice --out $@ spice/rin.spice spice/fir_dac.spice spice/int1.spice
+
+# int1 drawn alone: its own levels and the leaf cells that it holds, in one file
+build/lvs/int1.spice: build/xschem/ota.spice build/xschem/capbank.spice build/xschem/dac_unit.spice \
+		spice/rin.spice spice/fir_dac.spice spice/int1.spice build/taps.spice cupfir/sizes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m cupfir.sizes --params build/taps.spice --out $@ $(filter %.spice,$(filter-out build/taps.spice,$^))
+
+# INT1 LAYOUT
+# Magic runs in an empty folder, because it reads any cell of the same name from its own.
+build/layout/int1.gds: layout/int1.tcl layout/int1_*.tcl build/taps.spice
+	rm -rf build/layout/magic && mkdir -p build/layout/magic
+	cd build/layout/magic && INT1_PARAMS=../../taps.spice INT1_OUT=.. \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/int1.tcl > ../magic.log 2>&1 \
+		|| { cat ../magic.log; exit 1; }
+	@test -s $@
+
+layout: build/layout/int1.gds
+
+# the extracted int1 that the runs outside signoff simulate, from signoff's own extraction
+build/extracted/int1.spice: build/layout/int1.gds build/lvs/int1.spice
+	signoff extract signoff/int1.toml int1
+	@test -s $@
+
+extract: build/extracted/int1.spice
+
+doc/int1_layout.png: build/layout/int1.gds cupfir/layout_png.py
+	$(PYTHON_EXE) -m cupfir.layout_png $< $@
+
+layout-png: doc/int1_layout.png
 
 build/taps.spice: cupfir/taps.py cupfir/loopsim.py cupfir/ctloop.py cupfir/measured_blocks.json
 	@mkdir -p $(@D)
@@ -31,7 +72,7 @@ build/taps.spice: cupfir/taps.py cupfir/loopsim.py cupfir/ctloop.py cupfir/measu
 $(GATEOFF_MODELS)/cornerMOSlv.lib: cupfir/gateoff.py
 	$(PYTHON) -m cupfir.gateoff models --out $(@D)
 
-build/gateoff/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/adc.sp spice/*.spice cupfir/bitstream.py
+build/gateoff/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/adc.sp spice/*.spice cupfir/bitstream.py
 	$(PYTHON) -m cupfir.gateoff run --run $* --models $(GATEOFF_MODELS) --out $(@D)
 
 gateoff: $(GATEOFF_RUNS:%=build/gateoff/%/figures.txt)
@@ -43,12 +84,12 @@ stop-repro: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS)
 # LOOP TUNING, OUTSIDE CI
 # The blocks are measured with the taps of the last build, and the tap script refits to them, so a
 # new measurement changes the taps of the next build.
-blocks: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/loop_ac.sp benches/loop_pulse.sp
+blocks: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/loop_ac.sp benches/loop_pulse.sp
 	$(PYTHON) -m cupfir.blocks --models $(GATEOFF_MODELS) --out build/blocks --json cupfir/measured_blocks.json
 
 # whole modulator, -6 dBFS sine, 4096 samples, at typ in both modes (over two hours a run)
 SINE_RUNS = typ_mode_0 typ_mode_1
-build/sine/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/adc_sine.sp spice/*.spice cupfir/sine.py
+build/sine/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/adc_sine.sp spice/*.spice cupfir/sine.py
 	$(PYTHON) -m cupfir.sine --mode $(lastword $(subst _, ,$*)) --models $(GATEOFF_MODELS) --out $(@D)
 
 sine: $(SINE_RUNS:%=build/sine/%/figures.txt)
@@ -96,7 +137,7 @@ crossings: build
 # overload recovery at the slow and fast corners, outside CI; a run that the kit's cards stop is
 # repeated with the gate current off
 OVERLOAD_RUNS = slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
-build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/taps.spice benches/overload.sp spice/*.spice cupfir/overload.py
+build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/overload.sp spice/*.spice cupfir/overload.py
 	$(PYTHON) -m cupfir.overload --run $* --models $(GATEOFF_MODELS) --out $(@D)
 
 overload: $(OVERLOAD_RUNS:%=build/overload/%/figures.txt)

@@ -2,6 +2,7 @@ cupfir whole modulator, supply ramp, -6 dBFS sine, 4096 samples after settling
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
 .include $ROOT/spice/comp_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/delay_line.spice

@@ -1,6 +1,7 @@
 cupfir fir_taps: tap currents into the first virtual ground and their settling
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/benches/int1_servo.inc
 
@@ -18,13 +19,14 @@ cupfir fir_taps: tap currents into the first virtual ground and their settling
 
 vvdd vdd 0 {vdd}
 vvref vref 0 {vref}
-iibias vdd ibias {ibias}
 vmode mode 0 {vdd}
 vt2 t2 0 0
 vt1 t1 0 {vdd}
 vt0 t0 0 {vdd}
-xbias vdd 0 ibias mode vref vcm ib1 ib2 bias
-rib2 vdd ib2 20k
+* The bench feeds int1 alone, so its bias current and common mode come from ideal sources at the
+* bias cell's values: four times ibias in fast mode, and half of vref.
+iib1 ib1 0 {4 * ibias}
+vvcm vcm 0 {vref / 2}
 
 * TAP DATA THROUGH KIT BUFFERS, EACH TAP FLIPS ONE WINDOW AFTER THE LAST
 bd0 d0s 0 v = {vdd} * abs(1 - min(max((time - tflip0) / 100p, 0), 1))

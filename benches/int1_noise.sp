@@ -2,6 +2,7 @@ cupfir int1_noise: first-integrator input-referred noise over the band, estimate
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
 .include $ROOT/spice/comp_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/benches/int1_servo.inc

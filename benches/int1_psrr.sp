@@ -1,6 +1,7 @@
 cupfir int1_psrr: first-integrator differential supply rejection at the band edge
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/benches/int1_servo.inc
 

@@ -2,6 +2,7 @@ cupfir loop_ac: small-signal response of int1 and int2 in their own network, com
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
 .include $ROOT/spice/comp_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/benches/int1_servo.inc

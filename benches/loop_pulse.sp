@@ -2,6 +2,7 @@ cupfir loop_pulse: x2 at the clock edges after one flipped decision, delay line,
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
 .include $ROOT/spice/comp_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/delay_line.spice

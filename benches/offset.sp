@@ -1,6 +1,7 @@
 cupfir offset: input-referred offset of the first integrator, read from the DC servo
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/benches/int1_servo.inc
 

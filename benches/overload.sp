@@ -2,6 +2,7 @@ cupfir whole modulator, 0.5 of full scale, 64 cycles at 1.2, back to 0.5
 .include $ROOT/build/taps.spice
 .include $ROOT/spice/fir_dac.spice
 .include $ROOT/spice/comp_dac.spice
+.include $ROOT/spice/rin.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/delay_line.spice

@@ -17,6 +17,9 @@ CHECKED_ROWS = ("function_typ", "dc_track", "power_fast", "power_slow", "x1_swin
                 "reset_state", "reset_first_decision")
 DECK = ROOT / "benches" / "adc.sp"
 STOP_DECK = ROOT / "benches" / "comparator_stop.sp"
+# int1 is drawn, so the runs outside signoff simulate the netlist that signoff extracts from it
+INT1_SCHEMATIC = ".include $ROOT/spice/int1.spice"
+INT1_EXTRACTED = ROOT / "build" / "extracted" / "int1.spice"
 CELLS = ["bias", "capbank", "comparator", "dac_unit", "ota", "ota2"]
 KIT = "ihp-sg13g2"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
@@ -151,7 +154,12 @@ def write_run(corner, mode, models, folder, deck=DECK):
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {osdi / name}.osdi" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    title, *body = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    text = deck.read_text()
+    if INT1_SCHEMATIC in text:
+        if not INT1_EXTRACTED.is_file():
+            raise ValueError(f"missing {INT1_EXTRACTED.relative_to(ROOT)}; run make extract")
+        text = text.replace(INT1_SCHEMATIC, f".include {INT1_EXTRACTED}")
+    title, *body = text.replace("$ROOT", str(ROOT)).splitlines()
     lines = [title] + header(corner, mode, models) + body
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 

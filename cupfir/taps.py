@@ -380,8 +380,6 @@ def components(built):
     rz = {mode: built[mode]["theta"] * PERIOD["fast"] / capacitance for mode in PERIOD}
 
     # SEGMENTS
-    rin_width = UNITS * UNIT_WIDTH
-    rin_length = unit_length * (rin_width + WIDTH_GROWTH) / (UNITS * (UNIT_WIDTH + WIDTH_GROWTH))
     r2_width, r2_length, r2_mode_width, r2_mode_length = switched_resistor("R2", r2)
     rz_width, rz_length, rz_mode_width, rz_mode_length = switched_resistor("Rz", rz)
     cu_side = square_capacitor(capacitance / BANK_UNITS["fast"])
@@ -398,7 +396,6 @@ def components(built):
         "k1": k1, "k2": k2, "comp_units": comp_units, "tau_seconds": tau, "tau": taus,
         "x1_peak_volts": FULL_SCALE * k1 * x1_peak, "y_peak_volts": FULL_SCALE * k1 * min(k2.values()) * y_peak,
         "params": {"unit_seg_w": UNIT_WIDTH, "unit_seg_l": unit_length,
-                   "rin_seg_w": rin_width, "rin_seg_l": rin_length,
                    "r2_seg_w": r2_width, "r2_seg_l": r2_length,
                    "r2_mode_w": r2_mode_width, "r2_mode_l": r2_mode_length,
                    "rz_seg_w": rz_width, "rz_seg_l": rz_length,
