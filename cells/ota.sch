@@ -45,7 +45,8 @@ T {matches MNS1} 2820 -430 0 0 0.2 0.2 {}
 T {about 2.2 kOhm, zero near 30 MHz
 for margin with the gate load} 1390 -785 0 0 0.2 0.2 {}
 T {4.4 pF, sets 30 MHz fast
-and 10 MHz slow} 1370 -690 0 0 0.2 0.2 {}
+and 10 MHz slow. Four 27u units,
+as a MIM side is 30u at most} 1370 -690 0 0 0.2 0.2 {}
 T {matches RZ1} 2300 -800 0 1 0.2 0.2 {}
 T {matches CC1} 2320 -665 0 1 0.2 0.2 {}
 T {diode load} 3200 -912 0 0 0.2 0.2 {}
@@ -261,9 +262,9 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1260 -670 2 1 {name=CC1
 model=cap_cmim
-w=54e-6
-l=54e-6
-m=1
+w=27e-6
+l=27e-6
+m=4
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2340 -770 2 1 {name=RZ2
 w=0.5e-6
@@ -275,9 +276,9 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2340 -670 2 1 {name=CC2
 model=cap_cmim
-w=54e-6
-l=54e-6
-m=1
+w=27e-6
+l=27e-6
+m=4
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -960 0 0 {name=MED1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.58p as=0.58p pd=4.58u ps=4.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
