@@ -1,11 +1,9 @@
-# Cupfir int1, the first integrator with its FIR taps, drawn with the kit's Magic device generators.
-#   INT1_PARAMS=build/taps.spice INT1_OUT=build/layout magic -dnull -noconsole \
-#       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
-# Lengths are in um. Wiring: Metal1 inside devices, Metal2 horizontal and Metal3 vertical inside a
-# block, Metal4 between blocks, Metal5 and TopMetal1 for the MIM plates.
+# Lengths are in um. Metal2 runs horizontal and Metal3 vertical inside a block, Metal4 between
+# blocks, and Metal5 and TopMetal1 carry the MIM plates.
 
 namespace eval int1 {
     variable cells {}
+    variable hints {}
 }
 
 # SIZES OF THE TAP SCRIPT: .param name=value pairs of build/taps.spice, in um
@@ -71,9 +69,33 @@ proc int1::place {cell name x y {orient 0}} {
         getcell $cell $orient child 0 0 parent ${x}um ${y}um
     }
     identify $name
+
+    # Magic's GDS leaves out a resistor's EXTBlock (111/0), without which LVS finds no resistor,
+    # so the cell that holds it gets the layer as a mask hint, 0.18 beyond the poly
+    if {[string match rppd_* $cell]} {
+        lassign [box values] x0 y0 x1 y1
+        # property acts on the selected instance's cell while there is one, reads back empty and
+        # takes at most 2048 characters, so resistors side by side share one rectangle
+        variable hints
+        select clear
+        set here [cellname list self]
+        set rect [list [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]]
+        set merged {}
+        if {[dict exists $hints $here]} {
+            foreach {a0 b0 a1 b1} [dict get $hints $here] {
+                lassign $rect x0 y0 x1 y1
+                if {$b0 == $y0 && $b1 == $y1 && $a0 <= $x1 + 2.0 && $x0 <= $a1 + 2.0} {
+                    set rect [list [expr {min($a0, $x0)}] $y0 [expr {max($a1, $x1)}] $y1]
+                } else {
+                    lappend merged $a0 $b0 $a1 $b1
+                }
+            }
+        }
+        dict set hints $here [concat $merged $rect]
+        property MASKHINTS_EXTBLOCK [dict get $hints $here]
+    }
 }
 
-# a new cell to draw in
 # a new cell to draw in; Magic runs in an empty folder, so no cell is read from disk
 proc int1::begin {name} {
     load $name

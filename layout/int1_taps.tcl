@@ -144,17 +144,6 @@ proc int1::taps {params} {
         via 2 3 [expr {$x0 + 0.5}] [dict get $bus_y $net]
     }
 
-    # EXTBLOCK
-    # Magic's GDS output leaves out the resistors' implant block (111/0), so it is given as a mask
-    # hint over the whole array, 0.18 um beyond the poly.
-    set low [expr {$center_y - $length / 2 - 0.61}]
-    set high [expr {$center_y + $length / 2 + 0.61}]
-    set edge [expr {$width / 2 + 0.18}]
-    set previous [units]
-    units microns
-    property MASKHINTS_EXTBLOCK [list [expr {$dummy_x - $edge}] $low [expr {$last_x + 5.5 * $pitch + $edge}] $high]
-    units {*}$previous
-
     return [dict create bbox [list 0 0 $right $height] pins $pins]
 }
 
