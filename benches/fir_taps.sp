@@ -46,6 +46,9 @@ xdut vdd 0 vref vcm ib1 mode 0 t2 t1 t0 inp inn d0 d0b d1 d1b d2 d2b d3 d3b vg1p
 xservo x1p x1n inp inn servo 0 int1_servo mode=1
 .nodeset v(x1p)=0.4 v(x1n)=0.4
 
+
+* The extracted int1 has about 4,000 equations, which KLU factors some 40 times faster than Sparse
+.option klu
 .control
 set num_threads=1
 op

@@ -77,6 +77,9 @@ xservo x1p x1n inp inn servo 0 int1_servo mode={mode}
 * failed iterations cost more than the stepping, so the operating point starts with the stepping.
 .option noopiter
 
+
+* The extracted int1 has about 4,000 equations, which KLU factors some 40 times faster than Sparse
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

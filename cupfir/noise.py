@@ -9,6 +9,8 @@ GROUPS = {
     "dac": lambda device: device.startswith("n.xdut.xdac.") and is_resistor(device),
     "ota1": lambda device: device.startswith("n.xdut.xota."),
 }
+# nets that only OTA1 touches, besides its inner nets (xota_*)
+OTA1_PORTS = {"gp", "gn", "ib", "cmo", "cmi", "vcm"}
 
 
 def is_resistor(device):
@@ -87,7 +89,53 @@ def contributions(vectors, side):
     return total[0], devices
 
 
-def shares(total, devices, tolerance=0.01):
+def extracted_groups(netlist):
+    """The group of each device of the flat extracted int1, found from its nets.
+
+    Rin is every resistor reached from inp or inn through resistors before vgp or vgn, the DAC every
+    other resistor reached from vgp or vgn before a net that a transistor touches, and OTA1 every
+    device on one of its own nets.
+    """
+    devices, inside = {}, False
+    for line in Path(netlist).read_text().lower().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "int1"]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[0].startswith("x"):
+            nets = [field for field in fields[1:] if "=" not in field]
+            devices[fields[0]] = (nets[-1], nets[:-1])
+    if not devices:
+        raise ValueError(f"{netlist}: no extracted int1")
+
+    resistors = {name: nets[:2] for name, (model, nets) in devices.items() if model == "rppd"}
+    transistor_nets = {net for model, nets in devices.values() if model.startswith("sg13_") for net in nets}
+
+    def reach(starts, stops, taken):
+        found, frontier = set(), set(starts)
+        while frontier:
+            net = frontier.pop()
+            for name, ends in resistors.items():
+                if name not in found and name not in taken and net in ends:
+                    found.add(name)
+                    frontier |= {end for end in ends if end != net and end not in stops}
+        return found
+
+    rin = reach({"inp", "inn"}, {"vgp", "vgn"}, set())
+    dac = reach({"vgp", "vgn"}, {"vgp", "vgn"} | transistor_nets, rin)
+    groups = {}
+    for name, (model, nets) in devices.items():
+        if name in rin:
+            groups[name] = "rin"
+        elif name in dac:
+            groups[name] = "dac"
+        elif any(net.startswith("xota_") or net in OTA1_PORTS for net in nets):
+            groups[name] = "ota1"
+    return groups
+
+
+def shares(total, devices, tolerance=0.01, groups=None):
     """Share of the total noise power from each group, in percent, after a check of the sum.
 
     ngspice stores each integrated total in noise2 as an rms voltage, so devices add in squares.
@@ -100,16 +148,26 @@ def shares(total, devices, tolerance=0.01):
         raise ValueError(f"device contributions add to {summed:.4g} V^2 against a total of {power:.4g}")
     result = {}
     for group, member in GROUPS.items():
+        if groups is not None:
+            def member(device, group=group):
+                parts = device.split(".")
+                return len(parts) > 2 and parts[1] == "xdut" and groups.get(parts[2]) == group
         result[group] = 100 * sum(value ** 2 for device, value in devices.items() if member(device)) / power
     return result
 
 
-def figures(totals_path, spectrum_path):
+def figures(totals_path, spectrum_path, netlist=None):
+    """netlist: the cells of the run, read when int1 is its flat extracted netlist."""
     vectors = read_raw(totals_path)
     input_total, input_devices = contributions(vectors, "inoise")
     output_total, output_devices = contributions(vectors, "onoise")
-    input_shares = shares(input_total, input_devices)
-    output_shares = shares(output_total, output_devices)
+    groups = None
+    if not any(device.startswith("n.xdut.xota.") for device in input_devices):
+        if netlist is None or not Path(netlist).is_file():
+            raise ValueError("int1 is flat in this run, and its netlist is needed to group its devices")
+        groups = extracted_groups(netlist)
+    input_shares = shares(input_total, input_devices, groups=groups)
+    output_shares = shares(output_total, output_devices, groups=groups)
     for group in ("rin", "dac"):
         if not input_shares[group] > 0:
             raise ValueError(f"the {group} resistors make no noise in the .noise run")
@@ -136,7 +194,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="int1 input-referred noise from a .noise run")
     parser.add_argument("folder", type=Path, help="run folder holding the deck's raw files")
     args = parser.parse_args(argv)
-    result = figures(args.folder / "int1_noise_totals.raw", args.folder / "int1_noise_spectrum.raw")
+    # cells.spice is the netlist of the cells that signoff writes into each run folder
+    result = figures(args.folder / "int1_noise_totals.raw", args.folder / "int1_noise_spectrum.raw",
+                     args.folder / "cells.spice")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -81,3 +81,8 @@ def test_negative_density_fails(tmp_path):
     path = edited(tmp_path, "\t5.000000000000000e-08", "\t-5.000000000000000e-08", source=SPECTRUM)
     with pytest.raises(ValueError, match="not positive"):
         noise.figures(TOTALS, path)
+
+
+def test_flat_int1_grouped_by_its_nets():
+    groups = noise.extracted_groups(CASES / "int1_flat.spice")
+    assert groups == {"x0": "ota1", "x1": "rin", "x2": "rin", "x3": "dac", "x4": "dac", "x6": "ota1"}
