@@ -108,12 +108,14 @@ proc int1::bank {params} {
     # Routing channels
     # A channel runs between columns 2k and 2k+1 and holds one TopMetal1 track for every net of
     # the units on either side. The tracks of the right half mirror the left half with p and n
-    # exchanged, and the bottom plates keep to the far side from the virtual grounds.
+    # exchanged. The p tracks keep to one side of a channel and the n tracks to the other, with
+    # each output beside its own virtual ground, where coupling only adds to C1; the two outputs,
+    # side by side, had coupled 0.78 pF.
     set left_tracks {
-        {ap an zp zn zp2 zn2 xp2 xn2 bp bn}
-        {ap an zp zn zp2 zn2 zp1 zn1 bp bn}
+        {bp ap zp zp2 xp2 xn2 zn2 zn an bn}
+        {bp ap zp zp2 zp1 zn1 zn2 zn an bn}
     }
-    set channels [list {*}$left_tracks {ap zp xp0 zp0 xp1 bp bn xn1 zn0 xn0 zn an}]
+    set channels [list {*}$left_tracks {bp ap zp xp0 zp0 xp1 xn1 zn0 xn0 zn an bn}]
     foreach tracks [lreverse $left_tracks] {
         lappend channels [lreverse [string map {p n n p} $tracks]]
     }

@@ -1,0 +1,71 @@
+# int1 layout
+
+int1 (OTA1, the C1 bank, the FIR taps and Rin) is drawn by one Magic Tcl script with the kit's own
+device generators. `make layout` runs it in an empty folder and writes build/layout/int1.gds, and
+`make layout-png` draws doc/int1_layout.png from it. No GDS or Magic database is committed.
+
+![int1 as drawn](../int1_layout.png)
+
+## Floorplan
+
+The FIR taps and Rin lie along the bottom, a routing channel runs above them, and OTA1 and the bank
+sit side by side above the channel. The nets between blocks (vgp, vgn, x1p, x1n, mode, vdd and vss)
+run in the channel on Metal4 tracks, one a net, and each block pin drops to its track in Metal3. The
+other pins are labelled as ports where they reach the block edge. Inside a block Metal2 runs
+horizontally and Metal3 vertically. Metal5 and TopMetal1 carry the MIM plates.
+
+| Block | Cell | Size (um) |
+|---|---|---|
+| FIR taps and Rin | int1_taps | 343 x 109 |
+| OTA1 | int1_ota | 216 x 307 |
+| C1 bank | int1_bank | 574 x 608 |
+
+## Matching
+
+- **Taps and Rin.** The 20 tap units and the 20 Rin strings are 40 columns of eight 0.5 um rppd
+  segments in one row, joined alternately top and bottom by Metal1, so both ends of a column are
+  at its foot. Every tap takes mirror pairs of columns (i, 39 - i) with its P unit on one side and
+  its N unit on the other, so each tap and Rin is centred on the row as a whole. The P units of f0,
+  f1 and f2 sit 1/6 of a column from the centre, f3's P unit half a column (its pair is the middle
+  one) and Rin's exactly on it. Two dummy segments close each end, and a substrate ring surrounds
+  the row. Each tap driver sits under its own column, in one n-well on vref.
+- **Rin.** Rin is ten strings of the tap unit's own segments in parallel a side, so that its ratio
+  to the taps holds by matching rather than through a correction for the width bias. The tap's
+  driver (about 500 ohm) is the only part of a tap unit that Rin lacks, which makes the full scale
+  0.17% larger than the resistor ratio. That is a gain error, well inside dc_track.
+- **Bank.** The 160 units form a 10 by 16 array at a 29.6 um pitch inside a ring of dummies whose
+  plates are tied to vss. The p and n sides alternate as a checkerboard, the right half mirrors the
+  left with p and n exchanged, and every group's units come in pairs placed symmetrically about the
+  centre. Groups with an odd count leave one unit in the middle column, which puts CT0 half a pitch
+  off the centre and CU0 0.17 pitch, and CF and CS less than 0.12 pitch. Top plates (TopMetal1) are
+  the virtual-ground side and bottom plates (Metal5) the OTA outputs.
+- **OTA1.** The input pair is four 36 um units a side, ABBA over BAAB, over the tail, with dummy
+  fingers at the row ends. Loads, mirrors and the CMFB pair are interdigitated (ABBA or NBBN), and
+  the Miller capacitors are four 27 um units a side in a 2 by 4 array, ABBA over BAAB, because a
+  cap_cmim side is at most 30 um.
+
+## Kit trap
+
+Magic's GDS for this kit leaves out the resistors' EXTBlock layer (111/0), without which LVS finds
+no resistor. The script gives each cell that holds resistors a mask hint over them, 0.18 um beyond
+the poly, with resistors side by side sharing one rectangle because Magic's property takes at most
+2048 characters.
+
+## Checks and parasitics
+
+`signoff run signoff/int1.toml` passes DRC (the kit's KLayout deck), LVS and a capacitance-only
+extraction. The extracted cell has about 4,100 capacitors and 4,150 equations. Sparse 1.3 needs
+4 minutes for one int1_psrr operating point on it and KLU 6 seconds, so the block benches use KLU.
+The noise bench keeps Sparse, because KLU breaks .noise, and reads each device's group from the
+extracted nets (Rin from inp and inn, the DAC from vgp and vgn, OTA1 by its own nets).
+
+Extracted loads of the main nets (build/extracted/int1.spice):
+
+| Net | To all nets (fF) |
+|---|---|
+| x1p, x1n | 2340, 2318 (901 and 854 to vss, 784 between them) |
+| vgp, vgn | 712, 683 (185 between them) |
+| gp, gn | 131, 123 |
+
+The schematic carried 30 fF on x1 and 20 fF on the virtual grounds. Most of the x1 load is the
+bank's Metal5 bottom plates and its TopMetal1 plate tracks, where bp and bn run side by side.
