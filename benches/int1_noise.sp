@@ -83,7 +83,7 @@ end
 * NOISE OVER THE BAND
 * A summary at every point gives noise2 each device's integrated noise, which the post script
 * groups by block. Only the two total spectra are written from noise1.
-noise v(x1p, x1n) vinject dec 40 $lowfreq $edgefreq 1
+noise v(x1p, x1n) vinject dec 10 $lowfreq $edgefreq 1
 set filetype = ascii
 setplot noise1
 write int1_noise_spectrum.raw inoise_spectrum onoise_spectrum

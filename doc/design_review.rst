@@ -254,3 +254,22 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - OTA1's pair is 144u/5u instead of 240u/3u, with the same gate area; the tail sits 45 to 59 mV
        lower. int1 noise rose by 35 to 60% and the offset sigma by about 18%, inside their budgets.
      - ``make crossings`` (crossings notes): 61.4 and 66.1 dB at that crossing.
+   * - R4.5
+     - The halved-Miller patch edited the OTA schematic only, so once int1 was drawn it would no
+       longer reach the netlist that int1_loop simulates. The swapped-taps fault of the plan swapped
+       taps of equal weight.
+     - medium
+     - The halved-Miller patch halves the Miller capacitors in the schematic and in the layout
+       script alike, and its build reruns Magic, so LVS still matches and the extracted int1 holds
+       the fault. A layout fault shorts one segment of one tap unit in the layout script. The
+       swapped-taps fault comes with the model.
+     - signoff's fault runs in CI: the halved-Miller build fails ota1_pm on the extracted int1, and
+       LVS catches the missing segment (int1's own configuration).
+   * - R4.7
+     - Rin was one rppd ten times the unit's width with its length corrected for the width bias, so
+       its ratio to the taps, which sets the full scale, depended on a bias that the process moves.
+     - medium
+     - Rin is ten strings of the tap unit's own segments in parallel a side, in the schematic and in
+       the layout, interdigitated with the tap units in one row (layout notes).
+     - dc_track at every corner on the extracted int1 (adc, and the stand-in), fir_tap_ratio on the
+       extracted int1 alone (int1's configuration), and a tap script test of the Rin netlist.
