@@ -58,6 +58,8 @@ vinject inject 0 0 ac 1
 xservo x1p x1n inp inn servo inject int1_servo mode={mode}
 .nodeset v(x1p)=0.4 v(x1n)=0.4 v(x2p)=0.4 v(x2n)=0.4
 
+
+.option klu
 .control
 set num_threads=1
 op
@@ -83,6 +85,9 @@ end
 * NOISE OVER THE BAND
 * A summary at every point gives noise2 each device's integrated noise, which the post script
 * groups by block. Only the two total spectra are written from noise1.
+* KLU breaks .noise, while Sparse needs minutes for each operating point of the extracted int1,
+* so the deck's own operating point runs on KLU and the noise analysis, which finds its own, on Sparse.
+option sparse
 noise v(x1p, x1n) vinject dec 10 $lowfreq $edgefreq 1
 set filetype = ascii
 setplot noise1

@@ -56,6 +56,16 @@ C {lab_pin.sym} 600 -290 2 0 {name=l21 lab=vss}
 C {lab_pin.sym} 600 -320 2 0 {name=l22 lab=vss}
 C {lab_pin.sym} 520 -380 0 0 {name=l23 lab=t2}
 C {lab_pin.sym} 660 -380 2 0 {name=l24 lab=t2b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -440 0 0 {name=MPI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -320 0 0 {name=MNI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 900 -470 2 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 900 -440 2 0 {name=l100 lab=vdd}
+C {lab_pin.sym} 900 -290 2 0 {name=l101 lab=vss}
+C {lab_pin.sym} 900 -320 2 0 {name=l102 lab=vss}
+C {lab_pin.sym} 820 -380 0 0 {name=l103 lab=rst}
+C {lab_pin.sym} 960 -380 2 0 {name=l104 lab=rstb}
 T {P SIDE: FAST BANK OF 13 FIXED UNITS AND 1, 2, 4 TRIM UNITS} -460 -80 0 0 0.3 0.3 {}
 T {SLOW BANK OF 39 FIXED UNITS AND 3, 6, 12 TRIM UNITS BEHIND THE MODE SWITCH} 1000 -80 0 0 0.3 0.3 {}
 T {N SIDE, MIRRORED} -460 1060 0 0 0.3 0.3 {}
@@ -209,10 +219,20 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2880 510 0 0 {name=MXa l=0.13u w=20u ng=4 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2860 510 0 0 {name=l97 lab=rst}
 C {lab_pin.sym} 2900 510 2 0 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 510 0 0 {name=MXbp l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.8p as=5.3p pd=21.5u ps=32.1u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2760 510 0 0 {name=l105 lab=rstb}
+C {lab_pin.sym} 2800 510 2 0 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 510 0 0 {name=MXap l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.8p as=5.3p pd=21.5u ps=32.1u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2960 510 0 0 {name=l107 lab=rstb}
+C {lab_pin.sym} 3000 510 2 0 {name=l108 lab=vdd}
 T {in reset: outputs joined and virtual grounds joined, so the
 states are cleared without tying an OTA output to its own input
 20u: a few mV at the joined virtual grounds with every tap at 0,
-so the OTA drives the joined outputs apart by a few mV only} 2950 450 0 0 0.2 0.2 {}
+so the OTA drives the joined outputs apart by a few mV only
+PMOS beside each NMOS: at ss, -40 C the common mode rises to
+0.5-0.75 V while OTA1 wakes, where an NMOS alone let x1 part by 0.57 V} 3080 450 0 0 0.2 0.2 {}
 T {20u: about 120 ohm at VGS = 0.68 V,
 2 ns against 18 pF in slow mode} 1040 20 0 0 0.15 0.15 {}
 T {top plate on the virtual ground,
@@ -397,3 +417,15 @@ N 2700 420 2700 480 {}
 N 2700 540 2700 600 {}
 N 2900 0 2900 480 {}
 N 2900 540 2900 1020 {}
+N 2700 420 2800 420 {}
+N 2800 420 2800 480 {}
+N 2800 540 2800 600 {}
+N 2700 600 2800 600 {}
+N 2900 0 3000 0 {}
+N 3000 0 3000 480 {}
+N 3000 540 3000 1020 {}
+N 2900 1020 3000 1020 {}
+N 900 -410 900 -350 {}
+N 860 -440 860 -320 {}
+N 820 -380 860 -380 {}
+N 900 -380 960 -380 {}

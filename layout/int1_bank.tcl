@@ -75,6 +75,15 @@ proc int1::bank_mos {generator w nf x bottom left gate right} {
     lappend bank_risers [list $left [expr {$x - 2.0}] $deep]
 }
 
+# an n-well tie on vdd
+proc int1::bank_well_tie {x y} {
+    variable bank_risers
+    rect ntap [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect ntapc [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via 1 3 $x $y
+    lappend bank_risers [list vdd $x $y]
+}
+
 proc int1::bank {params} {
     variable bank_pattern
     variable bank_nets
@@ -145,7 +154,7 @@ proc int1::bank {params} {
     set width [expr {$column_x($columns) + $half + $frame + 2.0}]
 
     # Buses, lowest first
-    set bus_nets {vss vdd bp bn mode modeb rst t0 t0b t1 t1b t2 t2b ap an
+    set bus_nets {vss vdd bp bn mode modeb rst rstb t0 t0b t1 t1b t2 t2b ap an
         xp0 xn0 xp1 xn1 xp2 xn2 zp zn zp0 zn0 zp1 zn1 zp2 zn2}
     set y 12.5
     foreach net $bus_nets {
@@ -275,11 +284,21 @@ proc int1::bank {params} {
         error "switches overrun their zone"
     }
 
-    # Reset switches
+    # Reset switches, NMOS and then their PMOS with the rst inverter in an n-well of their own
     lassign [lindex $zones 1] x0 x1
     bank_mos sg13_lv_nmos 5 4 [expr {$x0 + 4.5}] $device_bottom ap rst an
     bank_mos sg13_lv_nmos 5 4 [expr {$x0 + 10.5}] $device_bottom bp rst bn
-    set taps [list [list $x0 [expr {$x0 + 13.0}]]]
+    bank_mos sg13_lv_nmos 0.5 1 [expr {$x0 + 15.0}] $device_bottom vss rst rstb
+    set taps [list [list $x0 [expr {$x0 + 17.0}]]]
+    set well_x0 [expr {$x0 + 19.0}]
+    bank_mos sg13_lv_pmos 1 1 [expr {$well_x0 + 4.0}] $device_bottom vdd rst rstb
+    bank_mos sg13_lv_pmos 5 4 [expr {$well_x0 + 9.5}] $device_bottom ap rstb an
+    bank_mos sg13_lv_pmos 5 4 [expr {$well_x0 + 15.5}] $device_bottom bp rstb bn
+    rect nwell $well_x0 [expr {$device_bottom - 1.6}] [expr {$well_x0 + 19.0}] [expr {$device_bottom + 6.5}]
+    bank_well_tie [expr {$well_x0 + 1.4}] $device_bottom
+    if {$well_x0 + 19.0 > $x1} {
+        error "reset switches overrun their zone"
+    }
     lassign [lindex $zones 2] x0 x1
     lappend taps [list $x0 $switch_end(p)] [list [expr {2 * $centre - $switch_end(p)}] [expr {2 * $centre - $x0}]]
 
@@ -299,11 +318,7 @@ proc int1::bank {params} {
         set x [expr {$x + 3.6}]
     }
     rect nwell $well_x0 [expr {$device_bottom - 1.6}] [expr {$x - 1.8}] [expr {$device_bottom + 2.0}]
-    set tie_x [expr {$well_x0 + 1.4}]
-    rect ntap [expr {$tie_x - 0.5}] [expr {$device_bottom - 0.5}] [expr {$tie_x + 0.5}] [expr {$device_bottom + 0.5}]
-    rect ntapc [expr {$tie_x - 0.3}] [expr {$device_bottom - 0.3}] [expr {$tie_x + 0.3}] [expr {$device_bottom + 0.3}]
-    via 1 3 $tie_x $device_bottom
-    lappend bank_risers [list vdd $tie_x $device_bottom]
+    bank_well_tie [expr {$well_x0 + 1.4}] $device_bottom
 
     # Substrate ties below the NMOS rows
     set tap_y [expr {$device_bottom - 2.0}]

@@ -20,12 +20,14 @@ comparator's decision time.
 
 ## Results
 
-Figures are from the schematic (transistors, kit rppd and cap_cmim, estimated wire loads), since no
-block is drawn yet. Each comes from the CI job of this landing in a clean clone (`.ci/run`):
-`signoff run signoff/cupfir.toml` on the kit's cards, and `make gateoff` for the same adc deck on a
-copy of the sg13_lv cards with the gate current off. Worst means the worst of the three corners of
-the limits (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C), of the modes named and, for the
-loop benches, of the eight trim codes. The mismatch rows draw fixed seeds.
+int1 (OTA1, the C1 bank, the FIR taps and Rin) is drawn, and every bench that holds it simulates
+the netlist that signoff extracts from its layout (capacitance only). The other blocks are
+schematics (transistors, kit rppd and cap_cmim, estimated wire loads). The Source column says which.
+Each figure comes from the CI job of this landing in a clean clone (`.ci/run`): `signoff run` on
+signoff/cupfir.toml and signoff/int1.toml on the kit's cards, and `make gateoff` for the same adc
+deck on a copy of the sg13_lv cards with the gate current off. Worst means the worst of the three
+corners of the limits (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C), of the modes named
+and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed seeds.
 
 | Row | Limit | Corner | Mode | Figure | From |
 |---|---|---|---|---|---|

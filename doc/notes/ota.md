@@ -122,7 +122,7 @@ After the change, from the same command:
 
 The inner common-mode loop of int1 rose to -15.7 dB near 100 MHz at the slow corner in fast mode, still well below unity.
 
-The halved-Miller fault (both CC at 38.2 um square) now reads 40.27 degrees at the fast corner in fast mode (code 7, 33.0 MHz) and misses the row at four of the six corners and modes (int1_loop, schematic, on a patched scratch copy).
+The halved-Miller fault (then both CC at 38.2 um square; it now halves the four 27 um units to two, in the schematic and the layout script) read 40.27 degrees at the fast corner in fast mode (code 7, 33.0 MHz) and misses the row at four of the six corners and modes (int1_loop, schematic, on a patched scratch copy).
 
 The faster crossover changes int1's and int2's response, while cupfir/measured_blocks.json, to which the tap script fits theta and kc, was measured with the old RZ. `make blocks` has not been rerun.
 
