@@ -38,7 +38,11 @@ horizontally and Metal3 vertically. Metal5 and TopMetal1 carry the MIM plates.
   left with p and n exchanged, and every group's units come in pairs placed symmetrically about the
   centre. Groups with an odd count leave one unit in the middle column, which puts CT0 half a pitch
   off the centre and CU0 0.17 pitch, and CF and CS less than 0.12 pitch. Top plates (TopMetal1) are
-  the virtual-ground side and bottom plates (Metal5) the OTA outputs.
+  the virtual-ground side and bottom plates (Metal5) the OTA outputs. In each routing channel the p
+  tracks keep to one side and the n tracks to the other, each output beside its own virtual
+  ground, where coupling only adds to C1. With the two outputs side by side they had coupled
+  0.78 pF; apart, 0.61 pF remains, mostly between the checkerboard's neighbouring bottom plates.
+  The switches, the reset transmission gates and the inverters sit in a row under the array.
 - **OTA1.** The input pair is four 36 um units a side, ABBA over BAAB, over the tail, with dummy
   fingers at the row ends. Loads, mirrors and the CMFB pair are interdigitated (ABBA or NBBN), and
   the Miller capacitors are four 27 um units a side in a 2 by 4 array, ABBA over BAAB, because a
@@ -54,7 +58,7 @@ the poly, with resistors side by side sharing one rectangle because Magic's prop
 ## Checks and parasitics
 
 `signoff run signoff/int1.toml` passes DRC (the kit's KLayout deck), LVS and a capacitance-only
-extraction. The extracted cell has about 4,100 capacitors and 4,150 equations. Sparse 1.3 needs
+extraction. The extracted cell has 316 transistors (a finger each), 4,146 capacitors, and about 4,150 equations in a block bench. Sparse 1.3 needs
 4 minutes for one int1_psrr operating point on it and KLU 6 seconds, so the block benches use KLU.
 The noise bench keeps Sparse, because KLU breaks .noise, and reads each device's group from the
 extracted nets (Rin from inp and inn, the DAC from vgp and vgn, OTA1 by its own nets).
@@ -63,9 +67,18 @@ Extracted loads of the main nets (build/extracted/int1.spice):
 
 | Net | To all nets (fF) |
 |---|---|
-| x1p, x1n | 2340, 2318 (901 and 854 to vss, 784 between them) |
-| vgp, vgn | 712, 683 (185 between them) |
+| x1p, x1n | 2251, 2223 (894 and 850 to vss, 607 between them) |
+| vgp, vgn | 773, 744 |
 | gp, gn | 131, 123 |
 
 The schematic carried 30 fF on x1 and 20 fF on the virtual grounds. Most of the x1 load is the
-bank's Metal5 bottom plates and its TopMetal1 plate tracks, where bp and bn run side by side.
+bank's Metal5 bottom plates. The virtual grounds differ by 29 fF, because vgp and vgn reach the
+bank by channel routes of different length; the reset notes show what that asymmetry did before
+the reset switches became transmission gates.
+
+The extra load slows OTA1. At the fast corner in fast mode the differential loop crossed over at
+11.7 MHz with 57.1 degrees (code 7) against 15.5 MHz and 65.5 degrees on the schematic, before the
+bank's tracks were reordered, and the fir_taps slope settled to 1% in 86 ns against 42 ns
+(signoff sim, no mismatch). The next tap's data edge couples into the virtual ground through the
+drawn wiring about 100 ps before its line crosses mid-supply, so the fir_taps reading judges
+settling up to 1 ns before that crossing.

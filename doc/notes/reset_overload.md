@@ -81,7 +81,10 @@ stored bitstreams.
 
 - MXa and MXb join the virtual grounds and the outputs of each bank, 20u each. With 4u switches the
   DAC current through the joined virtual grounds (about 13 uA in int1 with every tap at 0) drove the
-  joined outputs 26 to 33 mV apart, and with 20u they stay 2 to 15 mV apart.
+  joined outputs 26 to 33 mV apart, and with 20u they stay 2 to 15 mV apart. Each has a 20u PMOS
+  beside it (MXap, MXbp, gate rstb from an inverter in the bank), because the common mode of the
+  joined nodes rises to 0.75 V while OTA1 wakes, where the NMOS alone fails at the slow corner (see
+  the failures below).
 - The loop is released 16 periods after rst_n, on a falling edge. OTA2 can still sit at its low rail
   after the supply ramp, and it comes up once R2 has charged its inputs. At the slow corner in fast
   mode that took until 2.2 to 2.4 us, 1 to 4 periods before the release at 2.50 us, which is the
@@ -190,3 +193,12 @@ mode during the overload, and those two figures come from the copy with the gate
   only lengthens the reset by one period. The overload run was repeated with the gate current off.
 - A .meas of par('v(a) - v(b)') failed in the adc testbench, because the node that par() makes is not
   in the deck's save list. Fix: x2p and x2n are measured apart and subtracted.
+- On the extracted int1, the adc run at the slow corner in fast mode read 27 %FS of error at its
+  first level, with x1 at 0.79 V and two overload resets before the loop settled. Cause: OTA1's
+  outputs sit at ground until its bias comes up, about 16 periods into the reset, and then rise to
+  0.5 to 0.75 V, where an NMOS switch with its gate at 1.08 V barely conducts at ss and -40 C. The
+  drawn int1 is not quite symmetric (vgp 763 fF against vgn 735 fF), so OTA1 drove the joined
+  outputs 0.57 V apart against the switch. On the schematic, which is exactly symmetric, x1 stayed
+  under 0.04 V, so mismatch would show the same on silicon. Fix: a PMOS switch beside each NMOS reset
+  switch, with an inverter for rst in the bank. A scratch copy of that run with the PMOS added to the
+  extracted netlist held x1 under 0.12 V in reset and 0.017 V at the release.
