@@ -230,7 +230,10 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        ngspice). The Miller resistors are lengthened so that the zero sits near the output pole
        (OTA1 2.17 kOhm, OTA2 1.66 kOhm), with no change of power.
      - ota1_pm and ota2_pm at every corner, mode and code (OTA notes; the README gives the CI
-       figures). Unit tests of the injection and of the worst code.
+       figures), ota1_pm on the extracted int1, whose gate load is as drawn. On the extracted int1
+       the operating point of int1_loop fails at typ in fast mode and at the slow corner in slow
+       mode, so ota1_pm stands pending there (signoff/pending). Unit tests of the injection and of
+       the worst code.
    * - R3.7
      - The README quoted an int1 .noise estimate from a testbench outside the repository.
      - medium

@@ -89,6 +89,11 @@ after four recorded attempts, through terms four and five periods after each dec
 and kc hardly reach. The loop tuning notes in doc/notes hold every record and attempt, failures
 included, and which build made it.
 
+The blocks, the sine records and the tap values are from the schematic. int1 is slower as drawn (layout notes in doc: its
+differential loop crosses over at about 12 MHz against 15.5 MHz at the fast corner in fast mode), and
+`make blocks` and `make sine` have not been run on the extracted int1, so theta and kc are not yet
+fitted to it.
+
 ### Crossings
 
 At the crossings of the ranges (`make crossings`, outside CI: ss at 1.08 V and -40 C, ff at 1.08 V
@@ -96,7 +101,8 @@ and 125 C, and each process with the other extreme of the passives) every block 
 that gave a value meets its row. At ff, 1.08 V, 125 C OTA1's first 240u/3u input pair ran out of
 drain voltage and int1_psrr read 50.9 dB; the 144u/5u pair of the same area holds it at 61.4 dB.
 One int1_psrr sample there gives no value, because the testbench's operating point does not
-converge; it is listed in the crossings notes in doc, which hold the table.
+converge; it is listed in the crossings notes in doc, which hold the table. These runs are from the
+schematic build before int1 was drawn, and have not been repeated on the extracted int1.
 
 ### CI time
 
@@ -129,6 +135,9 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (crossings notes in doc) |
 | `make overload` | the overload bench at the slow and fast corners in both modes, repeated with the gate current off where the kit's cards stop |
+| `make layout` | draws int1 with Magic into build/layout/int1.gds (also part of `make build`) |
+| `make extract` | signoff's extraction of the drawn int1, which the runs outside signoff simulate |
+| `make layout-png` | the picture of int1 in doc/int1_layout.png |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -142,10 +151,11 @@ numpy, scipy and pytest (requirements.txt).
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: ota (OTA1), ota2, capbank, dac_unit, comparator, bias |
-| spice/ | hand-written levels: delay_line, fir_dac, comp_dac, int1, int2, overload (reset release and overload detector), cupfir |
+| spice/ | hand-written levels: delay_line, fir_dac, rin, comp_dac, int1, int2, overload (reset release and overload detector), cupfir |
+| layout/ | the Magic script that draws int1 (int1.tcl with its blocks int1_taps, int1_ota and int1_bank) |
 | cupfir/ | tap script (taps.py, loopsim.py, ctloop.py with the measured blocks in measured_blocks.json) and the measurements that benches use |
 | benches/ | ngspice testbenches |
-| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
+| signoff/ | sign-off configurations (cupfir.toml, and int1.toml for the drawn int1 alone), the copies of the locked limits, the pending list |
 | doc/ | design review table and design notes |
 | tests/ | unit tests |
 
