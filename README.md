@@ -29,30 +29,31 @@ deck on a copy of the sg13_lv cards with the gate current off. Worst means the w
 corners of the limits (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C), of the modes named
 and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed seeds.
 
-| Row | Limit | Corner | Mode | Figure | From |
-|---|---|---|---|---|---|
-| function_typ | at most 1 %FS | typ | fast / slow | 0.0216 %FS / pending (tool): the kit's cards stop the slow-mode run; 0.0778 %FS with the gate current off | adc; gateoff |
-| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop three of six runs; the others give 0.0216 (typ fast), 0.0885 (fast slow) and 0.0597 %FS (fast fast); with the gate current off every run meets it, at worst 0.148 %FS (slow corner, fast mode) | adc; gateoff |
-| power_fast | at most 1.6 mW | typ | fast | 0.756 mW | adc |
-| power_slow (stretch) | at most 0.5 mW | typ | slow | not measured on the kit's cards (stopped); 0.375 mW with the gate current off | gateoff |
-| agreement | at most 1 %FS | all | both | not measured: the model is not built yet | |
-| sndr | at least 68 dB | all | both | not measured: the model is not built yet; see the loop tuning below | |
-| ota1_pm | at least 55 deg | worst: fast | fast | 65.3 deg | int1_loop, double injection at the gate pins |
-| ota1_cm_pm | at least 45 deg | worst: fast | slow | 72.0 deg | int1_loop |
-| ota2_pm | at least 55 deg | worst: fast | fast | 68.0 deg | int2_loop, double injection at the gate pins |
-| ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.8 deg | int2_loop |
-| comp_delay | at most 4 ns | worst: slow | | 1.81 ns | comp_delay, estimated wire loads |
-| fir_tap_ratio | at most 2 % | worst: fast, 20 samples a corner | | 0.56 % | fir_taps |
-| int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | slow | 67.1 dB | int1_psrr |
-| offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.94 mV | offset |
-| reset_state (project) | at most 50 mV | typ and slow | both | 16.1 mV at typ fast on the kit's cards, where the other three runs stop (pending, tool); 11.5 to 37.3 mV with the gate current off | adc; gateoff |
-| reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | adc; gateoff |
-| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.500 V and x2 0.193 V at worst (fast corner, fast mode) on either set of cards (pending, tool, for the stopped runs) | adc; gateoff |
-| ota_output_low (project) | at least 0.15 V | all | both | 0.154 V at worst (fast corner, fast mode) on either set of cards (pending, tool, for the stopped runs) | adc; gateoff |
-| overload_recovery (project) | at most 1 %FS | typ | both | 0.040 %FS (slow) and 0.0085 %FS (fast) | overload |
-| int1_noise (project, stretch) | at most 50 uV rms | all | both | 24.4 to 40.7 uV rms (5.9e-10 to 1.66e-9 V^2), worst at the fast corner in fast mode; estimates from .noise | int1_noise |
-| comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | comp_offset |
-| decimator rows | | | | not built yet | |
+| Row | Limit | Corner | Mode | Figure | Source | Run |
+|---|---|---|---|---|---|---|
+| function_typ | at most 1 %FS | typ | slow / fast | 0.0378 %FS / pending (tool): the kit's cards stop the fast-mode run in reset; STANDIN_TYP with the gate current off | extracted int1 | adc; gateoff |
+| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop three of six runs; the others give 0.0378 (typ slow), 0.0404 (fast slow) and 0.0726 %FS (fast fast); with the gate current off STANDIN_DC | extracted int1 | adc; gateoff |
+| power_fast | at most 1.6 mW | typ | fast | pending (tool): the kit's cards stop the run in reset; STANDIN_POWER with the gate current off (0.937 mW on the kit's cards at the fast corner) | extracted int1 | adc; gateoff |
+| power_slow (stretch) | at most 0.5 mW | typ | slow | 0.375 mW | extracted int1 | adc |
+| agreement | at most 1 %FS | all | both | not measured: the model is not built yet | | |
+| sndr | at least 68 dB | all | both | not measured: the model is not built yet; see the loop tuning below | | |
+| ota1_pm | at least 55 deg | worst: fast | fast | 59.45 deg (code 7, 12.5 MHz); pending at typ fast mode and slow slow mode, where the bench's operating point fails | extracted int1 | int1_loop, double injection at the gate pins |
+| ota1_cm_pm | at least 45 deg | worst: fast | slow | 63.24 deg; pending at the same two runs | extracted int1 | int1_loop |
+| ota2_pm | at least 55 deg | worst: fast | fast | 67.88 deg | schematic | int2_loop, double injection at the gate pins |
+| ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.81 deg | schematic | int2_loop |
+| comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic, estimated wire loads | comp_delay |
+| fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.455 % in int1 with the modulator; INT1_TAP % on int1 alone | extracted int1 | fir_taps (cupfir.toml and int1.toml) |
+| int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | int1_psrr |
+| offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.778 mV | extracted int1 | offset |
+| reset_state (project) | at most 50 mV | typ and slow | both | 16.6 mV at typ slow on the kit's cards, where the other three runs stop (pending, tool); STANDIN_RESET with the gate current off | extracted int1 | adc; gateoff |
+| reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
+| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.381 V and x2 0.102 V at worst on the kit's cards where they ran; STANDIN_SWING with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
+| ota_output_low (project) | at least 0.15 V | all | both | 0.220 V at worst on the kit's cards where they ran; STANDIN_LOW with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
+| overload_recovery (project) | at most 1 %FS | typ | both | 0.0085 %FS (slow) and 0.105 %FS (fast), two overload resets each | extracted int1 | overload |
+| int1_noise (project, stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode; estimates from .noise | extracted int1 | int1_noise |
+| comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | comp_offset |
+| int1 layout | DRC, LVS, extraction | | | DRC clean (kit's KLayout deck), LVS match, 0.667 mm2 drawn, INT1_WIRING fF of wiring | extracted int1 | int1.toml |
+| decimator rows | | | | not built yet | | |
 
 The rows marked project are the project's own, in signoff/cupfir.toml: the states must keep inside
 the specification's 0.6 V without trim, because the transistor runs use the nominal code at every
