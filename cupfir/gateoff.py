@@ -305,7 +305,7 @@ def main(argv=None):
     corner_name, _, mode = args.run.rpartition("_mode_")
     verdicts, met = judge(figures, row_limits(), corner_name, int(mode))
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    lines += [f"# {verdict} at {args.run}, schematic, sg13_lv gate current off" for verdict in verdicts]
+    lines += [f"# {verdict} at {args.run}, extracted int1, sg13_lv gate current off" for verdict in verdicts]
     (args.out / "figures.txt").write_text("\n".join(lines) + "\n")
     print(f"{args.run}: " + ", ".join(lines[:len(figures)]))
     print("\n".join(lines[len(figures):]))

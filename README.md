@@ -31,9 +31,9 @@ and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed
 
 | Row | Limit | Corner | Mode | Figure | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 %FS | typ | slow / fast | 0.0378 %FS / pending (tool): the kit's cards stop the fast-mode run in reset; STANDIN_TYP with the gate current off | extracted int1 | adc; gateoff |
-| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop three of six runs; the others give 0.0378 (typ slow), 0.0404 (fast slow) and 0.0726 %FS (fast fast); with the gate current off STANDIN_DC | extracted int1 | adc; gateoff |
-| power_fast | at most 1.6 mW | typ | fast | pending (tool): the kit's cards stop the run in reset; STANDIN_POWER with the gate current off (0.937 mW on the kit's cards at the fast corner) | extracted int1 | adc; gateoff |
+| function_typ | at most 1 %FS | typ | slow / fast | 0.0378 %FS / pending (tool): the kit's cards stop the fast-mode run in reset; 0.0697 %FS with the gate current off | extracted int1 | adc; gateoff |
+| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop three of six runs; the others give 0.0378 (typ slow), 0.0404 (fast slow) and 0.0726 %FS (fast fast); with the gate current off every run meets it, at worst 0.100 %FS (slow corner, both modes) | extracted int1 | adc; gateoff |
+| power_fast | at most 1.6 mW | typ | fast | pending (tool): the kit's cards stop the run in reset; 0.757 mW with the gate current off (0.937 mW on the kit's cards at the fast corner) | extracted int1 | adc; gateoff |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | 0.375 mW | extracted int1 | adc |
 | agreement | at most 1 %FS | all | both | not measured: the model is not built yet | | |
 | sndr | at least 68 dB | all | both | not measured: the model is not built yet; see the loop tuning below | | |
@@ -42,17 +42,17 @@ and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed
 | ota2_pm | at least 55 deg | worst: fast | fast | 67.88 deg | schematic | int2_loop, double injection at the gate pins |
 | ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.81 deg | schematic | int2_loop |
 | comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic, estimated wire loads | comp_delay |
-| fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.455 % in int1 with the modulator; INT1_TAP % on int1 alone | extracted int1 | fir_taps (cupfir.toml and int1.toml) |
+| fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.455 % (cupfir.toml, with the bias cell replaced by ideal sources as in int1.toml) and 0.457 % (int1.toml, SIGNOFF PASS) | extracted int1 | fir_taps (cupfir.toml and int1.toml) |
 | int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | int1_psrr |
 | offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.778 mV | extracted int1 | offset |
-| reset_state (project) | at most 50 mV | typ and slow | both | 16.6 mV at typ slow on the kit's cards, where the other three runs stop (pending, tool); STANDIN_RESET with the gate current off | extracted int1 | adc; gateoff |
+| reset_state (project) | at most 50 mV | typ and slow | both | 16.6 mV at typ slow on the kit's cards, where the other three runs stop (pending, tool); 16.6 to 40.3 mV with the gate current off (40.3 mV at the slow corner in fast mode) | extracted int1 | adc; gateoff |
 | reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
-| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.381 V and x2 0.102 V at worst on the kit's cards where they ran; STANDIN_SWING with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
-| ota_output_low (project) | at least 0.15 V | all | both | 0.220 V at worst on the kit's cards where they ran; STANDIN_LOW with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
+| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.381 V and x2 0.102 V at worst on the kit's cards where they ran; x1 at most 0.381 V and x2 at most 0.102 V with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
+| ota_output_low (project) | at least 0.15 V | all | both | 0.220 V at worst on the kit's cards where they ran; at least 0.216 V with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
 | overload_recovery (project) | at most 1 %FS | typ | both | 0.0085 %FS (slow) and 0.105 %FS (fast), two overload resets each | extracted int1 | overload |
 | int1_noise (project, stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode; estimates from .noise | extracted int1 | int1_noise |
 | comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | comp_offset |
-| int1 layout | DRC, LVS, extraction | | | DRC clean (kit's KLayout deck), LVS match, 0.667 mm2 drawn, INT1_WIRING fF of wiring | extracted int1 | int1.toml |
+| int1 layout | DRC, LVS, extraction | | | DRC clean (kit's KLayout deck), LVS match, 0.669 mm2 drawn, 13.9 pF of wiring | extracted int1 | int1.toml |
 | decimator rows | | | | not built yet | | |
 
 The rows marked project are the project's own, in signoff/cupfir.toml: the states must keep inside
@@ -107,14 +107,17 @@ schematic build before int1 was drawn, and have not been repeated on the extract
 
 ### CI time
 
-The CI job of this landing (`.ci/run` in a clean clone, 8 cores, empty HOME) took 30 minutes of wall
-time and 150.3 CPU-minutes (user plus system), while two sine runs shared the machine; an earlier
-job on the same circuit took 30 minutes and 152.7 CPU-minutes. At that CPU time a 2-core machine
-needs about 80 minutes. `make test` runs signoff first and
-the six stand-ins after it, each with the machine's core count, so no adc run shares its core on a
-small machine. The longest single runs were signoff's adc transients at typ and at the fast corner in
-fast mode, 11 minutes of wall time each on the shared machine; an adc run costs about 5 CPU-minutes
-at typ with KLU and the edge marks.
+With int1 drawn, CI no longer fits its budget. The clean-clone job of this landing (`.ci/run`, 8
+cores, empty HOME) ran signoff on signoff/cupfir.toml in 53 minutes of wall time and 260.0
+CPU-minutes (user plus system) and then stopped with SIGNOFF FAIL, because power_fast had no
+pending row yet for the kit's stop of the typ fast-mode run, and the halved-Miller fault cannot be
+judged while ota1_pm has runs with no value. Both rows were added after it. The rest of `make test`
+(signoff/int1.toml and the six stand-in runs) ran in a second clean clone of the next commit:
+37 minutes of wall time and 209.9 CPU-minutes, with the build and the extraction, and signoff/int1.toml ended SIGNOFF PASS while every stand-in run met its rows. Together that is about 90 minutes of wall time and 470 CPU-minutes. The whole-modulator transients cost 25 to 35 minutes each on the extracted int1 (about
+1.5 times the schematic's per time point, measured on a 6 us cut), int1.toml's 60 fir_taps runs
+about 45 CPU-minutes, and each int1_noise run 2 to 5 minutes on Sparse. The earlier job on the
+schematic took 30 minutes and 150.3 CPU-minutes. At the new CPU time a 2-core machine would need
+well over the 120 minutes that CI may take.
 
 ## Use
 

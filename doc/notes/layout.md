@@ -57,8 +57,10 @@ the poly, with resistors side by side sharing one rectangle because Magic's prop
 
 ## Checks and parasitics
 
-`signoff run signoff/int1.toml` passes DRC (the kit's KLayout deck), LVS and a capacitance-only
-extraction. The extracted cell has 316 transistors (a finger each), 4,146 capacitors, and about 4,150 equations in a block bench. Sparse 1.3 needs
+`signoff run signoff/int1.toml` passes DRC (the kit's KLayout deck), LVS, a capacitance-only
+extraction, fir_tap_ratio (0.457 % at worst, typ sample 6, 20 samples at each corner) and the
+missing-segment fault: SIGNOFF PASS in a clean clone of this landing. The drawn cell covers
+0.669 mm2 with 13.9 pF of extracted wiring. The extracted cell has 316 transistors (a finger each), 4,146 capacitors, and about 4,150 equations in a block bench. Sparse 1.3 needs
 4 minutes for one int1_psrr operating point on it and KLU 6 seconds, so the block benches use KLU.
 The noise bench keeps Sparse, because KLU breaks .noise, and reads each device's group from the
 extracted nets (Rin from inp and inn, the DAC from vgp and vgn, OTA1 by its own nets).
