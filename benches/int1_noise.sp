@@ -58,7 +58,7 @@ vinject inject 0 0 ac 1
 xservo x1p x1n inp inn servo inject int1_servo mode={mode}
 .nodeset v(x1p)=0.4 v(x1n)=0.4 v(x2p)=0.4 v(x2n)=0.4
 
-
+* KLU for the operating point; the noise analysis below switches to Sparse
 .option klu
 .control
 set num_threads=1

@@ -135,7 +135,19 @@ def extracted_groups(netlist):
     return groups
 
 
-def shares(total, devices, tolerance=0.01, groups=None):
+def schematic_group(device):
+    return next((group for group, member in GROUPS.items() if member(device)), None)
+
+
+def flat_group(groups):
+    """The group of a device of the flat int1 (n.xdut.<instance>...), from extracted_groups."""
+    def group(device):
+        parts = device.split(".")
+        return groups.get(parts[2]) if len(parts) > 2 and parts[1] == "xdut" else None
+    return group
+
+
+def shares(total, devices, tolerance=0.01, group_of=schematic_group):
     """Share of the total noise power from each group, in percent, after a check of the sum.
 
     ngspice stores each integrated total in noise2 as an rms voltage, so devices add in squares.
@@ -146,13 +158,11 @@ def shares(total, devices, tolerance=0.01, groups=None):
     summed = sum(value ** 2 for value in devices.values())
     if not math.isfinite(summed) or abs(summed / power - 1) > tolerance:
         raise ValueError(f"device contributions add to {summed:.4g} V^2 against a total of {power:.4g}")
-    result = {}
-    for group, member in GROUPS.items():
-        if groups is not None:
-            def member(device, group=group):
-                parts = device.split(".")
-                return len(parts) > 2 and parts[1] == "xdut" and groups.get(parts[2]) == group
-        result[group] = 100 * sum(value ** 2 for device, value in devices.items() if member(device)) / power
+    result = dict.fromkeys(GROUPS, 0.0)
+    for device, value in devices.items():
+        group = group_of(device)
+        if group is not None:
+            result[group] += 100 * value ** 2 / power
     return result
 
 
@@ -161,13 +171,13 @@ def figures(totals_path, spectrum_path, netlist=None):
     vectors = read_raw(totals_path)
     input_total, input_devices = contributions(vectors, "inoise")
     output_total, output_devices = contributions(vectors, "onoise")
-    groups = None
+    group_of = schematic_group
     if not any(device.startswith("n.xdut.xota.") for device in input_devices):
         if netlist is None or not Path(netlist).is_file():
             raise ValueError("int1 is flat in this run, and its netlist is needed to group its devices")
-        groups = extracted_groups(netlist)
-    input_shares = shares(input_total, input_devices, groups=groups)
-    output_shares = shares(output_total, output_devices, groups=groups)
+        group_of = flat_group(extracted_groups(netlist))
+    input_shares = shares(input_total, input_devices, group_of=group_of)
+    output_shares = shares(output_total, output_devices, group_of=group_of)
     for group in ("rin", "dac"):
         if not input_shares[group] > 0:
             raise ValueError(f"the {group} resistors make no noise in the .noise run")

@@ -6,9 +6,7 @@ from pathlib import Path
 import numpy as np
 
 SWING = (0.15, 0.65)
-
-
-FEEDTHROUGH = 1e-9
+FEEDTHROUGH = 1e-9  # settling is judged this long before the next tap's data crossing
 
 
 def design_units(netlist):

@@ -84,3 +84,18 @@ bank's tracks were reordered, and the fir_taps slope settled to 1% in 86 ns agai
 (signoff sim, no mismatch). The next tap's data edge couples into the virtual ground through the
 drawn wiring about 100 ps before its line crosses mid-supply, so the fir_taps reading judges
 settling up to 1 ns before that crossing.
+
+## Failures met on the way
+
+- LVS found no resistor in the first GDS. Cause: Magic writes rppd without EXTBlock. Fix: the mask
+  hints above.
+- fir_taps at the fast corner read "the slope has not settled" and a tap error of 2.4 %, with the
+  outputs side by side in the bank. Cause: OTA1 rang under 2.3 pF of extracted load, 0.78 pF of it
+  between x1p and x1n, and the next tap's edge fed through just before the window closed. Fix: the
+  bank's tracks reordered (0.08 % and 86 ns then) and settling judged 1 ns before the next crossing.
+- Block benches took minutes for each operating point. Cause: Sparse on about 4,150 equations. Fix:
+  KLU, except for .noise, which KLU breaks, so int1_noise switches to Sparse for the noise analysis.
+- int1_loop's operating point on KLU latched OTA1 at typ in slow mode. Fix: nodesets on OTA1's
+  inner nodes. It still latches at typ in fast mode and fails at the slow corner in slow mode, so
+  ota1_pm stands pending there (signoff/pending holds the attempts).
+- The reset failed at the slow corner in fast mode; the reset notes hold it.
