@@ -7,18 +7,18 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 
-# Which adc runs the kit's model stops changes with any change of the circuit, typ included, so the
-# stand-in covers all six and the rows that they judge stand pending under 'tool:'.
+# Which adc runs the kit's model stops changes with any change of the circuit, typ included. make
+# gateoff runs the stand-in at all six; CI's make gateoff-stopped at those that signoff's run stopped.
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build layout extract layout-png demo test unit signoff gateoff stop-repro blocks sine comp-memory noise crossings overload clean
+.PHONY: all build layout extract layout-png demo test unit signoff gateoff gateoff-stopped stop-repro blocks sine comp-memory noise crossings overload clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: demo
 
-build: $(NETLISTS) build/lvs/int1.spice build/taps.spice build/layout/int1.gds
+build: $(NETLISTS) build/lvs/int1.spice build/taps.spice build/layout/int1.gds build/pex/int1.spice
 
 # xschem needs a home folder of its own, and several started in one second need the memory undo
 build/xschem/%.spice: cells/%.sch
@@ -52,12 +52,18 @@ build/layout/int1.gds: layout/int1.tcl layout/int1_*.tcl build/taps.spice
 
 layout: build/layout/int1.gds
 
-# the extracted int1 that the runs outside signoff simulate, from signoff's own extraction
+# Magic's extraction of int1, through signoff, which also matches it against the schematic
 build/extracted/int1.spice: build/layout/int1.gds build/lvs/int1.spice
-	signoff extract signoff/int1.toml int1
+	signoff extract layout/extract.toml int1
 	@test -s $@
 
-extract: build/extracted/int1.spice
+# The netlist that every run simulates, signoff's too: Magic's with its fingers and units merged and
+# couplings under 1 fF grounded (each net keeps its total capacitance); see the layout notes
+build/pex/int1.spice: build/extracted/int1.spice cupfir/reduce.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m cupfir.reduce --ground-below 1e-15 --out $@ $<
+
+extract: build/pex/int1.spice
 
 doc/int1_layout.png: build/layout/int1.gds cupfir/layout_png.py
 	$(PYTHON_EXE) -m cupfir.layout_png $< $@
@@ -72,10 +78,16 @@ build/taps.spice: cupfir/taps.py cupfir/loopsim.py cupfir/ctloop.py cupfir/measu
 $(GATEOFF_MODELS)/cornerMOSlv.lib: cupfir/gateoff.py
 	$(PYTHON) -m cupfir.gateoff models --out $(@D)
 
-build/gateoff/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/adc.sp spice/*.spice cupfir/bitstream.py
+build/gateoff/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/adc.sp spice/*.spice cupfir/bitstream.py
 	$(PYTHON) -m cupfir.gateoff run --run $* --models $(GATEOFF_MODELS) --out $(@D)
 
 gateoff: $(GATEOFF_RUNS:%=build/gateoff/%/figures.txt)
+
+# In CI the stand-in covers the adc runs that signoff's run on the kit's cards did not finish
+gateoff-stopped:
+	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/adc $(GATEOFF_RUNS))" \
+		&& echo "stand-in for the runs that the kit's cards stopped: $${runs:-none}" \
+		&& $(MAKE) --no-print-directory gateoff GATEOFF_RUNS="$$runs"
 
 # the comparator alone stops on the kit's cards and runs through on the copy
 stop-repro: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS)
@@ -84,12 +96,12 @@ stop-repro: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS)
 # LOOP TUNING, OUTSIDE CI
 # The blocks are measured with the taps of the last build, and the tap script refits to them, so a
 # new measurement changes the taps of the next build.
-blocks: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/loop_ac.sp benches/loop_pulse.sp
+blocks: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/loop_ac.sp benches/loop_pulse.sp
 	$(PYTHON) -m cupfir.blocks --models $(GATEOFF_MODELS) --out build/blocks --json cupfir/measured_blocks.json
 
 # whole modulator, -6 dBFS sine, 4096 samples, at typ in both modes (over two hours a run)
 SINE_RUNS = typ_mode_0 typ_mode_1
-build/sine/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/adc_sine.sp spice/*.spice cupfir/sine.py
+build/sine/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/adc_sine.sp spice/*.spice cupfir/sine.py
 	$(PYTHON) -m cupfir.sine --mode $(lastword $(subst _, ,$*)) --models $(GATEOFF_MODELS) --out $(@D)
 
 sine: $(SINE_RUNS:%=build/sine/%/figures.txt)
@@ -137,7 +149,7 @@ crossings: build
 # overload recovery at the slow and fast corners, outside CI; a run that the kit's cards stop is
 # repeated with the gate current off
 OVERLOAD_RUNS = slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
-build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/extracted/int1.spice build/taps.spice benches/overload.sp spice/*.spice cupfir/overload.py
+build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/overload.sp spice/*.spice cupfir/overload.py
 	$(PYTHON) -m cupfir.overload --run $* --models $(GATEOFF_MODELS) --out $(@D)
 
 overload: $(OVERLOAD_RUNS:%=build/overload/%/figures.txt)
@@ -157,7 +169,7 @@ signoff: build
 # other, because on two cores a run that shares its core passes signoff's bench time-out.
 test: unit
 	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory -j $(JOBS) gateoff
+	$(MAKE) --no-print-directory -j $(JOBS) gateoff-stopped
 
 clean:
 	rm -rf build

@@ -72,16 +72,17 @@ cwx1n x1n 0 50f
 * DC SERVO
 xservo x1p x1n inp inn servo 0 int1_servo mode={mode}
 .nodeset v(x1p)=0.4 v(x1n)=0.4 v(x2p)=0.4 v(x2n)=0.4
-* On the extracted int1 with KLU, gmin stepping from the outer nodesets alone ended with OTA1 latched
-* at typ in slow mode. OTA1's inner nodes are set as well, following the supply as the operating points
-* at typ and slow do, under their schematic names, which signoff maps to the extracted ones. The
-* operating point still latches at typ in fast mode and fails at the slow corner in slow mode.
+* OTA1's inner nodes are set as well, following the supply as the operating points at typ and slow do,
+* under their schematic names, which signoff maps to the extracted ones.
 .nodeset v(xint1.xota.o1n)={1.63 * vdd - 1.16} v(xint1.xota.o1p)={1.63 * vdd - 1.16}
 + v(xint1.xota.tail)={0.58 * vdd - 0.49} v(xint1.xota.nb)={0.74 - 0.45 * vdd} v(xint1.xota.cms)=0.4
 + v(xint1.xota.ed)={vdd - 0.52} v(xint1.xota.etail)=0.1 v(xservo.integ)=-0.16
 
-* The extracted int1 has about 4,000 equations, which KLU factors some 40 times faster than Sparse
-.option klu
+* KLU factors the extracted int1 some 40 times faster than Sparse. With KLU alone, Newton, gmin
+* stepping and source stepping all failed at some codes, and ngspice's transient fallback then left
+* OTA1 far from the servo's operating point. 100 pS from every node to ground (rshunt) cures it in
+* these runs; 1 pS still failed at some codes.
+.option klu rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale

@@ -40,7 +40,7 @@ xservo x1p x1n inp inn servo inject int1_servo mode={mode}
 .nodeset v(x1p)=0.4 v(x1n)=0.4
 
 
-* The extracted int1 has about 4,000 equations, which KLU factors some 40 times faster than Sparse
+* Magic's extraction of int1 had about 4,000 equations, which KLU factored some 40 times faster than Sparse
 .option klu
 .control
 set num_threads=1

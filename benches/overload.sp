@@ -12,7 +12,7 @@ cupfir whole modulator, 0.5 of full scale, 64 cycles at 1.2, back to 0.5
 .param tclk = {mode > 0.5 ? 78.125n : 312.5n}
 .param cycles_ramp = 8
 .param cycles_reset = 16
-.param cycles_before = 112
+.param cycles_before = 48
 .param cycles_overload = 64
 .param cycles_after = 264
 .param level = 0.5

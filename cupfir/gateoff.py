@@ -19,7 +19,7 @@ DECK = ROOT / "benches" / "adc.sp"
 STOP_DECK = ROOT / "benches" / "comparator_stop.sp"
 # int1 is drawn, so the runs outside signoff simulate the netlist that signoff extracts from it
 INT1_SCHEMATIC = ".include $ROOT/spice/int1.spice"
-INT1_EXTRACTED = ROOT / "build" / "extracted" / "int1.spice"
+INT1_EXTRACTED = ROOT / "build" / "pex" / "int1.spice"
 CELLS = ["bias", "capbank", "comparator", "dac_unit", "ota", "ota2"]
 KIT = "ihp-sg13g2"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
@@ -213,6 +213,24 @@ def stop_time(text):
     return None
 
 
+def stopped_runs(signoff_runs, runs):
+    """The adc runs that the stand-in must cover: those that signoff's run on the kit's cards did not
+    finish (stopped, crashed or never started), read from signoff's run folders."""
+    needed = []
+    for name in runs:
+        log = signoff_runs / name / "run.log"
+        wave = signoff_runs / name / "adc_wave.txt"
+        if not log.is_file() or not wave.is_file():
+            needed.append(name)
+            continue
+        try:
+            if stop_time(log.read_text()) is not None:
+                needed.append(name)
+        except ValueError:
+            needed.append(name)
+    return needed
+
+
 def stimulus(period=78.125e-9, decisions=2000, seed=7):
     """Differential input sources for the comparator alone, one 100 ps step a cycle."""
     generator = np.random.default_rng(seed)
@@ -277,6 +295,9 @@ def main(argv=None):
     stop = commands.add_parser("stop", help="reproduce the stop with the comparator alone")
     stop.add_argument("--models", type=Path, required=True)
     stop.add_argument("--out", type=Path, required=True)
+    choose = commands.add_parser("stopped", help="print the adc runs that signoff's run on the kit's cards did not finish")
+    choose.add_argument("--signoff", type=Path, required=True, help="signoff's adc run folders")
+    choose.add_argument("runs", nargs="+", help="CORNER_mode_M")
     agreement = commands.add_parser("compare", help="compare an adc wave of the kit's cards with one of the copy")
     agreement.add_argument("kit_wave", type=Path)
     agreement.add_argument("copy_wave", type=Path)
@@ -289,6 +310,12 @@ def main(argv=None):
                   f"difference {abs(kit - copy) * 100:.4f} %FS")
         same = length if first is None else first
         print(f"bitstreams equal for the first {same} of {length} common samples")
+        return 0
+
+    if args.command == "stopped":
+        if not args.signoff.is_dir():
+            raise ValueError(f"no signoff adc runs in {args.signoff}; run make signoff first")
+        print(" ".join(stopped_runs(args.signoff, args.runs)))
         return 0
 
     if args.command == "stop":

@@ -21,11 +21,13 @@ comparator's decision time.
 ## Results
 
 int1 (OTA1, the C1 bank, the FIR taps and Rin) is drawn, and every bench that holds it simulates
-the netlist that signoff extracts from its layout (capacitance only). The other blocks are
+Magic's capacitance-only extraction of its layout, with parallel fingers merged and couplings under
+1 fF grounded (layout notes in doc). The other blocks are
 schematics (transistors, kit rppd and cap_cmim, estimated wire loads). The Source column says which.
 Each figure comes from the CI job of this landing in a clean clone (`.ci/run`): `signoff run` on
-signoff/cupfir.toml and signoff/int1.toml on the kit's cards, and `make gateoff` for the same adc
-deck on a copy of the sg13_lv cards with the gate current off. Worst means the worst of the three
+signoff/cupfir.toml and signoff/int1.toml on the kit's cards, and `make gateoff-stopped` for the
+same adc deck on a copy of the sg13_lv cards with the gate current off, at the runs that the kit's
+cards stopped. Worst means the worst of the three
 corners of the limits (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C), of the modes named
 and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed seeds.
 
@@ -67,8 +69,9 @@ noise, 2.5e-9 V^2, and shows that the rppd resistors make noise (noise notes).
 The adc transient stops with "timestep too small" on the kit's model cards in some runs while the
 StrongARM regenerates, and which runs it stops moves with any change of the circuit. The cause is the
 kit's PSP gate-current model (swigate = 1), which carries picoamperes at our biases. Those rows stand
-pending under 'tool:', and `make gateoff` judges every adc row at every corner and mode on a copy of
-the sg13_lv cards with swigate = 0, made from the kit at build time and never committed. Where both
+pending under 'tool:'. `make gateoff` judges every adc row at every corner and mode on a copy of the
+sg13_lv cards with swigate = 0, made from the kit at build time and never committed, and CI's `make
+gateoff-stopped` does so at each run that signoff's run on the kit's cards did not finish. Where both
 sets of cards ran through in this job, their DC readings agree within 0.05 %FS. A comparator decision
 that is not at a logic level at a falling clock edge, or a rising clock edge that one time step
 crosses, fails the run on either set. The notes on transient stops in doc/notes give the runs.
@@ -126,12 +129,13 @@ Two commands do all the set-up and work from a clean clone:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the netlists and tap values, then runs the whole modulator at the typical corner in both modes |
-| `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then `make gateoff` |
+| `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then `make gateoff-stopped` |
 
 Longer runs, outside CI, whose results are recorded in doc/notes:
 
 | Command | What it does |
 |---|---|
+| `make gateoff` | the stand-in (adc deck, gate current off) at every corner and mode, not only where the kit's cards stopped |
 | `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
 | `make blocks` | measures int1, int2, the tap edges and the closed loop at typ in both modes (loop_ac, loop_pulse, a 384-sample cut of the sine deck) and rewrites cupfir/measured_blocks.json, to which the tap script refits each mode's theta and kc |
 | `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about 45 minutes a run |
@@ -140,7 +144,7 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (crossings notes in doc) |
 | `make overload` | the overload bench at the slow and fast corners in both modes, repeated with the gate current off where the kit's cards stop |
 | `make layout` | draws int1 with Magic into build/layout/int1.gds (also part of `make build`) |
-| `make extract` | signoff's extraction of the drawn int1, which the runs outside signoff simulate |
+| `make extract` | Magic's extraction of the drawn int1 through signoff, reduced by cupfir.reduce to the netlist that every run simulates (also part of `make build`) |
 | `make layout-png` | the picture of int1 in doc/int1_layout.png |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and

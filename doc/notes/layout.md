@@ -62,8 +62,28 @@ extraction, fir_tap_ratio (0.457 % at worst, typ sample 6, 20 samples at each co
 missing-segment fault: SIGNOFF PASS in a clean clone of this landing. The drawn cell covers
 0.669 mm2 with 13.9 pF of extracted wiring. The extracted cell has 316 transistors (a finger each), 4,146 capacitors, and about 4,150 equations in a block bench. Sparse 1.3 needs
 4 minutes for one int1_psrr operating point on it and KLU 6 seconds, so the block benches use KLU.
-The noise bench keeps Sparse, because KLU breaks .noise, and reads each device's group from the
-extracted nets (Rin from inp and inn, the DAC from vgp and vgn, OTA1 by its own nets).
+The noise bench keeps Sparse, because ngspice runs no .noise on KLU, and reads each device's group
+from the extracted nets (Rin from inp and inn, the DAC from vgp and vgn, OTA1 by its own nets).
+
+## The simulated netlist
+
+Magic writes each finger and each capacitor unit as a device of its own, and every coupling that it
+finds. The netlist that signoff and the runs outside it simulate (build/pex/int1.spice, `make
+extract`, given to signoff as the cell's `extracted`) is Magic's with two reductions by
+cupfir.reduce:
+
+- Devices in parallel, with the same terminals, model and size, are one device with m fingers.
+  316 transistors become 108, and the 216 MIM units become 17 devices.
+- A coupling capacitor under 1 fF between two signal nets is grounded at both ends, so each net keeps
+  its total capacitance. This takes 2,598 of the 3,225 couplings, 222 fF of the 13.9 pF. The
+  couplings that matter stay, such as the 607 fF between x1p and x1n.
+
+signoff's LVS still matches the reduced netlist, and its pex check finds all of the wiring in it. On a
+46-cycle cut of the adc deck at typ in fast mode (gate current off), one run took 115 s on Magic's
+netlist, 93 s with the devices merged, 77 s with the couplings grounded as well, and 70 s on the
+schematic. Power, x1's peak and x2 at the release moved by at most 0.7 mV and 0.01 %. The noise
+bench took 9 s at typ in slow mode against 491 s in CI before, with the same figure to five digits,
+and a fir_taps run 13 s against 31 s.
 
 Extracted loads of the main nets (build/extracted/int1.spice):
 
@@ -94,8 +114,16 @@ settling up to 1 ns before that crossing.
   between x1p and x1n, and the next tap's edge fed through just before the window closed. Fix: the
   bank's tracks reordered (0.08 % and 86 ns then) and settling judged 1 ns before the next crossing.
 - Block benches took minutes for each operating point. Cause: Sparse on about 4,150 equations. Fix:
-  KLU, except for .noise, which KLU breaks, so int1_noise switches to Sparse for the noise analysis.
-- int1_loop's operating point on KLU latched OTA1 at typ in slow mode. Fix: nodesets on OTA1's
-  inner nodes. It still latches at typ in fast mode and fails at the slow corner in slow mode, so
-  ota1_pm stands pending there (signoff/pending holds the attempts).
+  KLU, except for .noise, which ngspice runs only on Sparse, so int1_noise switches to Sparse for the
+  noise analysis.
+- int1_loop's operating point on KLU latched OTA1 at typ in slow mode. First fix: nodesets on OTA1's
+  inner nodes. It then still failed at typ in fast mode and at the slow corner in slow mode. What
+  looked like a latch was ngspice's last resort: Newton, gmin stepping and source stepping all
+  failed (the first Newton pass found the matrix singular at the noise node of a trim inverter's
+  PMOS), and a 10 us transient from the start then gave a state far from the servo's. Fix: 100 pS
+  from every node to ground (rshunt = 1e10) in int1_loop. Every code converges at all six runs, and
+  ota1_pm reads 59.45 degrees at worst, as in the four runs that had converged before. 1 pS still
+  failed at some codes.
+- Whole-modulator runs took 1.6 times as long as on the schematic. Cause: a device for each finger
+  and unit, and 4,146 capacitors. Fix: the reduced netlist above.
 - The reset failed at the slow corner in fast mode; the reset notes hold it.
