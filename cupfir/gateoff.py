@@ -199,6 +199,9 @@ def run(name, models, folder):
         if needed not in figures:
             raise ValueError(f"ngspice printed no {needed}")
     figures.update((name, float(value)) for name, value in bitstream.figures(folder / "adc_wave.txt"))
+    # imported here, because the model bench imports this module
+    from cupfir import agreement
+    figures.update(agreement.figures(folder))
     return figures
 
 
