@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build layout extract layout-png demo test unit signoff gateoff gateoff-stopped stop-repro blocks sine comp-memory noise crossings overload clean
+.PHONY: all build layout extract layout-png demo test unit signoff gateoff gateoff-stopped stop-repro blocks sine comp-memory noise crossings overload decimator decimator-flow clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -154,6 +154,15 @@ build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) buil
 
 overload: $(OVERLOAD_RUNS:%=build/overload/%/figures.txt)
 	@cat $^
+
+# SINC3 DECIMATOR
+# the reset test and the bench around model/cupfir_model.sv, in Icarus
+decimator:
+	$(PYTHON) -m cupfir.decimator sim --out build/decimator/sim
+
+# the stock OpenROAD flow on one thread, in a copy under build/flow/decimator
+decimator-flow:
+	$(PYTHON) -m cupfir.decimator flow --out build/flow/decimator
 
 demo: build
 	signoff sim signoff/cupfir.toml adc --corner typ

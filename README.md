@@ -55,7 +55,9 @@ and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed
 | int1_noise (project, stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode; estimates from .noise | extracted int1 | int1_noise |
 | comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | comp_offset |
 | int1 layout | DRC, LVS, extraction | | | DRC clean (kit's KLayout deck), LVS match, 0.669 mm2 drawn, 13.9 pF of wiring | extracted int1 | int1.toml |
-| decimator rows | | | | not built yet | | |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | slow and fast Liberty, 5% derate | | 57.43 ns (slow), 0.114 ns (fast) | decimator after the stock OpenROAD flow | decimator_flow, by signoff sim (not yet from a CI job) |
+| flow_violations | none | | | 0 (15 density markers left out, decimator notes) | decimator after the stock OpenROAD flow | decimator_flow, by signoff sim (not yet from a CI job) |
+| decimator_bench, decimator_reset | none | | both | pending: the bench needs the model, which is not in the project yet | RTL | decimator_sim |
 
 The rows marked project are the project's own, in signoff/cupfir.toml: the states must keep inside
 the specification's 0.6 V without trim, because the transistor runs use the nominal code at every
@@ -146,6 +148,8 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make layout` | draws int1 with Magic into build/layout/int1.gds (also part of `make build`) |
 | `make extract` | Magic's extraction of the drawn int1 through signoff, reduced by cupfir.reduce to the netlist that every run simulates (also part of `make build`) |
 | `make layout-png` | the picture of int1 in doc/int1_layout.png |
+| `make decimator` | the decimator's reset test and its bench around the model, in Icarus (signoff's decimator_sim runs the same) |
+| `make decimator-flow` | the decimator through the stock OpenROAD flow, with its slack and violations (signoff's decimator_flow runs the same, about 4 minutes on one core) |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -162,7 +166,9 @@ numpy, scipy and pytest (requirements.txt).
 | spice/ | hand-written levels: delay_line, fir_dac, rin, comp_dac, int1, int2, overload (reset release and overload detector), cupfir |
 | layout/ | the Magic script that draws int1 (int1.tcl with its blocks int1_taps, int1_ota and int1_bank) |
 | cupfir/ | tap script (taps.py, loopsim.py, ctloop.py with the measured blocks in measured_blocks.json) and the measurements that benches use |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, and the decimator's Icarus testbenches |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's settings for the stock OpenROAD flow |
 | signoff/ | sign-off configurations (cupfir.toml, and int1.toml for the drawn int1 alone), the copies of the locked limits, the pending list |
 | doc/ | design review table and design notes |
 | tests/ | unit tests |
