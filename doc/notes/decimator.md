@@ -74,15 +74,17 @@ drops every figure of a command that exits non-zero, so decimator_reset waits fo
 
 ### Results
 
-The runs used a throwaway ideal second-order loop with the model's ports, which is not in the
-project, and a copy of the model's work in progress, which is not in the project yet either.
+The first runs used a throwaway ideal second-order loop with the model's ports, which is not in
+the project. The later ones used the model's first committed version (every effect off), copied
+into a copy of this project, because the model is not in this project yet. signoff sim ran from
+that copy.
 
 | Run | Model | failures | Outputs checked | unknown_outputs | Time |
 |---|---|---|---|---|---|
 | clean RTL | ideal stand-in | 0 | 594 | 0 | 0.45 s in vvp |
-| clean RTL, signoff sim decimator_sim on a copy | model in progress | 0 | 594 | 0 | 17 s |
-| planted delay, signoff sim on the same copy | model in progress | 588 | 594 | 0 | 22 s |
 | planted delay | ideal stand-in | 582 | 594 | not run | 0.45 s in vvp |
+| clean RTL, signoff sim decimator_sim | model | 0 | 594 | 0 | 11.9 s |
+| planted delay, signoff sim decimator_sim | model | 588 | 594 | 0 | 10.1 s |
 
 With the clean RTL the mean of the last four outputs at each DC level equals the level within
 1e-5 of full scale with both models, and the outputs reach -262144 and 262143.
@@ -135,11 +137,12 @@ block are of that kind (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal
 | hold_slack_ns | 0.114 | fast, phase[0] to itself (0.341 at slow) |
 | violations | 0 | route 0, antenna 0, DRC 0, density markers left out 15 |
 
-These come from `signoff sim signoff/cupfir.toml decimator_flow`, which took 4 min 2 s of wall
-time and 3 min 36 s of user CPU on one core while other jobs loaded the machine (load average
-about 11 on 8 cores). The driver timed 239 s for the flow and DRC. Detailed routing took 108 s and
-global routing 31 s, of which pin access was 23 s. Without the derates the fast-corner hold slack
-reads 0.122 ns.
+These come from `signoff sim signoff/cupfir.toml decimator_flow` on the committed scripts, which
+took 3 min 24 s of wall time and 3 min 1 s of user CPU on one core while other jobs loaded the
+machine (load average about 11 on 8 cores). The driver timed 201 s for the flow and DRC. Detailed
+routing took 95 s and global routing 26 s, of which pin access is about 23 s. An earlier run of the
+same flow gave the same database and figures in 239 s. Without the derates the fast-corner hold
+slack reads 0.122 ns.
 
 ## Failures on the way
 
