@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build layout extract layout-png demo test unit signoff gateoff gateoff-stopped stop-repro blocks sine comp-memory noise crossings overload clean
+.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped stop-repro blocks sine comp-memory noise crossings overload clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -69,6 +69,14 @@ doc/int1_layout.png: build/layout/int1.gds cupfir/layout_png.py
 	$(PYTHON_EXE) -m cupfir.layout_png $< $@
 
 layout-png: doc/int1_layout.png
+
+# DATASHEET PLOTS
+# The model's spectra and amplitude sweep, and the DC transfer read from signoff's last adc runs, or
+# from the stand-in's where the kit's cards stopped. DATASHEET_PARAMS names a model parameter file.
+DATASHEET_PARAMS ?=
+DATASHEET_JOBS ?= 2
+datasheet:
+	$(PYTHON) -m cupfir.datasheet -j $(DATASHEET_JOBS) $(if $(DATASHEET_PARAMS),--params $(DATASHEET_PARAMS))
 
 build/taps.spice: cupfir/taps.py cupfir/loopsim.py cupfir/ctloop.py cupfir/measured_blocks.json
 	@mkdir -p $(@D)
