@@ -74,22 +74,25 @@ def level_points(lines):
 
 
 def wave_choice(run, signoff_runs, gateoff_runs):
-    """The adc wave of a run and its cards: signoff's where the kit's cards ran through, else the stand-in's."""
+    """The adc wave of a run and its cards, signoff's where the kit's cards ran through, else the
+    stand-in's, or no wave and the reason."""
     if not gateoff.stopped_runs(signoff_runs, [run]):
-        return signoff_runs / run / "adc_wave.txt", KIT_CARDS
+        return signoff_runs / run / "adc_wave.txt", KIT_CARDS, None
     wave = gateoff_runs / run / "adc_wave.txt"
     if wave.is_file():
-        return wave, GATE_OFF
-    return None, None
+        return wave, GATE_OFF, None
+    if (signoff_runs / run / "run.log").is_file():
+        return None, None, "stopped on the kit's cards, no stand-in run"
+    return None, None, "not run"
 
 
 def dc_transfer(signoff_runs, gateoff_runs, read=bitstream.figures):
     """Level points of every run that has a wave, and the runs without one with the reason."""
     found, missing = {}, {}
     for run in RUNS:
-        wave, cards = wave_choice(run, signoff_runs, gateoff_runs)
+        wave, cards, reason = wave_choice(run, signoff_runs, gateoff_runs)
         if wave is None:
-            missing[run] = "stopped on the kit's cards, no stand-in run"
+            missing[run] = reason
             continue
         try:
             found[run] = (cards, level_points(read(wave)))

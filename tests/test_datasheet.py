@@ -93,6 +93,7 @@ def test_kit_cards_first_then_the_stand_in(tmp_path):
     stand_in_run(stand_in, "typ_mode_0")
     stand_in_run(stand_in, "typ_mode_1")
     stand_in_run(stand_in, "slow_mode_0")
+    signoff_run(signoff, "fast_mode_0", "doAnalyses: TRAN:  Timestep too small; time = 3.2e-05\n")
 
     def read(path):
         if "garbled" in path.read_text():
@@ -105,6 +106,8 @@ def test_kit_cards_first_then_the_stand_in(tmp_path):
     assert found["typ_mode_0"] == (datasheet.KIT_CARDS, [(0.25, 0.251)])
     assert found["typ_mode_1"] == (datasheet.GATE_OFF, [(0.25, 0.249)])
     assert "expected 3 input levels" in missing["slow_mode_0"]
+    assert missing["slow_mode_1"] == "not run"
+    assert missing["fast_mode_0"] == "stopped on the kit's cards, no stand-in run"
     assert set(missing) == {"slow_mode_0", "slow_mode_1", "fast_mode_0", "fast_mode_1"}
     assert set(found) | set(missing) == set(datasheet.RUNS)
 
