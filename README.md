@@ -146,13 +146,14 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make layout` | draws int1 with Magic into build/layout/int1.gds (also part of `make build`) |
 | `make extract` | Magic's extraction of the drawn int1 through signoff, reduced by cupfir.reduce to the netlist that every run simulates (also part of `make build`) |
 | `make layout-png` | the picture of int1 in doc/int1_layout.png |
+| `make datasheet` | the datasheet's plots in doc/: the model's spectra and SNDR against amplitude (`DATASHEET_PARAMS` names a model parameter file), and the DC transfer of the last adc runs; a few minutes on two cores |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 The project also needs ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, and Python with
-numpy, scipy and pytest (requirements.txt).
+numpy, scipy, pytest and matplotlib (requirements.txt).
 
 ## Layout of the repository
 
@@ -164,7 +165,7 @@ numpy, scipy and pytest (requirements.txt).
 | cupfir/ | tap script (taps.py, loopsim.py, ctloop.py with the measured blocks in measured_blocks.json) and the measurements that benches use |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations (cupfir.toml, and int1.toml for the drawn int1 alone), the copies of the locked limits, the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table and design notes |
 | tests/ | unit tests |
 
 ## Ports of cupfir
