@@ -5,7 +5,7 @@ a power-management chip, built on IHP SG13G2 with sg13_lv MOS, rppd resistors, c
 and sg13g2_stdcell logic. It digitises a differential rail voltage or current sense signal. The
 feedback DAC is an FIR DAC of four resistor taps at half-period spacing, with a fifth tap for the
 half-period loop delay. Every tap is launched by a flip-flop, so no tap carries the comparator's
-decision time. A sinc3 decimator by 64 (cupfir_sinc3) is delivered beside the modulator.
+decision time. A sinc3 decimator by 64 (cupfir_sinc3) follows the modulator.
 
 The specification asks for 68 dB SNDR at -6 dBFS in both modes. Every figure below says whether it
 comes from the real-number model, the schematic or the extracted layout of the first integrator
