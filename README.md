@@ -150,13 +150,14 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make layout-png` | the picture of int1 in doc/int1_layout.png |
 | `make decimator` | the decimator's reset test and its bench around the model, in Icarus (signoff's decimator_sim runs the same) |
 | `make decimator-flow` | the decimator through the stock OpenROAD flow, with its slack and violations (signoff's decimator_flow runs the same, about 4 minutes on one core) |
+| `make datasheet` | the datasheet's plots in doc/: the model's spectra and SNDR against amplitude (`DATASHEET_PARAMS` names a model parameter file), and the DC transfer of the last adc runs; a few minutes on two cores |
 
 `signoff` is the sign-off tool that this project needs; it is installed on the design machines and
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 The project also needs ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, and Python with
-numpy, scipy and pytest (requirements.txt).
+numpy, scipy, pytest and matplotlib (requirements.txt).
 
 ## Layout of the repository
 
@@ -170,7 +171,7 @@ numpy, scipy and pytest (requirements.txt).
 | rtl/ | the sinc3 decimator |
 | flow/ | the decimator's settings for the stock OpenROAD flow |
 | signoff/ | sign-off configurations (cupfir.toml, and int1.toml for the drawn int1 alone), the copies of the locked limits, the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table and design notes |
 | tests/ | unit tests |
 
 ## Ports of cupfir
