@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped stop-repro blocks sine comp-memory noise crossings overload decimator decimator-flow clean
+.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped overload-stopped stop-repro blocks sine comp-memory noise crossings overload decimator decimator-flow clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -91,7 +91,15 @@ build/gateoff/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build
 
 gateoff: $(GATEOFF_RUNS:%=build/gateoff/%/figures.txt)
 
-# In CI the stand-in covers the adc runs that signoff's run on the kit's cards did not finish
+# In CI the stand-in covers the adc and overload runs that signoff's run on the kit's cards did not finish
+build/overload-standin/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/overload.sp spice/*.spice cupfir/overload.py
+	$(PYTHON) -m cupfir.overload --run $* --models $(GATEOFF_MODELS) --out $(@D) --stand-in
+
+overload-stopped:
+	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/overload --wave overload_wave.txt typ_mode_0 typ_mode_1)" \
+		&& echo "overload stand-in for the runs that the kit's cards stopped: $${runs:-none}" \
+		&& { test -z "$$runs" || $(MAKE) --no-print-directory $$(for run in $$runs; do echo build/overload-standin/$$run/figures.txt; done); }
+
 gateoff-stopped:
 	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/adc $(GATEOFF_RUNS))" \
 		&& echo "stand-in for the runs that the kit's cards stopped: $${runs:-none}" \
@@ -186,7 +194,7 @@ signoff: build
 # other, because on two cores a run that shares its core passes signoff's bench time-out.
 test: unit
 	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory -j $(JOBS) gateoff-stopped
+	$(MAKE) --no-print-directory -j $(JOBS) gateoff-stopped overload-stopped
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cupfir import bitstream, blocks, command, model, modelbench
+from cupfir import bitstream, blocks, command, ctloop, loopfit, model, modelbench
 
 LAGS = range(-2, 3)  # decision index offsets searched between the model's record and the run's
 
@@ -64,8 +64,8 @@ def run_inputs(params, mode, folder, inputs, release, trim=3):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ValueError(f"the model run in {folder} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     values = (folder / "bits.txt").read_text().split()
-    if any(value not in ("0", "1") for value in values[release:]):
-        raise ValueError(f"{folder}: the model's bits after the release are not all 0 or 1")
+    if any(value not in ("0", "1") for value in values[release + 1:]):
+        raise ValueError(f"{folder}: the model's bits after rst_n are not all 0 or 1")
     return 2.0 * np.array([1 if value == "1" else 0 for value in values]) - 1.0
 
 
@@ -112,14 +112,36 @@ def figures(folder):
     edges, circuit_bits = bitstream.sample_bits(time, clock, stream, supply)
     inputs = np.interp(edges, time, vin)
     release = release_edge(folder / "run.log", edges)
+    # The deck raises rst_n after cycles_reset periods, and the IP then holds the loop for its own
+    # count of edges, which the model holds as well; the model's rst_n rises in the same cycle.
+    cycles = re.search(r"^\.param\s+cycles_reset\s*=\s*(\d+)", (folder / "run.sp").read_text(), re.MULTILINE)
+    if not cycles:
+        raise ValueError(f"{folder / 'run.sp'}: no cycles_reset")
 
     design = blocks.design()
     readings = modelbench.measure(work, header, netlist, mode, design, corner)
     params = modelbench.parameters(readings, mode, design, corner)
     (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-    model_bits = run_inputs(params, mode, work / "model", inputs, release)
+    model_bits = run_inputs(params, mode, work / "model", inputs, int(cycles.group(1)))
     difference, lag = largest_difference(circuit_bits, model_bits, release + 1)
-    return {"agreement_pct": difference * 100, "agreement_lag": lag}
+    fitted, predicted = loop_numerators(folder / "adc_wave.txt", params)
+    return {"agreement_pct": difference * 100, "agreement_lag": lag,
+            **{f"loop_fit_c{k}": fitted[k] for k in range(1, 5)},
+            **{f"loop_model_c{k}": predicted[k] for k in range(1, 5)},
+            "loop_fit_difference": float(np.abs(fitted[1:5] - predicted[1:5]).max())}
+
+
+def loop_numerators(wave, params):
+    """The loop's numerator over (1 - z^-1)^2 fitted to x2 at the clock edges of the run
+    (cupfir.loopfit), and the model's from its pulse response with the same parameters."""
+    _, y, _, u, bits = loopfit.edge_samples(wave, params["k1"], params["k2"])
+    fitted, _, _, _ = loopfit.fit(y, bits, u)
+    blocks = ctloop.Blocks(**{field: params[field] for field in ctloop.FIT_FIELDS},
+                           edge=tuple(params[f"edge_{tap}"] for tap in model.TAP_NAMES),
+                           tau=tuple(params.get(f"tau_{tap}", 0.0) for tap in model.TAP_NAMES))
+    weights = np.array([params[f"fir{tap}"] for tap in range(4)] + [params["kc"]])
+    pulse = weights @ ctloop.pulse_rows(blocks, params["theta"])
+    return np.asarray(fitted), np.convolve(pulse, [1.0, -2.0, 1.0])[:len(fitted)]
 
 
 def main(argv=None):
@@ -127,8 +149,8 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="the adc run's folder (run.sp, run.log, adc_wave.txt)")
     args = parser.parse_args(argv)
     result = figures(args.folder)
-    print(f"agreement_pct = {result['agreement_pct']:.4f}")
-    print(f"agreement_lag = {result['agreement_lag']}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -216,13 +216,13 @@ def stop_time(text):
     return None
 
 
-def stopped_runs(signoff_runs, runs):
-    """The adc runs that the stand-in must cover: those that signoff's run on the kit's cards did not
+def stopped_runs(signoff_runs, runs, wave_name="adc_wave.txt"):
+    """The runs that the stand-in must cover: those that signoff's run on the kit's cards did not
     finish (stopped, crashed or never started), read from signoff's run folders."""
     needed = []
     for name in runs:
         log = signoff_runs / name / "run.log"
-        wave = signoff_runs / name / "adc_wave.txt"
+        wave = signoff_runs / name / wave_name
         if not log.is_file() or not wave.is_file():
             needed.append(name)
             continue
@@ -298,8 +298,9 @@ def main(argv=None):
     stop = commands.add_parser("stop", help="reproduce the stop with the comparator alone")
     stop.add_argument("--models", type=Path, required=True)
     stop.add_argument("--out", type=Path, required=True)
-    choose = commands.add_parser("stopped", help="print the adc runs that signoff's run on the kit's cards did not finish")
-    choose.add_argument("--signoff", type=Path, required=True, help="signoff's adc run folders")
+    choose = commands.add_parser("stopped", help="print the runs that signoff's run on the kit's cards did not finish")
+    choose.add_argument("--signoff", type=Path, required=True, help="signoff's run folders of one bench")
+    choose.add_argument("--wave", default="adc_wave.txt", help="the wave file that a finished run writes")
     choose.add_argument("runs", nargs="+", help="CORNER_mode_M")
     agreement = commands.add_parser("compare", help="compare an adc wave of the kit's cards with one of the copy")
     agreement.add_argument("kit_wave", type=Path)
@@ -317,8 +318,8 @@ def main(argv=None):
 
     if args.command == "stopped":
         if not args.signoff.is_dir():
-            raise ValueError(f"no signoff adc runs in {args.signoff}; run make signoff first")
-        print(" ".join(stopped_runs(args.signoff, args.runs)))
+            raise ValueError(f"no signoff runs in {args.signoff}; run make signoff first")
+        print(" ".join(stopped_runs(args.signoff, args.runs, args.wave)))
         return 0
 
     if args.command == "stop":

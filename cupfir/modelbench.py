@@ -131,6 +131,12 @@ def comparator(folder, header, netlist):
     return {"delay_1mv_ns": figures["delay_ns"], "delay_100mv_ns": figures["delay_100mv_ns"]}
 
 
+def comparator_memory(folder, header, netlist):
+    """The comparator's threshold after a 1 and after a 0 (comp_memory deck), in mV."""
+    figures = simulate(BENCHES / "comp_memory.sp", folder, header, netlist)
+    return {"memory_mv": figures["memory_mv"], "offset_mv": figures["offset_mv"]}
+
+
 def int1_noise(folder, header, netlist):
     """int1's input-referred noise over the band (an estimate from .noise), in V^2."""
     simulate(BENCHES / "int1_noise.sp", folder, header, netlist)
@@ -142,7 +148,8 @@ def measure(folder, header, netlist, mode, design, corner):
     return {"integrators": integrators(folder / "loop_ac", header, netlist, mode, design),
             "taps": tap_edges(folder / "tap_edges", header, netlist, mode, corner["vdd"]),
             "currents": tap_currents(folder / "fir_taps", header, netlist),
-            "comparator": comparator(folder / "comp_delay", header, netlist),
+            "comparator": {**comparator(folder / "comp_delay", header, netlist),
+                           **comparator_memory(folder / "comp_memory", header, netlist)},
             "noise": int1_noise(folder / "int1_noise", header, netlist),
             "tables": ota_tables(folder / "ota_table", header, netlist, mode, design, corner)}
 
@@ -244,6 +251,7 @@ def parameters(readings, mode, design, corner):
         "tau_kc": design["components"]["tau"][name],
         "ota1_table": readings["tables"]["ota1_table"], "ota2_table": readings["tables"]["ota2_table"],
         "comp_delay": comparator["delay_1mv_ns"] * 1e-9, "comp_overdrive": 1e-3, "comp_regen": regeneration,
+        "comp_offset": comparator["offset_mv"] * 1e-3, "comp_memory": comparator["memory_mv"] * 1e-3,
         "noise_density": float(np.sqrt(readings["noise"]["noise_in_band_v2"] / band)),
         "seed": 1,
     }

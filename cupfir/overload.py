@@ -106,14 +106,20 @@ def simulate(corner, mode, models, folder):
     return stop
 
 
-def run(name, models, folder):
-    """The deck on the kit's cards, and again on the copy with the gate current off if they stop."""
+def run(name, models, folder, stand_in=False):
+    """The deck on the kit's cards, and again on the copy with the gate current off if they stop; with
+    stand_in, on the copy alone, for a run that signoff's on the kit's cards did not finish."""
     corner_name, _, mode = name.rpartition("_mode_")
     if mode not in ("0", "1"):
         raise ValueError(f"run name {name} is not CORNER_mode_0 or CORNER_mode_1")
     corner = gateoff.corner_settings(corner_name)
     kit_cards = gateoff.kit_root() / "libs.tech" / "ngspice" / "models"
     notes = []
+    if stand_in:
+        if simulate(corner, int(mode), models, folder / "gateoff") is not None:
+            raise ValueError(f"{name}: the run stopped with the gate current off too")
+        notes.append("# the gate current off, standing in for signoff's run on the kit's cards")
+        return figures(folder / "gateoff" / "overload_wave.txt"), notes
     stop = simulate(corner, int(mode), kit_cards, folder / "kit")
     wave = folder / "kit" / "overload_wave.txt"
     if stop is not None:
@@ -130,6 +136,7 @@ def main(argv=None):
     parser.add_argument("--run", help="CORNER_mode_M: run the deck there instead of reading a wave")
     parser.add_argument("--models", type=Path, help="sg13_lv cards with the gate current off")
     parser.add_argument("--out", type=Path, help="run folder; figures.txt goes there")
+    parser.add_argument("--stand-in", action="store_true", help="run on the copy with the gate current off only")
     args = parser.parse_args(argv)
     if args.run is None:
         if args.wave is None:
@@ -139,15 +146,15 @@ def main(argv=None):
         return 0
     if args.models is None or args.out is None:
         raise ValueError("--run needs --models and --out")
-    lines, notes = run(args.run, args.models, args.out.resolve())
+    lines, notes = run(args.run, args.models, args.out.resolve(), args.stand_in)
     worst = float(dict(lines)["recovery_error_pct"])
     verdict = "met" if worst <= LIMIT else "MISSED"
     text = [f"{name} = {value}" for name, value in lines] + notes
-    text.append(f"# overload_recovery {verdict}: {worst:.4f} %FS (at most {LIMIT}) at {args.run}, schematic")
+    text.append(f"# overload_recovery {verdict}: {worst:.4f} %FS (at most {LIMIT}) at {args.run}, extracted int1")
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "figures.txt").write_text("\n".join(text) + "\n")
     print("\n".join(text))
-    return 0
+    return 0 if worst <= LIMIT else 1
 
 
 if __name__ == "__main__":
