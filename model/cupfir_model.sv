@@ -448,6 +448,12 @@ module cupfir_model (
   real next_v1, next_w1, next_w1d, next_v2, next_w2, next_w2d;
   int  row_base;
 
+  // int1 sees neither int2 nor the kc tap
+  `define CUPFIR_ROW1(r) (gain[row_base + (r)*SIZE + V1] * v1 + gain[row_base + (r)*SIZE + W1] * w1 \
+      + gain[row_base + (r)*SIZE + W1D] * w1d + gain[row_base + (r)*SIZE + U] * u_step \
+      + gain[row_base + (r)*SIZE + SLOPE] * slope + gain[row_base + (r)*SIZE + FIR] * fir_drive)
+  `define CUPFIR_LAGS1(r) (gain[row_base + (r)*SIZE + LAG] * lag[0] + gain[row_base + (r)*SIZE + LAG+1] * lag[1] \
+      + gain[row_base + (r)*SIZE + LAG+2] * lag[2] + gain[row_base + (r)*SIZE + LAG+3] * lag[3])
   `define CUPFIR_ROW(r) (gain[row_base + (r)*SIZE + V1] * v1 + gain[row_base + (r)*SIZE + W1] * w1 \
       + gain[row_base + (r)*SIZE + W1D] * w1d + gain[row_base + (r)*SIZE + V2] * v2 \
       + gain[row_base + (r)*SIZE + W2] * w2 + gain[row_base + (r)*SIZE + W2D] * w2d \
@@ -459,17 +465,17 @@ module cupfir_model (
   `define CUPFIR_ERRORS(r) (gain[row_base + (r)*SIZE + E1] * e1_error + gain[row_base + (r)*SIZE + E2] * e2_error)
 
   task linear_step();
-    next_v1 = `CUPFIR_ROW(V1);
+    next_v1 = `CUPFIR_ROW1(V1);
     next_v2 = `CUPFIR_ROW(V2);
-    if (kind1 > 0) next_w1 = `CUPFIR_ROW(W1);
-    if (kind1 > 1) next_w1d = `CUPFIR_ROW(W1D);
+    if (kind1 > 0) next_w1 = `CUPFIR_ROW1(W1);
+    if (kind1 > 1) next_w1d = `CUPFIR_ROW1(W1D);
     if (kind2 > 0) next_w2 = `CUPFIR_ROW(W2);
     if (kind2 > 1) next_w2d = `CUPFIR_ROW(W2D);
     if (lagging) begin
-      next_v1 += `CUPFIR_LAGS(V1);
+      next_v1 += `CUPFIR_LAGS1(V1);
       next_v2 += `CUPFIR_LAGS(V2);
-      if (kind1 > 0) next_w1 += `CUPFIR_LAGS(W1);
-      if (kind1 > 1) next_w1d += `CUPFIR_LAGS(W1D);
+      if (kind1 > 0) next_w1 += `CUPFIR_LAGS1(W1);
+      if (kind1 > 1) next_w1d += `CUPFIR_LAGS1(W1D);
       if (kind2 > 0) next_w2 += `CUPFIR_LAGS(W2);
       if (kind2 > 1) next_w2d += `CUPFIR_LAGS(W2D);
     end
@@ -577,13 +583,13 @@ module cupfir_model (
   task launch(input int first, input int second, input int third, input logic first_bit,
               input logic second_bit, input logic third_bit);
     edge_shift = jitter > 0.0 ? jitter * 1e9 * gaussian() / period : 0.0;
-    switches = 0;
-    for (int n = 0; n < 3; n++) begin
-      if ((n == 0 ? first : n == 1 ? second : third) < 0) continue;
-      switch_tap[switches] = n == 0 ? first : n == 1 ? second : third;
-      switch_drive[switches] = (n == 0 ? first_bit : n == 1 ? second_bit : third_bit) ? 1.0 : -1.0;
-      switches++;
-    end
+    switch_tap[0] = first;
+    switch_drive[0] = first_bit ? 1.0 : -1.0;
+    switch_tap[1] = second;
+    switch_drive[1] = second_bit ? 1.0 : -1.0;
+    switch_tap[2] = third;
+    switch_drive[2] = third_bit ? 1.0 : -1.0;
+    switches = third < 0 ? 2 : 3;
   endtask
 
   task clear_loop();
@@ -640,7 +646,7 @@ module cupfir_model (
       q1 = q0;
       q3 = q2;
       bs <= #(tap_edge[1] * period) q1;
-      launch(1, 3, -1, q1, q3, 1'b0);
+      launch(1, 3, -1, q1, q3, 1'b0);  // f1 and f3
     end
     sampled = rst_n && overload_n;
   end
@@ -653,7 +659,7 @@ module cupfir_model (
       q0 = $realtime >= decided_at ? dq : dq_before;
       if ($realtime < decided_at) late_decisions++;
       q2 = q1;
-      launch(0, 4, 2, q0, q0, q2);
+      launch(0, 4, 2, q0, q0, q2);    // f0, kc and f2
     end
 
     // OVERLOAD COUNTER
@@ -757,7 +763,8 @@ module cupfir_model (
     noise_density = real_arg("noise_density", 0.0);
     jitter = real_arg("jitter", 0.0);
     seed = int_arg("seed", 1);
-    steps = int_arg("steps", 16);
+    // A linear run is exact at one step a half period; the OTA errors need a finer one.
+    steps = int_arg("steps", nonlinear ? 16 : 2);
     if (steps < 2) $fatal(1, "cupfir_model: steps %0d must be at least 2", steps);
 
     // splitmix64 of the seed
