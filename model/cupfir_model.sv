@@ -72,6 +72,7 @@ module cupfir_model (
   real table_voltage [0:2*TABLE_SIZE-1];
   real table_error [0:2*TABLE_SIZE*TABLE_SIZE-1];
   int  table_clamps [0:1];
+  bit  has_table [0:1];
 
   task automatic read_table(input int ota, input string name);
     int fd, found, rows, columns;
@@ -101,18 +102,28 @@ module cupfir_model (
     table_voltages[ota] = columns;
   endtask
 
-  // Cell of a table axis that holds a value, and the fraction across it; outside, the edge cell
+  // Cell of a table axis that holds a value, hunted from the last one, and the fraction across it;
+  // outside the axis, the edge cell
+  int  last_cell [0:3];                  // current and voltage axes of OTA1, then OTA2
   real fraction;
   bit  clamped;
 
-  function int locate(input int base, input int count, input real value, input bit is_current);
-    real low, high;
+  function int locate(input int axis, input int base, input int count, input real value, input bit is_current);
     int i;
-    i = 0;
-    while (i < count - 2 && value > (is_current ? table_current[base + i + 1] : table_voltage[base + i + 1]))
-      i++;
+    real low, high;
+    i = last_cell[axis];
     low = is_current ? table_current[base + i] : table_voltage[base + i];
+    while (i > 0 && value < low) begin
+      i--;
+      low = is_current ? table_current[base + i] : table_voltage[base + i];
+    end
     high = is_current ? table_current[base + i + 1] : table_voltage[base + i + 1];
+    while (i < count - 2 && value > high) begin
+      i++;
+      low = high;
+      high = is_current ? table_current[base + i + 1] : table_voltage[base + i + 1];
+    end
+    last_cell[axis] = i;
     fraction = (value - low) / (high - low);
     if (fraction < 0.0 || fraction > 1.0) begin
       clamped = 1;
@@ -125,9 +136,9 @@ module cupfir_model (
     int row, column, columns, base;
     real row_fraction;
     clamped = 0;
-    row = locate(ota * TABLE_SIZE, table_currents[ota], current, 1);
+    row = locate(2*ota, ota * TABLE_SIZE, table_currents[ota], current, 1);
     row_fraction = fraction;
-    column = locate(ota * TABLE_SIZE, table_voltages[ota], voltage, 0);
+    column = locate(2*ota + 1, ota * TABLE_SIZE, table_voltages[ota], voltage, 0);
     if (clamped) table_clamps[ota]++;
     columns = table_voltages[ota];
     base = ota * TABLE_SIZE * TABLE_SIZE + row * columns + column;
@@ -337,7 +348,10 @@ module cupfir_model (
   real lag_step [0:SLOTS*5-1];           // exp(-h / tau)
   real jump [0:SLOTS*5*ROWS-1];
   real lag_rest [0:SLOTS*5-1];
+  real lag_half [0:SLOTS*5-1];           // exp(-h / 2 tau)
   int  switch_step [0:SLOTS*5-1];
+  real switch_offset [0:SLOTS*5-1];      // periods into that step
+  real slot_grid [0:SLOTS-1];            // h, periods
   real slot_span [0:SLOTS-1];            // ns
   int  slot_steps [0:SLOTS-1];
   int  next_slot;
@@ -351,7 +365,10 @@ module cupfir_model (
     exponential(h);
     for (int row = 0; row < ROWS; row++)
       for (int j = 0; j < SIZE; j++) gain[(slot*ROWS + row)*SIZE + j] = power[row*SIZE + j];
-    for (int k = 0; k < 5; k++) lag_step[slot*5 + k] = tau[k] > 0.0 ? $exp(-h / tau[k]) : 0.0;
+    for (int k = 0; k < 5; k++) begin
+      lag_step[slot*5 + k] = tau[k] > 0.0 ? $exp(-h / tau[k]) : 0.0;
+      lag_half[slot*5 + k] = tau[k] > 0.0 ? $exp(-0.5 * h / tau[k]) : 0.0;
+    end
 
     // TAP SWITCHES: over the rest of the step, exp(M rest) = exp(M h) exp(-M offset)
     for (int k = 0; k < 5; k++) begin
@@ -359,6 +376,7 @@ module cupfir_model (
       switch_step[slot*5 + k] = $rtoi(offset / (span / count));
       if (switch_step[slot*5 + k] >= count) switch_step[slot*5 + k] = count - 1;
       offset = offset / period - switch_step[slot*5 + k] * h;
+      switch_offset[slot*5 + k] = offset;
       rest = h - offset;
       exponential(-offset);
       for (int row = 0; row < ROWS; row++)
@@ -374,6 +392,7 @@ module cupfir_model (
     end
     slot_span[slot] = span;
     slot_steps[slot] = count;
+    slot_grid[slot] = h;
   endtask
 
   task find_slot(input real span, output int slot);
@@ -409,14 +428,13 @@ module cupfir_model (
   // and its output current, into the feedback and R2 together, is limited to ota_imax.
   real e1_error, e2_error;
 
-  task ota_errors(input real u, input real v1s, input real w1s, input real w1ds,
+  task ota_errors(input real u, input real fir_current, input real kc_current, input real x1,
                   input real v2s, input real w2s, input real w2ds);
-    real x1, e1, e2, load, current, y;
-    x1 = int1_output(v1s, w1s, w1ds);
-    e1 = u - fir_drive - fir[0] * lag[0] - fir[1] * lag[1] - fir[2] * lag[2] - fir[3] * lag[3];
+    real e1, e2, load, current, y;
+    e1 = u - fir_current;
     load = k2 * x1;                      // R2 on x1, in full-scale currents
     e1_error = 0.0;
-    if (ota_table[0] != "")
+    if (has_table[0])
       e1_error = -fir_conductance * table_lookup(0, unit_current * (e1 + load), vref * k1 * x1);
     current = unit_current * (e1 + e1_error + load);
     if (ota_imax[0] > 0.0 && (current > ota_imax[0] || current < -ota_imax[0])) begin
@@ -424,9 +442,9 @@ module cupfir_model (
       e1_error = (current > 0.0 ? ota_imax[0] : -ota_imax[0]) / unit_current - load - e1;
     end
 
-    e2 = x1 - kc * (kc_drive + lag[4]);
+    e2 = x1 - kc * kc_current;
     e2_error = 0.0;
-    if (ota_table[1] != "") begin
+    if (has_table[1]) begin
       y = int2_output(v2s, w2s, w2ds, e2);
       e2_error = -kc_conductance * table_lookup(1, unit_current * k2 * e2, y_volts * y);
     end
@@ -437,6 +455,10 @@ module cupfir_model (
     end
   endtask
 
+  function real fir_current();
+    return fir_drive + fir[0] * lag[0] + fir[1] * lag[1] + fir[2] * lag[2] + fir[3] * lag[3];
+  endfunction
+
   // Tap switches launched by the last clock edge: their taps, new drives and the jitter of the edge
   int  switches, first_switch;
   int  switch_tap [0:2];
@@ -446,6 +468,8 @@ module cupfir_model (
   // ONE STEP, one row of exp(M h) for each state
   real u_step, slope;
   real next_v1, next_w1, next_w1d, next_v2, next_w2, next_w2d;
+  real drive_before [0:4], lag_before [0:4];
+  bit  switched [0:4];
   int  row_base;
 
   // int1 sees neither int2 nor the kc tap
@@ -495,6 +519,7 @@ module cupfir_model (
     int tap, base;
     real change;
     first_switch = -1;
+    for (int k = 0; k < 5; k++) switched[k] = 0;
     for (int i = 0; i < switches; i++) begin
       tap = switch_tap[i];
       if (switch_step[slot*5 + tap] != n) begin
@@ -515,14 +540,66 @@ module cupfir_model (
       else next_v2 += g2_trimmed * kc * change * edge_shift;
       if (tau[tap] > 0.0) lag[tap] += (tap_drive[tap] - switch_drive[i]) * lag_rest[slot*5 + tap];
       tap_drive[tap] = switch_drive[i];
+      switched[tap] = 1;
     end
     fir_drive = fir[0] * tap_drive[0] + fir[1] * tap_drive[1] + fir[2] * tap_drive[2] + fir[3] * tap_drive[3];
     kc_drive = tap_drive[4];
   endtask
 
+  // OTA errors of step n, held over it: evaluated at the middle of the step, or on a step with tap
+  // switches at the middle of the part before the first switch and of the part after it, weighted by
+  // their lengths. States are taken linear across the step.
+  task step_errors(input int slot, input int n);
+    real h, first, weight, moment, fraction, fir_sum, kc_sum, current, e1_sum, e2_sum, x1_start, x1_end;
+    h = slot_grid[slot];
+    first = h;
+    for (int k = 0; k < 5; k++)
+      if (switched[k] && switch_offset[slot*5 + k] < first) first = switch_offset[slot*5 + k];
+    if (first >= h) first = 0.0;         // no switch: the whole step comes after it
+    x1_start = int1_output(v1, w1, w1d);
+    x1_end = int1_output(next_v1, next_w1, next_w1d);
+    e1_sum = 0.0;
+    e2_sum = 0.0;
+    for (int part = 0; part < 2; part++) begin
+      if (part == 0) begin
+        moment = 0.5 * first;
+        weight = first / h;
+      end else begin
+        moment = 0.5 * (first + h);
+        weight = 1.0 - first / h;
+      end
+      if (weight <= 0.0) continue;
+      fir_sum = 0.0;
+      kc_sum = 0.0;
+      if (first == 0.0) begin
+        // no switch: drives as they were, lags half a step on
+        fir_sum = fir_drive + fir[0] * lag_before[0] * lag_half[slot*5] + fir[1] * lag_before[1] * lag_half[slot*5 + 1]
+                + fir[2] * lag_before[2] * lag_half[slot*5 + 2] + fir[3] * lag_before[3] * lag_half[slot*5 + 3];
+        kc_sum = kc_drive + lag_before[4] * lag_half[slot*5 + 4];
+      end else begin
+        for (int k = 0; k < 5; k++) begin
+          if (switched[k] && switch_offset[slot*5 + k] <= moment)
+            current = tap_drive[k] + (tau[k] > 0.0 ? (lag_before[k] * $exp(-switch_offset[slot*5 + k] / tau[k])
+                      + drive_before[k] - tap_drive[k]) * $exp(-(moment - switch_offset[slot*5 + k]) / tau[k]) : 0.0);
+          else
+            current = drive_before[k] + (tau[k] > 0.0 ? lag_before[k] * $exp(-moment / tau[k]) : 0.0);
+          if (k < 4) fir_sum += fir[k] * current;
+          else kc_sum = current;
+        end
+      end
+      fraction = moment / h;
+      ota_errors(u_step + slope * moment, fir_sum, kc_sum, x1_start + fraction * (x1_end - x1_start),
+                 v2 + fraction * (next_v2 - v2), w2 + fraction * (next_w2 - w2), w2d + fraction * (next_w2d - w2d));
+      e1_sum += weight * e1_error;
+      e2_sum += weight * e2_error;
+    end
+    e1_error = e1_sum;
+    e2_error = e2_sum;
+  endtask
+
   // Integrate from the last clock edge to now, at the fixed count of steps of this half period.
   task advance();
-    real now, span, u_now, sigma, e1_start, e2_start, grid;
+    real now, span, u_now, sigma, grid;
     int slot, count;
     now = $realtime;
     // Spans are rounded to 0.1 ps, so that a clock with rounded edges reuses its step gains.
@@ -549,11 +626,12 @@ module cupfir_model (
     for (int n = 0; n < count; n++) begin
       u_step = u_last + slope * n * grid;
       if (sigma > 0.0) u_step += sigma * gaussian();
-      if (nonlinear) begin
-        ota_errors(u_step, v1, w1, w1d, v2, w2, w2d);
-        e1_start = e1_error;
-        e2_start = e2_error;
-      end
+      if (nonlinear)
+        for (int k = 0; k < 5; k++) begin
+          drive_before[k] = tap_drive[k];
+          lag_before[k] = lag[k];
+          switched[k] = 0;
+        end
       linear_step();
       if (lagging) begin
         lag[0] *= lag_step[slot*5];
@@ -564,11 +642,8 @@ module cupfir_model (
       end
       if (n == first_switch) switch_taps(slot, n);
 
-      // OTA ERRORS: the mean of the step's start and its linear end, held over the step
       if (nonlinear) begin
-        ota_errors(u_step + slope * grid, next_v1, next_w1, next_w1d, next_v2, next_w2, next_w2d);
-        e1_error = 0.5 * (e1_start + e1_error);
-        e2_error = 0.5 * (e2_start + e2_error);
+        step_errors(slot, n);
         add_errors();
       end
       v1 = next_v1; w1 = next_w1; w1d = next_w1d;
@@ -617,7 +692,7 @@ module cupfir_model (
     x1_now = int1_output(v1, w1, w1d);
     e2 = x1_now - kc * (kc_drive + lag[4]);
     if (nonlinear) begin
-      ota_errors(u_last, v1, w1, w1d, v2, w2, w2d);
+      ota_errors(u_last, fir_current(), kc_drive + lag[4], x1_now, v2, w2, w2d);
       e2 += e2_error;
     end
     y_now = int2_output(v2, w2, w2d, e2);
@@ -752,7 +827,9 @@ module cupfir_model (
     for (int ota = 0; ota < 2; ota++) if (ota_table[ota] != "") read_table(ota, ota_table[ota]);
     ota_imax[0] = real_arg("ota1_imax", 0.0);
     ota_imax[1] = real_arg("ota2_imax", 0.0);
-    nonlinear = ota_table[0] != "" || ota_table[1] != "" || ota_imax[0] > 0.0 || ota_imax[1] > 0.0;
+    has_table[0] = ota_table[0] != "";
+    has_table[1] = ota_table[1] != "";
+    nonlinear = has_table[0] || has_table[1] || ota_imax[0] > 0.0 || ota_imax[1] > 0.0;
 
     comp_offset = real_arg("comp_offset", 0.0);
     comp_memory = real_arg("comp_memory", 0.0);
@@ -764,7 +841,7 @@ module cupfir_model (
     jitter = real_arg("jitter", 0.0);
     seed = int_arg("seed", 1);
     // A linear run is exact at one step a half period; the OTA errors need a finer one.
-    steps = int_arg("steps", nonlinear ? 16 : 2);
+    steps = int_arg("steps", nonlinear ? 8 : 2);
     if (steps < 2) $fatal(1, "cupfir_model: steps %0d must be at least 2", steps);
 
     // splitmix64 of the seed
@@ -796,6 +873,7 @@ module cupfir_model (
     slewing[1] = 0;
     table_clamps[0] = 0;
     table_clamps[1] = 0;
+    for (int axis = 0; axis < 4; axis++) last_cell[axis] = 0;
     overload_n = 0;
     overload_count = 0;
     stop_loop();

@@ -191,7 +191,7 @@ def test_ota1_error_table_acts_on_every_resistor_of_its_virtual_ground(program, 
 
 def test_slewing_limits_the_first_integrator(program, tmp_path):
     # the full-scale current is 0.8 V / 60 kOhm = 13.3 uA a side; int1 takes up to about twice that
-    free = model.run({"steps": 16}, 1, tmp_path / "free", samples=8192, signal_bin=19, program=program)
+    free = model.run({"steps": 8}, 1, tmp_path / "free", samples=8192, signal_bin=19, program=program)
     wide = model.run({"ota1_imax": 1e-3}, 1, tmp_path / "wide", samples=8192, signal_bin=19, program=program)
     tight = model.run({"ota1_imax": 15e-6}, 1, tmp_path / "tight", samples=8192, signal_bin=19, program=program)
     assert np.array_equal(free, wide)
