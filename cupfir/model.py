@@ -28,12 +28,15 @@ periods), all others in SI units.
 | noise_density | V/rtHz | 0 | white noise at the differential input |
 | jitter | s | 0 | rms jitter of each clock edge at the taps |
 | seed | | 1 | seed of the noise and the jitter |
-| steps | | 16 | steps a clock period |
+| steps | | 2, or 8 with an OTA table or limit | steps a clock period |
 
 An OTA table is an object {"current": [...], "voltage": [...], "error": [[...], ...]}: output current
 a side in A (rising), differential output voltage in V (rising), and the differential virtual-ground
 error in V with one row a current. It holds only the part of the error that the fitted integrator
-does not, the measured error less its plane through the origin.
+does not, the measured error less its plane through the origin. Signs follow the loop equations, in
+which a held positive input drives int1's input current and x1 positive; a positive error lowers that
+current, as a virtual ground pulled towards the positive input would, and the comparator decides 1
+where x2 is at least comp_offset plus or minus comp_memory.
 """
 import argparse
 import itertools
@@ -46,7 +49,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cupfir import command, ctloop, loopsim, sine, taps
+from cupfir import command, ctloop, loopsim, sine
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "cupfir_model.sv", ROOT / "model" / "cupfir_model_tb.sv")

@@ -514,6 +514,12 @@ module cupfir_model (
     next_w2d += `CUPFIR_ERRORS(W2D);
   endtask
 
+  `undef CUPFIR_ROW1
+  `undef CUPFIR_LAGS1
+  `undef CUPFIR_ROW
+  `undef CUPFIR_LAGS
+  `undef CUPFIR_ERRORS
+
   // The switches of step n: each adds its drive change times its jump, and its lag restarts.
   task switch_taps(input int slot, input int n);
     int tap, base;
