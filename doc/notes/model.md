@@ -179,15 +179,19 @@ tests/test_model.py, each figure from the runs above:
   The test runs only the circuit's side and takes the notes' ideal figure, because the model is that
   loop bit for bit. The estimator itself scatters by about 0.5 dB: ctloop on four phases of the same
   eight bins gives 69.95 to 70.45 dB (ideal) and 68.60 to 69.32 dB (before the cure) in fast mode.
+- Clock jitter: the shift of each edge times the drive changes that it launches is a white input
+  error, so the SNDR follows from the bitstream's own changes. At 200 and 400 ps rms (fast mode,
+  2^15 samples) the model read 64.13 and 59.24 dB against 64.11 and 59.25 dB from that sum; the test
+  takes 400 ps within 1 dB, since the band's 252 bins read a white noise within about 0.3 dB.
+- Input noise: 2 uV/rtHz gave 52.63 dB against 52.97 dB from the density, the band and the ideal
+  loop's 69 dB; the test allows 1 dB.
 - The trim code, the comparator's threshold, a flat OTA1 error (an input offset of -2 v), the current
-  limit, the input noise density (within 0.5 dB of the SNDR it predicts) and the reset and overload
-  sequence each have a short test.
+  limit and the reset and overload sequence each have a short test.
 
-The whole file took 100 s (2.9 CPU-minutes), 70 s of it the two R4.3 runs.
+The whole file took 95 s (2.8 CPU-minutes), 64 s of it the two R4.3 runs.
 
 ## Not done
 
 - The OTA tables, the current limits, the comparator's regeneration and the jitter have no measured
   values; the command bench that fits them at each corner is separate.
-- Jitter has no test of its figure.
 - The input is read at the clock edges, so input content near the clock frequency is not modelled.
