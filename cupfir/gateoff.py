@@ -14,7 +14,7 @@ LIMITS = ROOT / "signoff" / "cupfir.limits.toml"
 OWN_ROWS = ROOT / "signoff" / "cupfir.toml"
 # the adc rows that the stand-in judges where the kit's cards stop the run
 CHECKED_ROWS = ("function_typ", "dc_track", "power_fast", "power_slow", "x1_swing", "x2_swing", "ota_output_low",
-                "reset_state", "reset_first_decision")
+                "reset_state", "reset_first_decision", "agreement")
 DECK = ROOT / "benches" / "adc.sp"
 STOP_DECK = ROOT / "benches" / "comparator_stop.sp"
 # int1 is drawn, so the runs outside signoff simulate the netlist that signoff extracts from it

@@ -54,9 +54,23 @@ def compose(deck, folder, header, netlist, replace=None):
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
 
+def spice_init(folder):
+    """ngspice's start-up file in the run folder: signoff's where it set one, else the stand-in's, so
+    that a run from a post script loads the kit's compiled models too."""
+    user_dir = os.environ.get("SPICE_USERINIT_DIR")
+    if user_dir and (Path(user_dir) / ".spiceinit").is_file():
+        text = (Path(user_dir) / ".spiceinit").read_text()
+    else:
+        osdi = gateoff.kit_root() / "libs.tech" / "ngspice" / "osdi"
+        text = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+                         + [f"osdi {osdi / name}.osdi" for name in gateoff.OSDI]) + "\n"
+    (folder / ".spiceinit").write_text(text)
+
+
 def simulate(deck, folder, header, netlist, replace=None):
     """Run one block deck; its printed figures."""
     compose(deck, folder, header, netlist, replace)
+    spice_init(folder)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text()
@@ -161,6 +175,7 @@ def signoff_corner():
 # OTA ERROR TABLES FROM THE RELAY RUN
 
 TABLE_POINTS = 7
+MIN_SAMPLES = 8  # a cell that fewer samples reach takes its nearest neighbour's value
 
 
 def error_table(current, voltage, error, points=TABLE_POINTS):
@@ -180,8 +195,8 @@ def error_table(current, voltage, error, points=TABLE_POINTS):
     for i in range(points):
         for j in range(points):
             inside = (row == i) & (column == j)
-            if inside.sum() >= 3:
-                table[i, j] = rest[inside].mean()
+            if inside.sum() >= MIN_SAMPLES:
+                table[i, j] = np.median(rest[inside])
     filled = np.argwhere(np.isfinite(table))
     if len(filled) < points:
         raise ValueError("the relay run covers too few cells of the OTA table")
@@ -196,7 +211,10 @@ def ota_tables(folder, header, netlist, mode, design, corner):
     and output voltage (V, differential), in the model's measures, from relay-driven ramps."""
     simulate(BENCHES / "ota_table.sp", folder, header, netlist)
     data = blocks.read_pulse(folder / "ota_table_wave.txt", 8)
-    time, _, x1, vg1, x2, vg2, fir_data, kc_data = data.T
+    # ngspice crowds its time points around each event, where a slope from neighbouring points is
+    # noise, so the waves are read on an even grid of the deck's largest step first
+    grid = np.arange(data[0, 0], data[-1, 0], (data[-1, 0] - data[0, 0]) / 2000)
+    time, _, x1, vg1, x2, vg2, fir_data, kc_data = [np.interp(grid, data[:, 0], column) for column in data.T]
     name = "fast" if mode else "slow"
     period = PERIOD[mode]
     vref = corner["vref"]
@@ -262,9 +280,11 @@ def parameters(readings, mode, design, corner):
 
 CODES = range(8)
 NOMINAL_CODE = 3
-TRIM_TONE = (37, 0.0)  # signal bin and phase of the tone that the code search listens to
+TRIM_TONE = (19, 0.0)  # signal bin and phase of the tone that the code search listens to
 JUDGE_TONE = (53, 1.1)  # another tone and phase, on which the chosen code is judged
 LARGEST_INPUT = 0.7  # of full scale, the largest input that the overload detector lets through untrimmed
+SEARCH_SAMPLES = 2 ** 14  # a record of the code search; sndr itself is judged on 2^15
+PEAK_SAMPLES = 2 ** 13
 
 
 def in_band_noise_db(bits, signal_bin):
@@ -305,7 +325,7 @@ def trim_procedure(params, mode, folder):
     noise_db = []
     for code in CODES:
         bits = model.run(params, mode, folder / f"code_{code}", signal_bin=TRIM_TONE[0], phase=TRIM_TONE[1],
-                         trim=code, program=program)
+                         samples=SEARCH_SAMPLES, trim=code, program=program)
         noise_db.append(in_band_noise_db(bits, TRIM_TONE[0]))
     best, error = vertex(list(CODES), np.asarray(noise_db))
     chosen = int(np.clip(np.rint(best), 0, 7))
@@ -314,8 +334,8 @@ def trim_procedure(params, mode, folder):
         bits = model.run(params, mode, folder / f"judge_{code}", signal_bin=JUDGE_TONE[0], phase=JUDGE_TONE[1],
                          trim=code, program=program)
         sndr[code] = model.figures(bits, JUDGE_TONE[0])["sndr_db"]
-    _, trace = model.run(params, mode, folder / "largest", amplitude=LARGEST_INPUT, trim=chosen,
-                         program=program, trace=True)
+    _, trace = model.run(params, mode, folder / "largest", amplitude=LARGEST_INPUT, signal_bin=11,
+                         samples=PEAK_SAMPLES, trim=chosen, program=program, trace=True)
     x1_volts = params["vref"] * params["k1"]
     y_volts = x1_volts * params["k2"]
     return {"sndr_db": sndr[chosen], "sndr_nominal_db": sndr[NOMINAL_CODE], "trim_code": chosen,

@@ -21,7 +21,8 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        alone uses more than the whole error budget.
      - high
      - Budget from the simulated ideal loop, which leaves 4.7e-9 V^2 for all other error.
-     - Tap script test: ideal SQNR at -6 dBFS below 73.2 dB. The model bench is to come.
+     - Tap script test: ideal SQNR at -6 dBFS below 73.2 dB, and a model test: the ideal model
+       reads 69.21 dB (fast) and 71.60 dB (slow) at -6 dBFS, below the same bound.
    * - DR2
      - Taps switched straight from the SR latch carry the comparator's overdrive-dependent delay
        (tau ln(V0 / abs(x2))), 0.3 ns rms, which costs about 10 dB of SNDR.
@@ -230,10 +231,9 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        ngspice). The Miller resistors are lengthened so that the zero sits near the output pole
        (OTA1 2.17 kOhm, OTA2 1.66 kOhm), with no change of power.
      - ota1_pm and ota2_pm at every corner, mode and code (OTA notes; the README gives the CI
-       figures), ota1_pm on the extracted int1, whose gate load is as drawn. On the extracted int1
-       the operating point of int1_loop fails at typ in fast mode and at the slow corner in slow
-       mode, so ota1_pm stands pending there (signoff/pending). Unit tests of the injection and of
-       the worst code.
+       figures), ota1_pm on the extracted int1, whose gate load is as drawn, at all six runs since
+       int1_loop's operating point converges with rshunt (layout notes). Unit tests of the injection
+       and of the worst code.
    * - R3.7
      - The README quoted an int1 .noise estimate from a testbench outside the repository.
      - medium
@@ -265,9 +265,13 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - The halved-Miller patch halves the Miller capacitors in the schematic and in the layout
        script alike, and its build reruns Magic, so LVS still matches and the extracted int1 holds
        the fault. A layout fault shorts one segment of one tap unit in the layout script. The
-       swapped-taps fault comes with the model.
-     - signoff's fault runs in CI: the halved-Miller build fails ota1_pm on the extracted int1, and
-       LVS catches the missing segment (int1's own configuration).
+       swapped-taps fault swaps the data lines of f1 (three units) and f3 (one unit) in the
+       schematic and the layout script alike, so LVS still matches and the fir_taps block run of
+       the model bench reads the swapped weights.
+     - signoff's fault runs in CI: the halved-Miller build fails ota1_pm on the extracted int1 (all
+       six runs under 55 deg, 34.16 deg at worst, in a worktree before landing), LVS catches the
+       missing segment (int1's own configuration), and the swapped-taps build must fail sndr
+       through the model bench's block simulations.
    * - R4.7
      - Rin was one rppd ten times the unit's width with its length corrected for the width bias, so
        its ratio to the taps, which sets the full scale, depended on a bias that the process moves.
@@ -276,3 +280,28 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        the layout, interdigitated with the tap units in one row (layout notes).
      - dc_track at every corner on the extracted int1 (adc, and the stand-in), fir_tap_ratio on the
        extracted int1 alone (int1's configuration), and a tap script test of the Rin netlist.
+   * - R4.3
+     - The model's parameters were a static virtual-ground table, tap currents, comparator delays
+       and noise. The loss that the loop tuning found is dynamic (int2 rang through Rz and OTA2's
+       gate capacitance), so such a model would report about 70 dB for a circuit that gave 65.7.
+     - high
+     - The model (model/cupfir_model.sv) holds each integrator in the fitted form of loop_ac (gain,
+       leak, closed-loop zeros and poles, theta), the tap edges, the comparator's delay, offset and
+       memory, the OTA tables beyond the fitted plane, and input noise. The model bench fits them at
+       each corner and mode from its own block runs (model notes). Each adc run also fits its loop
+       to x2 at the clock edges (cupfir.loopfit) and prints it beside the model's numerator.
+     - Model test: with the blocks before the cure the model loses 0.73 dB (fast) and 0.24 dB
+       (slow) against the ideal loop, where the loop tuning notes give 1.16 and 0.07 dB, within
+       1 dB; its pulse response agrees with ctloop's within 1e-9. The agreement row on every adc run,
+       and the loop fit beside it.
+   * - R4.4
+     - Picking the code with the lowest of eight noisy readings is close to random within two codes,
+       and a figure read on the record that picked the code is biased upward.
+     - medium
+     - The model bench picks its code from the bitstream only: in-band noise with a test tone at all
+       eight codes, a parabola of noise (dB) against code, and the code at its vertex. sndr is judged
+       on a second tone of another bin and phase, at the chosen and at the nominal code.
+     - The model bench at every corner and mode prints the chosen code, the code that the corner's
+       measured int1 gain calls for, the vertex with its standard error, sndr at both codes, and
+       the states' peaks at 0.7 of full scale.
+

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cupfir import gateoff
+from cupfir import agreement, gateoff
 from test_bitstream import waveform, write_wave
 
 CARD = """.model sg13g2_lv_nmos_psp psp103va type = +1
@@ -193,8 +193,10 @@ def test_run_reads_the_log_and_the_wave(monkeypatch, tmp_path):
 
     monkeypatch.setattr(gateoff, "write_run", lambda corner, mode, models, run_folder: run_folder.mkdir())
     monkeypatch.setattr(gateoff, "simulate", fake_simulate)
+    monkeypatch.setattr(agreement, "figures", lambda run_folder: {"agreement_pct": 0.25})
     figures = gateoff.run("slow_mode_1", tmp_path, folder)
     assert figures["power_mw"] == pytest.approx(0.6)
+    assert figures["agreement_pct"] == pytest.approx(0.25)
     assert figures["dc_error_pct"] < 1.5
     assert figures["level3_applied"] == pytest.approx(0.7, abs=1e-4)
     assert "decision_worst_ns" in figures
