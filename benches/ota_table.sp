@@ -60,8 +60,8 @@ xint1 vdd 0 vref vcm ib1 mode rst t2 t1 t0 inp inn d db d db d db d db vg1p vg1n
 xint2 vdd 0 vref vcm ib2 mode rst t2 t1 t0 x1p x1n dc dcb vg2p vg2n vg2p vg2n cm2 cm2 x2p x2n int2
 cwx1p x1p 0 50f
 cwx1n x1n 0 50f
-vclk clk 0 0
-xcomp vdd 0 x2p x2n clk q qb comparator
+* The comparator is left off x2: its gates draw nothing at these slopes, and with it in place the
+* kit's gate-current model stopped the run at the slow corner in fast mode (transient stop notes).
 .nodeset v(x1p)=0.4 v(x1n)=0.4 v(x2p)=0.4 v(x2n)=0.4
 
 .option reltol=1e-3 method=trap klu

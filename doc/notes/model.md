@@ -190,8 +190,63 @@ tests/test_model.py, each figure from the runs above:
 
 The whole file took 95 s (2.8 CPU-minutes), 64 s of it the two R4.3 runs.
 
+## The model bench
+
+The `model` bench (cupfir.modelbench) runs once for each corner and mode. It simulates the blocks
+from signoff's header and netlist at that corner, int1 extracted, each deck in a folder of its own,
+and reads nothing from any other bench.
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| integrators in their own network | loop_ac | g, p, c, d, a, b of both, theta_gain |
+| delay line and tap drivers, loaded as in the modulator | tap_edges | edge_f0 to edge_f3, edge_kc |
+| tap currents into the virtual ground | fir_taps | fir1 to fir3 against fir0 |
+| comparator at 1 mV and 100 mV | comp_delay at 20 ps steps | comp_delay, comp_regen |
+| comparator threshold after a 1 and after a 0 | comp_memory | comp_memory, comp_offset |
+| int1 noise over the band (estimate from .noise) | int1_noise | noise_density |
+| OTA1 and OTA2 against output current and voltage | ota_table | ota1_table, ota2_table |
+
+The OTA tables come from one transient: a relay on each integrator's output turns its DAC at
++-0.3 V, so each output ramps across its range at a current set by five input levels less the full
+DAC current. The current is read from the output's slope (and R2's load for OTA1), in the model's
+own measure. A period after each DAC turn is left out, because the OTA's settling there belongs to
+the fitted integrator, and the plane through the origin is taken out. tau of the FIR taps stays zero,
+because fir_taps' slope settling is the integrator's own closed loop, which loop_ac already holds.
+
+The trim procedure uses only the bitstream. A -6 dBFS tone (bin 19 of 2^14 samples) is run at all
+eight codes, a parabola is fitted to in-band noise (dB) against code, and the code nearest its vertex
+is taken, with the vertex's standard error from the fit. sndr_db is then read on a second tone (bin
+53 of 2^15 samples, phase 1.1 rad) at the chosen code, and at code 3 for comparison. rc_code is the
+code that brings the measured int1 gain nearest to design, and the states' peaks come from a 0.7
+full-scale sine at the chosen code.
+
+At typ, before the CI job, slow mode read vertex 4.42 +- 0.63, code 4, 69.47 dB against 70.08 dB at
+code 3, and rc_code 3 (signoff sim's block runs, with the tables read as below). Fast mode, with the
+tables read before the fix of the second failure below, read vertex 4.38 +- 0.36, code 4, 69.51 dB against
+68.56 dB, and rc_code 2. A model bench run took about 4 CPU-minutes of block runs and 3 of model
+runs.
+
+Each adc run also runs the same block set at its own corner (cupfir.agreement) and the model on the
+input that the transistors saw at each clock edge, released in the same cycle. agreement_pct is the
+largest difference of the two running triangular averages (128 samples) over every window after the
+release. On the clean-clone run of the reduced netlist at the fast corner in fast mode it read
+0.433 %FS. The same run's loop, fitted to x2 at the clock edges (cupfir.loopfit), gave 2.195,
+-0.701, -0.163, 0.028 against the model's 2.186, -0.683, -0.174, 0.031.
+
+### Failures met on the way
+
+- The first agreement run read 3.99 %FS, all of it in the first 17 decisions. Cause: the model was
+  released at the transistors' internal release, and then held the loop for its own 16 edges. Fix:
+  the model's rst_n rises in the cycle in which the deck raises the IP's rst_n.
+- At typ in slow mode the model read 50.1 dB with the OTA tables and 69.5 to 70.8 dB with any other
+  single effect. Cause: one table cell near zero current held 4.7 mV, from three waveform points
+  crowded around a level step, where a slope between neighbours is noise. Fix: the waves are read on
+  an even grid first, and a cell needs eight samples; the cell then read 0.01 mV and the model
+  70.08 dB at code 3.
+
 ## Not done
 
-- The OTA tables, the current limits, the comparator's regeneration and the jitter have no measured
-  values; the command bench that fits them at each corner is separate.
+- The current limits (ota1_imax, ota2_imax) and the jitter have no measured values. The relay run
+  reaches about 1.7 times the full-scale current, and any slewing inside that range shows in the
+  tables; no bench measures jitter.
 - The input is read at the clock edges, so input content near the clock frequency is not modelled.
