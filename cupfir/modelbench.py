@@ -281,7 +281,10 @@ def parameters(readings, mode, design, corner):
 CODES = range(8)
 NOMINAL_CODE = 3
 TRIM_TONE = (19, 0.0)  # signal bin and phase of the tone that the code search listens to
-JUDGE_TONE = (53, 1.1)  # another tone and phase, on which the chosen code is judged
+# Other tones and phase, on which the chosen code is judged: the signal and in-band noise powers of
+# three records of 2^15 are pooled, because one record scatters by more than a code's worth of SNDR
+JUDGE_BINS = (53, 61, 45)
+JUDGE_PHASE = 1.1
 LARGEST_INPUT = 0.7  # of full scale, the largest input that the overload detector lets through untrimmed
 SEARCH_SAMPLES = 2 ** 14  # a record of the code search; sndr itself is judged on 2^15
 PEAK_SAMPLES = 2 ** 13
@@ -329,11 +332,9 @@ def trim_procedure(params, mode, folder):
         noise_db.append(in_band_noise_db(bits, TRIM_TONE[0]))
     best, error = vertex(list(CODES), np.asarray(noise_db))
     chosen = int(np.clip(np.rint(best), 0, 7))
-    sndr = {}
-    for code in sorted({chosen, NOMINAL_CODE}):
-        bits = model.run(params, mode, folder / f"judge_{code}", signal_bin=JUDGE_TONE[0], phase=JUDGE_TONE[1],
-                         trim=code, program=program)
-        sndr[code] = model.figures(bits, JUDGE_TONE[0])["sndr_db"]
+    sndr = {code: model.pooled(params, mode, folder / f"judge_{code}", bins=JUDGE_BINS, phases=(JUDGE_PHASE,),
+                               trim=code, jobs=1)
+            for code in sorted({chosen, NOMINAL_CODE})}
     _, trace = model.run(params, mode, folder / "largest", amplitude=LARGEST_INPUT, signal_bin=11,
                          samples=PEAK_SAMPLES, trim=chosen, program=program, trace=True)
     x1_volts = params["vref"] * params["k1"]

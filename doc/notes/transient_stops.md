@@ -201,3 +201,17 @@ small at 30.3 us at typ in slow mode even on the copy's cards, so the two decks 
 on one circuit. Which runs the kit's own cards stop moved again with this change: after the reset
 rework both typ runs stop there (reset and overload notes), and the power rows of those runs stand
 pending under 'tool:' with the stand-in's figures.
+
+## Stops with the drawn int1
+
+With the reduced netlist of the drawn int1 (layout notes) the kit's cards stop both adc runs at the
+slow corner (130.78 us in slow mode, 12.228 us in fast mode) and the typ fast-mode overload run
+(28.009 us, during the overload), in the clean-clone run of that netlist; both typ adc runs and both
+fast-corner runs went through. CI's stand-in now runs only where signoff's run on the kit's cards did
+not finish (`make gateoff-stopped` and `make overload-stopped`), and `make gateoff` still runs all
+six adc runs on the copy.
+
+The model bench met the same stop once. Its relay run of OTA1 and OTA2 (ota_table) carried the
+comparator as x2's load, unclocked, and at the slow corner in fast mode the kit's cards stopped it at
+18.93 us with "timestep too small" at node vdd. Without the comparator the same deck ran through on
+the same cards. The comparator's gates draw nothing at those slopes, so the deck leaves it off.
