@@ -18,7 +18,11 @@ GATEOFF_MODELS = build/models/gateoff
 
 all: demo
 
-build: $(NETLISTS) build/lvs/int1.spice build/taps.spice build/layout/int1.gds build/pex/int1.spice
+build: $(NETLISTS) build/lvs/int1.spice build/taps.spice build/layout/int1.gds build/pex/int1.spice build/model/cupfir_model_tb
+
+# The model and its sine testbench compiled once by Verilator, for the model bench's many records
+build/model/cupfir_model_tb: model/cupfir_model.sv model/cupfir_model_tb.sv cupfir/model.py
+	$(PYTHON) -m cupfir.model build --out $(@D)
 
 # xschem needs a home folder of its own, and several started in one second need the memory undo
 build/xschem/%.spice: cells/%.sch
@@ -75,7 +79,7 @@ layout-png: doc/int1_layout.png
 # from the stand-in's where the kit's cards stopped. DATASHEET_PARAMS names a model parameter file.
 DATASHEET_PARAMS ?=
 DATASHEET_JOBS ?= 2
-datasheet:
+datasheet: build/model/cupfir_model_tb
 	$(PYTHON) -m cupfir.datasheet -j $(DATASHEET_JOBS) $(if $(DATASHEET_PARAMS),--params $(DATASHEET_PARAMS))
 
 build/taps.spice: cupfir/taps.py cupfir/loopsim.py cupfir/ctloop.py cupfir/measured_blocks.json

@@ -65,7 +65,9 @@ cwx1n x1n 0 50f
 .nodeset v(x1p)=0.4 v(x1n)=0.4 v(x2p)=0.4 v(x2n)=0.4
 
 .option reltol=1e-3 method=trap klu
-.tran 1n {tstop} 0 {tlevel / 400}
+* The largest step is 15 ns in both modes. At 60 ns in slow mode (a 400th of a level) the kit's cards
+* stopped the run at random times whenever the netlist's order changed (transient stop notes).
+.tran 1n {tstop} 0 15n
 .control
 set num_threads=1
 set wr_singlescale

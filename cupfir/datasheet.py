@@ -115,7 +115,7 @@ def model_records(params, folder, trim, jobs=JOBS):
     from cupfir import model
 
     folder = Path(folder)
-    program = model.compile_model(folder)
+    program = model.built_program()
     cases = [("spectrum", mode, SPECTRUM_AMPLITUDE, SPECTRUM_BIN, SPECTRUM_SAMPLES) for mode in MODES]
     cases += [("sweep", mode, amplitude(level), SWEEP_BIN, SWEEP_SAMPLES) for mode in MODES for level in SWEEP_LEVELS]
 

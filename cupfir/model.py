@@ -1,4 +1,9 @@
-"""The modulator's real-number model (model/cupfir_model.sv) run in Icarus, and its SNDR.
+"""The modulator's real-number model (model/cupfir_model.sv) run in Icarus or Verilator, and its SNDR.
+
+Icarus compiles the model in a second and runs a record of 2^15 samples in about half a minute;
+Verilator takes about a minute to compile and then runs the same record in a fraction of a second,
+with the same decisions (tests/test_model.py). `make build` compiles the Verilator binary once
+(`python3 -m cupfir.model build`), for the model bench's many records.
 
 Parameter file: a JSON object whose keys are the model's parameters below. A key "fast" or "slow"
 may hold an object of the same keys, which apply in that mode over the shared ones. Every key is
@@ -163,6 +168,40 @@ def plusargs(params, folder):
 
 # RUNS
 
+BUILT = ROOT / "build" / "model" / "cupfir_model_tb"
+# Verilator warnings that the model and its testbench raise by design: the output cleared with a
+# nonblocking assignment at reset, delays computed from the period, and bs written at reset and on
+# the clock.
+VERILATOR_WAIVERS = ("-Wno-INITIALDLY", "-Wno-ZERODLY", "-Wno-MULTIDRIVEN")
+
+
+def verilate_model(folder):
+    """The model and its sine testbench compiled by Verilator into folder, on one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("verilator") is None:
+        raise ValueError("Verilator is not on the path")
+    objects = folder / "obj"
+    result = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--verilate-jobs", "1",
+                             *VERILATOR_WAIVERS, "--top-module", "cupfir_model_tb", "-Mdir", str(objects),
+                             "-o", "cupfir_model_tb", *map(str, SOURCES)], capture_output=True, text=True)
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ValueError(f"verilator failed; see {folder / 'verilator.log'}:\n{result.stderr[-2000:]}")
+    program = folder / "cupfir_model_tb"
+    shutil.copy2(objects / "cupfir_model_tb", program)
+    return program
+
+
+def built_program():
+    """The Verilator binary of `make build`, which must be newer than the model's sources."""
+    if not BUILT.is_file():
+        raise ValueError(f"{BUILT.relative_to(ROOT)} is missing: run make build")
+    if any(source.stat().st_mtime > BUILT.stat().st_mtime for source in SOURCES):
+        raise ValueError(f"{BUILT.relative_to(ROOT)} is older than the model's sources: run make build")
+    return BUILT
+
+
 def compile_model(folder):
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -198,9 +237,10 @@ def run(params, mode, folder, amplitude=AMPLITUDE, signal_bin=SIGNAL_BIN, sample
     if decisions is not None:
         (folder / "decisions.txt").write_text("".join(f"{1 if bit > 0 else 0}\n" for bit in decisions))
         arguments.append("+decisions=decisions.txt")
-    result = subprocess.run(["vvp", "-n", str(Path(program).resolve()), *arguments], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "vvp.log").write_text(result.stdout + result.stderr)
+    program = Path(program).resolve()
+    launcher = ["vvp", "-n", str(program)] if program.suffix == ".vvp" else [str(program)]
+    result = subprocess.run([*launcher, *arguments], cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ValueError(f"the model run in {folder} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     values = (folder / "bits.txt").read_text().split()
@@ -217,10 +257,12 @@ def figures(bits, signal_bin=SIGNAL_BIN):
     return sine.hann_figures(bits, signal_bin, OSR)
 
 
-def pooled(params, mode, folder, bins, phases=(0.0,), amplitude=AMPLITUDE, samples=SAMPLES, trim=3, jobs=JOBS):
+def pooled(params, mode, folder, bins, phases=(0.0,), amplitude=AMPLITUDE, samples=SAMPLES, trim=3, jobs=JOBS,
+           program=None):
     """SNDR from the signal and in-band noise powers summed over records (as cupfir.taps.pooled_sqnr)."""
     folder = Path(folder)
-    program = compile_model(folder)
+    if program is None:
+        program = compile_model(folder)
     cases = list(itertools.product(bins, phases))
 
     def one(index):
@@ -251,7 +293,12 @@ def main(argv=None):
     one.add_argument("--phase", type=float, default=0.0)
     one.add_argument("--trim", type=int, default=3, choices=range(8))
     one.add_argument("--duty", type=float, default=0.5)
+    build = commands.add_parser("build", help="compile the Verilator binary of the model and its testbench")
+    build.add_argument("--out", type=Path, default=BUILT.parent)
     args = parser.parse_args(argv)
+    if args.command == "build":
+        print(f"model binary: {verilate_model(args.out)}")
+        return 0
     if args.samples < SAMPLES:
         raise ValueError(f"a record needs {SAMPLES} samples or more")
     data = read_params(args.params) if args.params else {}

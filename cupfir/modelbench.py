@@ -324,7 +324,7 @@ def model_bank_units(mode, code):
 
 def trim_procedure(params, mode, folder):
     """The code that a user of the chip would pick, and the model's SNDR there and at the nominal code."""
-    program = model.compile_model(folder)
+    program = model.built_program()
     noise_db = []
     for code in CODES:
         bits = model.run(params, mode, folder / f"code_{code}", signal_bin=TRIM_TONE[0], phase=TRIM_TONE[1],
@@ -333,7 +333,7 @@ def trim_procedure(params, mode, folder):
     best, error = vertex(list(CODES), np.asarray(noise_db))
     chosen = int(np.clip(np.rint(best), 0, 7))
     sndr = {code: model.pooled(params, mode, folder / f"judge_{code}", bins=JUDGE_BINS, phases=(JUDGE_PHASE,),
-                               trim=code, jobs=1)
+                               trim=code, jobs=1, program=program)
             for code in sorted({chosen, NOMINAL_CODE})}
     _, trace = model.run(params, mode, folder / "largest", amplitude=LARGEST_INPUT, signal_bin=11,
                          samples=PEAK_SAMPLES, trim=chosen, program=program, trace=True)

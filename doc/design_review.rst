@@ -270,8 +270,10 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        the model bench reads the swapped weights.
      - signoff's fault runs in CI: the halved-Miller build fails ota1_pm on the extracted int1 (all
        six runs under 55 deg, 34.16 deg at worst, in a worktree before landing), LVS catches the
-       missing segment (int1's own configuration), and the swapped-taps build must fail sndr
-       through the model bench's block simulations.
+       missing segment (int1's own configuration). The swapped-taps build reaches the model through
+       the fir_taps block run but does not fail sndr: the model bench read 69.21 to 71.15 dB under
+       it at the six runs (signoff sim), and no swap of two taps on the model reached 68 dB (three
+       attempts, model notes); it stays in CI as a listed miss in signoff/pending.
    * - R4.7
      - Rin was one rppd ten times the unit's width with its length corrected for the width bias, so
        its ratio to the taps, which sets the full scale, depended on a bias that the process moves.

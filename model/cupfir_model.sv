@@ -420,7 +420,7 @@ module cupfir_model (
     build_system();
     for (int slot = 0; slot < SLOTS; slot++) slot_span[slot] = -1.0;
     next_slot = 0;
-    configured_key = {mode, trim};
+    configured_key = int'({mode, trim});
   endtask
 
   // OTA ERRORS
@@ -720,7 +720,7 @@ module cupfir_model (
 
   // CLOCK EDGES
   always @(posedge clk) begin
-    if ({mode, trim} !== configured_key) configure();
+    if (int'({mode, trim}) !== configured_key) configure();
     advance();
     if (run) begin
       decide();
@@ -734,7 +734,7 @@ module cupfir_model (
 
   always @(negedge clk) begin
     logic equal, carry, was_running;
-    if ({mode, trim} !== configured_key) configure();
+    if (int'({mode, trim}) !== configured_key) configure();
     advance();
     if (run) begin
       q0 = $realtime >= decided_at ? dq : dq_before;
@@ -859,8 +859,10 @@ module cupfir_model (
 
     trace_name = string_arg("trace");
     decisions_name = string_arg("decisions");
-    trace_file = trace_name != "" ? $fopen(trace_name, "w") : 0;
-    decisions_file = decisions_name != "" ? $fopen(decisions_name, "r") : 0;
+    trace_file = 0;
+    decisions_file = 0;
+    if (trace_name != "") trace_file = $fopen(trace_name, "w");
+    if (decisions_name != "") decisions_file = $fopen(decisions_name, "r");
     if (trace_name != "" && trace_file == 0) $fatal(1, "cupfir_model: cannot write %s", trace_name);
     if (decisions_name != "" && decisions_file == 0) $fatal(1, "cupfir_model: cannot read %s", decisions_name);
 

@@ -23,7 +23,7 @@ module cupfir_model_tb;
     if (!$value$plusargs("mode=%d", value)) value = 1;
     mode = value != 0;
     if (!$value$plusargs("trim=%d", value)) value = 3;
-    trim = value;
+    trim = 3'(value);
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.4;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
     if (!$value$plusargs("samples=%d", samples)) samples = 32768;

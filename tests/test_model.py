@@ -83,7 +83,28 @@ def ctloop_from_reset(count, blocks, fir, kc, theta, amplitude, omega, phase, du
 
 @pytest.fixture(scope="module")
 def program(tmp_path_factory):
-    return model.compile_model(tmp_path_factory.mktemp("model"))
+    return model.verilate_model(tmp_path_factory.mktemp("model"))
+
+
+# THE TWO SIMULATORS
+
+def test_icarus_and_verilator_give_the_same_bits(program, tmp_path):
+    # every effect on: the fitted integrators of the blocks before the cure, a curved OTA1 error table
+    # with slewing, comparator offset, memory and delay, noise and jitter, a trim code off the fit's
+    blocks, fir, kc, theta = before_cure()
+    params = model.block_params(blocks[0], fir, kc, theta)
+    table = {"current": [-2e-5, 0.0, 2e-5], "voltage": [-0.4, 0.0, 0.4],
+             "error": [[2e-4, -1e-4, 3e-4], [0.0, 0.0, 0.0], [-3e-4, 1e-4, -2e-4]]}
+    params.update({"ota1_table": table, "ota1_imax": 2e-5, "comp_offset": 1e-3, "comp_memory": 5e-4,
+                   "comp_delay": 2e-9, "noise_density": 4e-8, "jitter": 5e-12, "seed": 5})
+    icarus = model.compile_model(tmp_path / "icarus")
+    runs = [model.run(params, 0, tmp_path / name, samples=4096, signal_bin=19, trim=6, trace=True, program=binary)
+            for name, binary in (("icarus", icarus), ("verilator", program))]
+    # the same decisions at the same times; the states differ in their last digits, from the two
+    # simulators' floating-point code (about 1e-11 in the first run of this test)
+    assert np.array_equal(runs[0][0], runs[1][0])
+    assert np.array_equal(runs[0][1][:, :2], runs[1][1][:, :2])
+    assert np.abs(runs[0][1][:, 2:] - runs[1][1][:, 2:]).max() < 1e-9
 
 
 # IDEAL LOOP
@@ -139,13 +160,13 @@ def test_sampled_pulse_response_matches_ctloop(mode, program, tmp_path):
 # R4.3: THE LOSS OF THE CIRCUIT BEFORE THE CURE
 
 @pytest.mark.parametrize("mode", [1, 0])
-def test_model_reproduces_the_loss_before_the_cure(mode, tmp_path):
+def test_model_reproduces_the_loss_before_the_cure(mode, program, tmp_path):
     # The ideal side is the notes' own figure, since the model is that loop bit for bit (above); only
     # the circuit's side is run, with the notes' estimator (eight bins, two phases, 2^15 samples).
     blocks, fir, kc, theta = before_cure()
     params = model.block_params(blocks[mode], fir, kc, theta)
     phases = 2 * np.pi * np.arange(2) / 2
-    figure = model.pooled(params, mode, tmp_path, taps.SIGNAL_BINS, phases)
+    figure = model.pooled(params, mode, tmp_path, taps.SIGNAL_BINS, phases, program=program)
     ideal, circuit = NOTED[mode]
     assert ideal - figure == pytest.approx(ideal - circuit, abs=1.0)
 
@@ -186,7 +207,7 @@ def test_ota1_error_table_acts_on_every_resistor_of_its_virtual_ground(program, 
     table = {"current": [-1e-3, 1e-3], "voltage": [-1.0, 1.0], "error": [[error, error], [error, error]]}
     bits = model.run({"ota1_table": table}, 1, tmp_path, amplitude=0.0, samples=8192, program=program)
     assert np.mean(bits) == pytest.approx(-2 * error / model.FULL_SCALE, abs=5e-4)
-    assert "table clamps 0 and 0" in (tmp_path / "vvp.log").read_text()
+    assert "table clamps 0 and 0" in (tmp_path / "model.log").read_text()
 
 
 def test_slewing_limits_the_first_integrator(program, tmp_path):
@@ -195,8 +216,8 @@ def test_slewing_limits_the_first_integrator(program, tmp_path):
     wide = model.run({"ota1_imax": 1e-3}, 1, tmp_path / "wide", samples=8192, signal_bin=19, program=program)
     tight = model.run({"ota1_imax": 15e-6}, 1, tmp_path / "tight", samples=8192, signal_bin=19, program=program)
     assert np.array_equal(free, wide)
-    assert "slewing steps 0 and 0" in (tmp_path / "wide" / "vvp.log").read_text()
-    assert "slewing steps 0 and 0" not in (tmp_path / "tight" / "vvp.log").read_text()
+    assert "slewing steps 0 and 0" in (tmp_path / "wide" / "model.log").read_text()
+    assert "slewing steps 0 and 0" not in (tmp_path / "tight" / "model.log").read_text()
     assert model.figures(tight, 19)["sndr_db"] < model.figures(free, 19)["sndr_db"] - 3.0
 
 

@@ -224,7 +224,9 @@ At typ, before the CI job, slow mode read vertex 4.42 +- 0.63, code 4, 69.47 dB 
 code 3, and rc_code 3 (signoff sim's block runs, with the tables read as below). Fast mode, with the
 tables read before the fix of the second failure below, read vertex 4.38 +- 0.36, code 4, 69.51 dB against
 68.56 dB, and rc_code 2. A model bench run took about 4 CPU-minutes of block runs and 3 of model
-runs.
+runs in Icarus. The model runs now use the Verilator binary that `make build` compiles (about a
+minute, once); a whole model bench run then took 171 to 340 CPU-seconds (signoff sim, all six runs
+with and without the swapped-taps fault), nearly all of it block runs.
 
 Each adc run also runs the same block set at its own corner (cupfir.agreement) and the model on the
 input that the transistors saw at each clock edge, released in the same cycle. agreement_pct is the
@@ -242,6 +244,38 @@ release. On the clean-clone run of the reduced netlist at the fast corner in fas
 
 The first attempt lost the row on one record's scatter: adjacent codes read 2 dB apart there, where
 the loop tuning notes give about 0.2 dB for a code. The model bench now pools three records.
+
+### The swapped-taps fault is not caught
+
+tests/faults/swapped_taps.patch swaps the data lines of f1 (three units) and f3 (one unit) in the
+schematic and in the layout script, so the fir_taps block run reads the swapped weights (fir1 0.100,
+fir3 0.300 at typ in fast mode, against 0.300 and 0.100) and the model runs with them. It does not
+fail sndr. The tap order changes the loop's pulse response, but the trim procedure then picks its
+code on that loop, and the SNDR at -6 dBFS hardly moves:
+
+| Run (signoff sim model, int1 extracted) | Without the fault: sndr_db, code | With the fault: sndr_db, code |
+|---|---|---|
+| typ, slow mode | 69.18 dB, 5 | 69.54 dB, 0 |
+| typ, fast mode | 69.12 dB, 3 | 69.93 dB, 3 |
+| slow, slow mode | 69.46 dB, 1 | 71.15 dB, 0 |
+| slow, fast mode | 68.86 dB, 1 | 70.41 dB, 0 |
+| fast, slow mode | 69.54 dB, 5 | 69.67 dB, 5 |
+| fast, fast mode | 68.99 dB, 5 | 69.21 dB, 5 |
+
+Attempts at a tap fault that the sndr row sees, each run on the model with the block parameters of
+the three fast-mode runs above (the relay deck then still had rshunt) and only the FIR taps changed,
+through the whole trim procedure:
+
+| Attempt | FIR taps | sndr_db at typ, slow, fast corner |
+|---|---|---|
+| none (the design) | 0.3 0.3 0.3 0.1 | 70.05, 69.44, 69.01 dB |
+| 1: f1 and f3 swapped (the patch; swapping the flip-flop outputs that time f1 and f3 gives the same taps) | 0.3 0.1 0.3 0.3 | 69.60, 69.24, 69.02 dB |
+| 2: f0 and f3 swapped | 0.1 0.3 0.3 0.3 | 69.73, 69.57, 69.54 dB |
+| 3: f2 and f3 swapped | 0.3 0.3 0.1 0.3 | 69.48, 69.85, 69.37 dB |
+
+With the taps summing to one, the loop's gain at DC is kept and only its excess delay moves, which
+kc and the trim code absorb within about 1 dB. No swap of two taps reaches the 68 dB limit, so the
+fault stays in as a listed miss (signoff/pending) and is run in CI like the others.
 
 ### Failures met on the way
 

@@ -215,3 +215,23 @@ The model bench met the same stop once. Its relay run of OTA1 and OTA2 (ota_tabl
 comparator as x2's load, unclocked, and at the slow corner in fast mode the kit's cards stopped it at
 18.93 us with "timestep too small" at node vdd. Without the comparator the same deck ran through on
 the same cards. The comparator's gates draw nothing at those slopes, so the deck leaves it off.
+
+It met it a second time under the swapped-taps fault (tests/faults), in the clean-clone CI job of the
+pooled sndr: at typ in slow mode the relay run stopped at 16.14 us with "timestep too small" at node
+vdd, reported from the compensation tap's resistor in int2. The fault only swaps which data line two
+of int1's taps take, and in this deck every tap takes the same line, so the circuit is the same and
+only the order of its devices changed. The stopped run gave the fault no sndr to judge.
+
+Attempts, each on the relay decks of signoff sim's model runs in slow mode (typ, slow and fast
+corner without the fault, typ and slow with it):
+
+| Deck | Runs through |
+|---|---|
+| `rshunt = 1e10`, as int1_loop since its own stops | none of the five in the model bench; the faulted typ deck alone had run through in a first try |
+| method gear | 3 of 5 |
+| `rshunt = 1e10` and gear | 1 of 5 |
+| largest step 15 ns instead of 60 ns (a 400th of a level) | 5 of 5, in 51 to 59 s instead of about 30 s |
+| the sg13_lv cards with the gate current off | 5 of 5 |
+
+Fix: the relay deck takes a largest step of 15 ns in both modes (fast mode had that already), on
+the kit's own cards.
