@@ -24,37 +24,38 @@ int1 (OTA1, the C1 bank, the FIR taps and Rin) is drawn, and every bench that ho
 Magic's capacitance-only extraction of its layout, with parallel fingers merged and couplings under
 1 fF grounded (layout notes in doc). The other blocks are
 schematics (transistors, kit rppd and cap_cmim, estimated wire loads). The Source column says which.
-Each figure comes from the CI job of this landing in a clean clone (`.ci/run`): `signoff run` on
-signoff/cupfir.toml and signoff/int1.toml on the kit's cards, and `make gateoff-stopped` for the
-same adc deck on a copy of the sg13_lv cards with the gate current off, at the runs that the kit's
+Each figure comes from the clean-clone CI job (`.ci/run`) of commit 2340424, the last change to
+any circuit, bench or model before this landing: `signoff run` on signoff/cupfir.toml and
+signoff/int1.toml on the kit's cards, and `make gateoff-stopped` and `make overload-stopped` for the
+same decks on a copy of the sg13_lv cards with the gate current off, at the runs that the kit's
 cards stopped. Worst means the worst of the three
 corners of the limits (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C), of the modes named
 and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed seeds.
 
 | Row | Limit | Corner | Mode | Figure | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 %FS | typ | slow / fast | 0.0696 / 0.1658 %FS | extracted int1 | adc (clean-clone job of this landing's predecessor, see CI time) |
-| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop both slow-corner runs; the others give at worst 0.1658 %FS (typ fast); the stand-in covers the stopped runs (`make gateoff-stopped`) | extracted int1 | adc; gateoff-stopped |
+| function_typ | at most 1 %FS | typ | slow / fast | 0.0696 / 0.1658 %FS | extracted int1 | adc |
+| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop both slow-corner runs; the others give at worst 0.1658 %FS (typ fast); the stand-in gives 0.1002 %FS in both slow-corner runs | extracted int1 | adc; gateoff-stopped |
 | power_fast | at most 1.6 mW | typ | fast | 0.757 mW | extracted int1 | adc |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | 0.375 mW | extracted int1 | adc |
-| agreement | at most 1 %FS | all | both | 0.385 to 0.577 %FS on the four runs that the kit's cards finish; pending (tool) at the slow corner, where the stand-in prints it | model against extracted int1 | adc (cupfir.agreement) |
-| sndr | at least 68 dB | all | both | attempt 1 (one record): 67.97 to 69.77 dB, missed at typ slow mode; attempt 2 (three pooled records, same block parameters, model runs only): 68.40 to 69.64 dB at the chosen codes (model notes) | model, blocks from extracted int1 | model |
+| agreement | at most 1 %FS | all | both | 0.385 to 0.529 %FS on the four runs that the kit's cards finish; pending (tool) at the slow corner, where the stand-in gives 0.481 (slow mode) and 0.385 %FS (fast mode) | model against extracted int1 | adc (cupfir.agreement); gateoff-stopped |
+| sndr | at least 68 dB | all | both | 68.86 dB (slow corner, fast mode, code 1) to 69.54 dB at the chosen codes; chosen codes typ 5 / 3, slow 1 / 1, fast 5 / 5 (slow / fast mode) | model, blocks from extracted int1 | model |
 | ota1_pm | at least 55 deg | worst: fast | fast | 59.45 deg (code 7) at all six runs measured | extracted int1 | int1_loop, double injection at the gate pins |
 | ota1_cm_pm | at least 45 deg | worst: fast | slow | 61.94 deg | extracted int1 | int1_loop |
 | ota2_pm | at least 55 deg | worst: fast | fast | 67.88 deg | schematic | int2_loop, double injection at the gate pins |
 | ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.81 deg | schematic | int2_loop |
 | comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic, estimated wire loads | comp_delay |
-| fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.455 % (cupfir.toml, with the bias cell replaced by ideal sources as in int1.toml) and 0.457 % (int1.toml, SIGNOFF PASS) | extracted int1 | fir_taps (cupfir.toml and int1.toml) |
+| fir_tap_ratio | at most 2 % | all, 20 samples a corner | | 0.4425 % at typ (cupfir.toml, with the bias cell replaced by ideal sources as in int1.toml) and 0.4705 % at fast (int1.toml, SIGNOFF PASS) | extracted int1 | fir_taps (cupfir.toml and int1.toml) |
 | int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | int1_psrr |
-| offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.778 mV | extracted int1 | offset |
-| reset_state (project) | at most 50 mV | typ and slow | both | 16.6 mV at typ slow on the kit's cards, where the other three runs stop (pending, tool); 16.6 to 40.3 mV with the gate current off (40.3 mV at the slow corner in fast mode) | extracted int1 | adc; gateoff |
-| reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
-| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.381 V and x2 0.102 V at worst on the kit's cards where they ran; x1 at most 0.381 V and x2 at most 0.102 V with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
-| ota_output_low (project) | at least 0.15 V | all | both | 0.220 V at worst on the kit's cards where they ran; at least 0.216 V with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff |
-| overload_recovery (project) | at most 1 %FS | typ | both | 0.0085 %FS (slow); pending (tool) in fast mode, where the kit's cards stop the run and `make overload-stopped` stands in | extracted int1 | overload |
+| offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.727 mV | extracted int1 | offset |
+| reset_state (project) | at most 50 mV | typ and slow | both | 16.6 / 23.6 mV at typ (slow / fast mode) on the kit's cards, where both slow-corner runs stop (pending, tool); 35.8 / 41.8 mV at the slow corner with the gate current off | extracted int1 | adc; gateoff-stopped |
+| reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff-stopped |
+| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.411 V and x2 0.116 V at worst (fast corner, slow mode) on the kit's cards where they ran; x1 0.290 V and x2 0.073 V at most at the slow corner with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff-stopped |
+| ota_output_low (project) | at least 0.15 V | all | both | 0.213 V at worst (fast corner, slow mode) on the kit's cards where they ran; 0.254 V at least at the slow corner with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff-stopped |
+| overload_recovery (project) | at most 1 %FS | typ | both | 0.0085 %FS (slow mode); pending (tool) in fast mode, where the kit's cards stop the run and the stand-in gives 0.1047 %FS | extracted int1 | overload; overload-stopped |
 | int1_noise (project, stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode; estimates from .noise | extracted int1 | int1_noise |
 | comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | comp_offset |
-| int1 layout | DRC, LVS, extraction | | | DRC clean (kit's KLayout deck), LVS match, 0.669 mm2 drawn, 13.9 pF of wiring | extracted int1 | int1.toml |
+| int1 layout | DRC, LVS, extraction | | | DRC clean (kit's KLayout deck), LVS match, 0.669 mm2 drawn, 14.1 pF of wiring | extracted int1 | int1.toml |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | slow and fast Liberty, 5% derate | | 57.43 ns (slow), 0.114 ns (fast) | decimator after the stock OpenROAD flow | decimator_flow |
 | flow_violations | none | | | 0 (15 density markers left out, decimator notes) | decimator after the stock OpenROAD flow | decimator_flow |
 | decimator_bench, decimator_reset | none | | | 0 failures, 0 unknown outputs | RTL with the model's bitstream | decimator_sim |
@@ -110,15 +111,46 @@ One int1_psrr sample there gives no value, because the testbench's operating poi
 converge; it is listed in the crossings notes in doc, which hold the table. These runs are from the
 schematic build before int1 was drawn, and have not been repeated on the extracted int1.
 
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project (tests/faults; its first lines
+say that it is a deliberate test bug). In the CI job of commit 2340424:
+
+| Fault | Must fail | Result |
+|---|---|---|
+| halved_miller: OTA1's Miller capacitors halved in the schematic and the layout script, Magic rerun | ota1_pm on the extracted int1 | caught |
+| decimator_delay: one differentiator delay of the sinc3 decimator off by one | decimator_bench | caught |
+| a segment of one tap unit left out of the layout script (signoff/int1.toml) | LVS | caught |
+| swapped_taps: the data lines of f1 (three units) and f3 (one unit) swapped, in the schematic and the layout script | sndr, through the model bench's block runs | not caught: 69.21 to 71.15 dB under the fault |
+
+The swapped-taps fault is a listed miss in signoff/pending. The fir_taps block run reads the swapped
+weights and the model runs with them, but the loop's SNDR at -6 dBFS does not depend on the taps'
+order: the trim procedure picks its code on the changed loop, and no swap of two taps on the model
+came near 68 dB (three attempts in the model notes).
+
 ### CI time
 
-CI is over its budget. The clean-clone job of the commit before the model (`.ci/run`, 8 cores,
-empty HOME) ran signoff on signoff/cupfir.toml in 49 minutes and 222.1 CPU-minutes and stopped there,
-because the kit's cards stopped the typ fast-mode overload run, which had no pending row yet. With the
-model bench (6 runs and 6 more under the swapped-taps fault, about 7 CPU-minutes each), the agreement
-block runs in each adc run, the decimator flow, int1.toml and the stand-ins, the whole job needs well
-over the 240 CPU-minutes that 120 minutes on two cores allow. A clean-clone job of the final commit
-was started at the end of the work and is not recorded here.
+CI is over its budget. The clean-clone job of commit 2340424 (`.ci/run`, 8 cores, empty HOME) ended
+green (exit 0, signoff/cupfir.toml SIGNOFF OPEN, signoff/int1.toml SIGNOFF PASS) in 72 minutes and
+317.1 CPU-minutes, against an aim of 30 minutes on 8 cores and the 240 CPU-minutes that 120 minutes
+on two cores allow at best. Its parts, from the times of the run folders (CPU-minutes, about the
+wall time of each single-threaded run):
+
+| Part | Runs | CPU-minutes |
+|---|---|---|
+| adc transients on the kit's cards, each with the agreement's block runs (about 3.5 minutes a run) | 6 | 103.6 |
+| stand-ins with the gate current off: both slow-corner adc runs (with their agreement) and the typ fast-mode overload run | 3 | 50.1 |
+| overload transients | 2 | 23.0 |
+| model bench | 6, and 6 under the swapped-taps fault | 21.8 and 21.6 |
+| int1_loop | 6, and 6 under the halved-Miller fault | 18.5 and 15.4 |
+| mismatch benches: fir_taps, comp_offset, int1_psrr, offset | 260 | 30.6 |
+| comp_delay, int2_loop, int1_noise, decimator flow and bench | | 13.4 |
+| builds (main and fault copies), int1.toml, unit tests | | the rest, about 19 |
+
+The whole-modulator transients alone (11 runs) take about 177 CPU-minutes. The model now runs in a
+Verilator binary, which took the model bench from about 9 to about 3.6 CPU-minutes a run; the job
+before that change (commit bbac901) failed after 58 minutes and 285.2 CPU-minutes, before its
+stand-ins ran.
 
 ## Use
 
@@ -127,7 +159,7 @@ Two commands do all the set-up and work from a clean clone:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the netlists and tap values, then runs the whole modulator at the typical corner in both modes |
-| `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then `make gateoff-stopped` |
+| `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then `make gateoff-stopped` and `make overload-stopped` |
 
 Longer runs, outside CI, whose results are recorded in doc/notes:
 
@@ -152,8 +184,10 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
-The project also needs ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, and Python with
-numpy, scipy, pytest and matplotlib (requirements.txt).
+The project also needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Verilator (the model's
+binary, compiled by `make build`), Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, the IHP
+SG13G2 kit under `$PDK_ROOT`, and Python with numpy, scipy, pytest and matplotlib
+(requirements.txt). `.ci/run` checks that each of them is there.
 
 ## Layout of the repository
 

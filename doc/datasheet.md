@@ -144,17 +144,20 @@ and the loop's settling must be discarded.
 ![Model output spectrum at -6 dBFS](model_spectrum.png)
 
 Output spectrum of the real-number model at -6 dBFS in both modes, Hann window, 2^15 samples, with
-the band shaded and SNDR in the legend. Model with the ideal loop parameters and the built taps, trim
-code 3, no circuit noise. Plotted by cupfir.datasheet (`make datasheet`) at commit 0ffc84e, with the
-model sources copied in before they were committed (the picture says so).
+the band shaded and SNDR in the legend: 69.16 dB (fast mode) and 69.88 dB (slow mode). The model runs
+with the block parameters that the model bench measured at typ in the clean-clone CI job of commit
+2340424 (int1 extracted, the other blocks schematics), at the nominal trim code 3, with the input
+noise from int1_noise (an estimate from .noise). Plotted by cupfir.datasheet (`make datasheet`
+with that job's two typ parameter files joined into one as DATASHEET_PARAMS) at commit 2340424.
 
 ![Model SNDR against input amplitude](model_sndr.png)
 
 SNDR of the same model against the input amplitude at 15 levels from -60 to 0 dBFS, 2^14 samples a
-point to keep the run short. Same run and parameters as the spectrum.
+point to keep the run short, so each point scatters by about 1 dB. Same run and parameters as the
+spectrum. SNDR falls sharply between -2 and -1 dBFS in both modes.
 
-These two figures show the loop alone. The sndr row is judged by the model bench with each corner's
-block parameters and its own trim code, which `make datasheet DATASHEET_PARAMS=...` also plots.
+The sndr row itself is judged by the model bench at each corner and mode, with that corner's block
+parameters, at the code that the trim procedure picks, on three pooled records (results below).
 
 ### Transistors
 
@@ -162,11 +165,10 @@ block parameters and its own trim code, which `make datasheet DATASHEET_PARAMS=.
 
 Triangular-weighted bitstream reading of the adc bench against the applied DC level (0.25, -0.5 and
 0.7 of full scale), and its error, on transistors with the extracted int1 and the other blocks as
-schematics, read by cupfir.bitstream. The waves are those of `signoff run` on the kit's cards in the
-CI job of a clean clone of commit 3be38ed, plotted by cupfir.datasheet at commit 0ffc84e. The kit's
-cards stopped both slow-corner runs of that job and its stand-in had not run when the plot was made,
-so the slow corner is missing. Note that in this job the typical fast-mode run went through on the
-kit's cards (0.166 %FS), where the run of the results table below stopped.
+schematics, read by cupfir.bitstream. The waves are those of the clean-clone CI job of commit
+2340424: `signoff run` on the kit's cards at typ and at the fast corner, and `make gateoff-stopped`
+(gate current off) at the slow corner, where the kit's cards stopped both runs. Plotted by
+cupfir.datasheet at commit afa1130, which differs from 2340424 only in the two model plots.
 
 ### int1 layout
 
@@ -177,47 +179,51 @@ It covers 0.669 mm2. The layout notes describe the floorplan and the matching.
 
 ## Results
 
-Every row of the specification's limits files is listed, one row a line. The figures are those that
-the README's results table and signoff/pending record at commit 3be38ed, from the CI job in a clean
-clone. Worst means the worst of the three corners (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C),
-of the modes named and, for the loop benches, of the eight trim codes. Mismatch rows draw 20 fixed
-seeds a corner. "Pending (tool)" marks a row for which the kit's model cards stop the transient
-(transient stop notes); its figure then comes from the stand-in, the same adc deck on a copy of the
-sg13_lv cards with the gate current off. Noise figures are estimates from .noise.
+Every row of the specification's limits files is listed, one row a line. The figures are those of
+the clean-clone CI job of commit 2340424 (`.ci/run`: `signoff run` on signoff/cupfir.toml and
+signoff/int1.toml, `make gateoff-stopped` and `make overload-stopped`), as the README's results table
+gives them. Worst means the worst of the three corners (typ; slow: ss, 1.08 V, -40 C; fast: ff,
+1.32 V, 125 C), of the modes named and, for the loop benches, of the eight trim codes. Mismatch rows
+draw 20 fixed seeds a corner. "Pending (tool)" marks a row for which the kit's model cards stop the
+transient (transient stop notes); its figure then comes from the stand-in, the same deck on a copy
+of the sg13_lv cards with the gate current off. Noise figures are estimates from .noise.
 
 | Row | Limit | Corner | Mode | Figure | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 %FS | typ | both | slow 0.0378 %FS; fast pending (tool), 0.0697 %FS with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
-| dc_track | at most 1 %FS | all | both | pending (tool): 0.0378 (typ, slow), 0.0404 (fast, slow) and 0.0726 %FS (fast, fast) where the kit's cards ran through; at most 0.100 %FS with the gate current off (slow corner) | extracted int1 | signoff run, adc; make gateoff-stopped |
-| power_fast | at most 1.6 mW | typ | fast | pending (tool): 0.757 mW with the gate current off | extracted int1 | make gateoff-stopped, adc deck |
+| function_typ | at most 1 %FS | typ | both | 0.0696 (slow) and 0.1658 %FS (fast) | extracted int1 | signoff run, adc |
+| dc_track | at most 1 %FS | all | both | pending (tool): at most 0.1658 %FS where the kit's cards ran through (typ and fast corner); 0.1002 %FS in both slow-corner runs with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| power_fast | at most 1.6 mW | typ | fast | 0.757 mW | extracted int1 | signoff run, adc |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | 0.375 mW | extracted int1 | signoff run, adc |
-| agreement | at most 1 %FS | all | both | pending: the adc bench prints no model figure until the model exists | model against extracted int1 | adc (command bench, not built) |
-| sndr | at least 68 dB at -6 dBFS | all | both | pending: no model bench yet; the loops fitted to the schematic's noiseless sine records at typ give 69.10 dB (fast) and 69.74 dB (slow) | model | model bench (not built) |
-| ota1_pm | at least 55 deg | worst: fast | fast | 59.45 deg (code 7) | extracted int1 | signoff run, int1_loop |
-| ota1_cm_pm | at least 45 deg | worst: fast | slow | 63.24 deg | extracted int1 | signoff run, int1_loop |
+| agreement | at most 1 %FS | all | both | pending (tool): 0.385 to 0.529 %FS where the kit's cards ran through; 0.481 (slow mode) and 0.385 %FS (fast mode) at the slow corner with the gate current off | model against extracted int1 | signoff run, adc (cupfir.agreement); make gateoff-stopped |
+| sndr | at least 68 dB at -6 dBFS | all | both | 68.86 dB (slow corner, fast mode) to 69.54 dB at the chosen codes | model, blocks from extracted int1 | signoff run, model |
+| ota1_pm | at least 55 deg | worst: fast | fast | 59.45 deg | extracted int1 | signoff run, int1_loop |
+| ota1_cm_pm | at least 45 deg | worst: fast | slow | 61.94 deg | extracted int1 | signoff run, int1_loop |
 | ota2_pm | at least 55 deg | worst: fast | fast | 67.88 deg | schematic | signoff run, int2_loop |
 | ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.81 deg | schematic | signoff run, int2_loop |
 | comp_delay | at most 4 ns at 1 mV overdrive | worst: slow | | 1.81 ns | schematic, estimated wire loads | signoff run, comp_delay |
-| fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.455 % | extracted int1 | signoff run, fir_taps (signoff/cupfir.toml) |
+| fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.4425 % | extracted int1 | signoff run, fir_taps (signoff/cupfir.toml) |
 | int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | signoff run, int1_psrr |
-| offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.778 mV | extracted int1 | signoff run, offset |
-| decimator_bench | 0 failures | RTL | | pending: the decimator is not built yet | RTL | decimator_sim (not built) |
-| decimator_reset | 0 unknown outputs | RTL | | pending: the decimator is not built yet | RTL | decimator_sim (not built) |
-| flow_setup_slack | at least 0 ns, 5 % derate | slow and fast libraries | | pending: the decimator is not built yet | routed decimator | decimator_flow (not built) |
-| flow_hold_slack | at least 0 ns, 5 % derate | slow and fast libraries | | pending: the decimator is not built yet | routed decimator | decimator_flow (not built) |
-| flow_violations | 0 | | | pending: the decimator is not built yet | routed decimator | decimator_flow (not built) |
-| fir_tap_ratio (int1 alone) | at most 2 % | worst: typ, 20 samples a corner | | 0.457 % | extracted int1 | signoff run, fir_taps (signoff/int1.toml) |
+| offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.727 mV | extracted int1 | signoff run, offset |
+| decimator_bench | 0 failures | RTL | | 0 | RTL with the model's bitstream | signoff run, decimator_sim |
+| decimator_reset | 0 unknown outputs | RTL | | 0 | RTL in Icarus | signoff run, decimator_sim |
+| flow_setup_slack | at least 0 ns, 5 % derate | slow and fast libraries | | 57.43 ns | routed decimator | signoff run, decimator_flow |
+| flow_hold_slack | at least 0 ns, 5 % derate | slow and fast libraries | | 0.114 ns | routed decimator | signoff run, decimator_flow |
+| flow_violations | 0 | | | 0 | routed decimator | signoff run, decimator_flow |
+| fir_tap_ratio (int1 alone) | at most 2 % | worst: fast, 20 samples a corner | | 0.4705 % | extracted int1 | signoff run, fir_taps (signoff/int1.toml) |
+
+The chosen trim codes were 5 and 3 at typ (slow and fast mode), 1 and 1 at the slow corner and 5 and 5
+at the fast corner; the code that each corner's RC product calls for was 3 and 2, 0 and 0, and 6 and 5.
 
 The project adds rows of its own in signoff/cupfir.toml, and the drawn int1 must pass DRC and LVS.
 
 | Row | Limit | Corner | Mode | Figure | Source | Run |
 |---|---|---|---|---|---|---|
-| reset_state | at most 50 mV | typ and slow | both | pending (tool): 16.6 mV at typ, slow mode; 16.6 to 40.3 mV with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| reset_state | at most 50 mV | typ and slow | both | pending (tool): 16.6 and 23.6 mV at typ (slow, fast mode); 35.8 and 41.8 mV at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
 | reset_first_decision | a 1 | typ and slow | both | pending (tool): a 1 in every run that went through, on either set of cards | extracted int1 | signoff run, adc; make gateoff-stopped |
-| x1_swing | at most 0.6 V | all | both | pending (tool): 0.381 V at worst on either set of cards | extracted int1 | signoff run, adc; make gateoff-stopped |
-| x2_swing | at most 0.6 V | all | both | pending (tool): 0.102 V at worst where the kit's cards ran through, 0.0995 V with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
-| ota_output_low | at least 0.15 V | all | both | pending (tool): 0.220 V where the kit's cards ran through, at least 0.216 V with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
-| overload_recovery | at most 1 %FS | typ | both | 0.0085 %FS (slow) and 0.105 %FS (fast) | extracted int1 | signoff run, overload |
+| x1_swing | at most 0.6 V | all | both | pending (tool): 0.411 V at worst (fast corner, slow mode) on the kit's cards; at most 0.290 V at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| x2_swing | at most 0.6 V | all | both | pending (tool): 0.116 V at worst (fast corner, slow mode) on the kit's cards; at most 0.073 V at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| ota_output_low | at least 0.15 V | all | both | pending (tool): 0.213 V at worst (fast corner, slow mode) on the kit's cards; at least 0.254 V at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| overload_recovery | at most 1 %FS | typ | both | 0.0085 %FS (slow); pending (tool) in fast mode, 0.1047 %FS with the gate current off | extracted int1 | signoff run, overload; make overload-stopped |
 | int1_noise (stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode, estimates from .noise | extracted int1 | signoff run, int1_noise |
 | comp_offset (stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | signoff run, comp_offset |
-| int1 layout | DRC clean, LVS match | | | DRC clean (the kit's KLayout deck), LVS match, 13.9 pF of extracted wiring | extracted int1 | signoff run, signoff/int1.toml |
+| int1 layout | DRC clean, LVS match | | | DRC clean (the kit's KLayout deck), LVS match, 0.669 mm2, 14.1 pF of extracted wiring | extracted int1 | signoff run, signoff/int1.toml |

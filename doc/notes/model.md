@@ -241,6 +241,7 @@ release. On the clean-clone run of the reduced netlist at the fast corner in fas
 |---|---|---|---|
 | 1, clean-clone CI job | one record of 2^15 (bin 53), Hann window | 67.97 dB, typ slow mode, code 4 (69.98 dB at code 3 on the same record) | 1 |
 | 2, same block parameters (that job's model_params.json), model runs only | signal and noise powers of three records of 2^15 pooled (bins 53, 61, 45), Blackman-Harris window | 68.40 dB, fast corner, fast mode, code 5 | 0 |
+| 3, clean-clone CI job of commit 2340424 (relay deck at a 15 ns largest step, model in Verilator) | as attempt 2 | 68.86 dB, slow corner, fast mode, code 1 (68.57 dB at code 3) | 0 |
 
 The first attempt lost the row on one record's scatter: adjacent codes read 2 dB apart there, where
 the loop tuning notes give about 0.2 dB for a code. The model bench now pools three records.
