@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped overload-stopped stop-repro blocks sine comp-memory noise crossings overload decimator decimator-flow clean
+.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped overload-stopped stop-repro blocks sine distortion comp-memory noise crossings overload decimator decimator-flow clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -125,6 +125,10 @@ build/sine/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pe
 	$(PYTHON) -m cupfir.sine --mode $(lastword $(subst _, ,$*)) --models $(GATEOFF_MODELS) --out $(@D)
 
 sine: $(SINE_RUNS:%=build/sine/%/figures.txt)
+
+# the model against those sine records, on the same input at each clock edge (model notes)
+distortion: sine
+	$(PYTHON) -m cupfir.distortion $(SINE_RUNS:%=build/sine/%)
 
 # the comparator's memory of its last decision, at every corner and mode, for the model
 MEMORY_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1

@@ -122,7 +122,8 @@ def main(argv=None):
     figures["model_mean_db"], figures["model_min_db"], figures["model_max_db"] = reference_spread(
         lambda phase: model_bits(design, blocks, phase))
     lines = [f"{name} = {value:.3f}" for name, value in figures.items()]
-    lines.append(f"# typ, mode {args.mode}, schematic, noiseless transient (device noise not included), "
+    lines.append(f"# typ, mode {args.mode}, int1 extracted and the other blocks schematics, "
+                 f"noiseless transient (device noise not included), "
                  f"{SAMPLES} samples, Hann window, -6 dBFS at bin {SIGNAL_BIN}")
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "figures.txt").write_text("\n".join(lines) + "\n")

@@ -147,6 +147,10 @@ wall time of each single-threaded run):
 | comp_delay, int2_loop, int1_noise, decimator flow and bench | | 13.4 |
 | builds (main and fault copies), int1.toml, unit tests | | the rest, about 19 |
 
+A second clean-clone job, of the commit that brought these figures into the README and the
+datasheet (9acaf6c, documents only), gave the same figures and ended green in 83 minutes and 334.7
+CPU-minutes, while two runs of `make sine` shared the machine.
+
 The whole-modulator transients alone (11 runs) take about 177 CPU-minutes. The model now runs in a
 Verilator binary, which took the model bench from about 9 to about 3.6 CPU-minutes a run; the job
 before that change (commit bbac901) failed after 58 minutes and 285.2 CPU-minutes, before its
@@ -169,6 +173,7 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
 | `make blocks` | measures int1, int2, the tap edges and the closed loop at typ in both modes (loop_ac, loop_pulse, a 384-sample cut of the sine deck) and rewrites cupfir/measured_blocks.json, to which the tap script refits each mode's theta and kc |
 | `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about 45 minutes a run |
+| `make distortion` | after `make sine`: the model bench's block runs on each sine run's own cards, and the model on the input that the transistors saw at each clock edge, against the sine record (SNDR, second and third harmonics, running averages; model notes) |
 | `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
 | `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (crossings notes in doc) |

@@ -289,6 +289,36 @@ fault stays in as a listed miss (signoff/pending) and is run in CI like the othe
   an even grid first, and a cell needs eight samples; the cell then read 0.01 mV and the model
   70.08 dB at code 3.
 
+## Distortion against the transistors
+
+`make distortion` (cupfir.distortion), after `make sine`, compares the model with each mode's sine
+record on the same stimulus. For each run it simulates the model bench's block runs again from that
+run's own header and cells (typ, gate current off, int1 extracted), and runs the model with those
+parameters on the input that the transistors saw at each clock edge, released in the same cycle,
+at the nominal code. The transient is noiseless, so the model runs once without its input noise
+and once with it. It prints SNDR and the second and third harmonics of the last 4096 samples for
+each, and the largest difference of the running triangular averages.
+
+The first run, with the records of `make sine` on the extracted int1 (this build; theta and kc as
+fitted to the schematic), one record of 4096 samples a mode:
+
+| typ | SNDR | HD2 | HD3 |
+|---|---|---|---|
+| slow mode, transistors | 68.90 dB | -82.07 dBc | -73.05 dBc |
+| slow mode, model, noiseless | 70.48 dB | -83.05 dBc | -73.72 dBc |
+| slow mode, model with input noise | 67.26 dB | -81.15 dBc | -74.14 dBc |
+| fast mode, transistors | 70.65 dB | -80.94 dBc | -76.64 dBc |
+| fast mode, model, noiseless | 70.34 dB | -84.68 dBc | -81.38 dBc |
+| fast mode, model with input noise | 69.00 dB | -80.72 dBc | -81.98 dBc |
+
+The running averages differ by 0.385 %FS at most in both modes (lag 0). In slow mode the model
+carries the third harmonic that the loop tuning notes found in the record and that the ideal loop
+lacks (-73.7 against -73.1 dBc; the ideal loop read -82.9 dBc on the schematic's stimulus). In fast
+mode its harmonics stand 3.7 and 4.7 dB below the record's. Each figure is one record; the ideal
+loop alone scatters by several dB over the start phase (loop tuning notes), so the fast-mode gap is
+not yet told apart from that scatter. The sine runs took about 2 hours 20 minutes each, with a CI
+job sharing the machine for the first 80 minutes.
+
 ## Not done
 
 - The current limits (ota1_imax, ota2_imax) and the jitter have no measured values. The relay run
