@@ -98,8 +98,9 @@ included, and which build made it.
 
 The blocks, the sine records and the tap values are from the schematic. int1 is slower as drawn (layout notes in doc: its
 differential loop crosses over at about 12 MHz against 15.5 MHz at the fast corner in fast mode), and
-`make blocks` and `make sine` have not been run on the extracted int1, so theta and kc are not yet
-fitted to it.
+`make blocks` has not been run on the extracted int1, so theta and kc are not yet fitted to it. `make
+sine` on the extracted int1 read 68.90 dB (slow) and 70.65 dB (fast) on one record each, with the third
+harmonic at -73.05 and -76.64 dBc; `make distortion` compares them with the model (model notes).
 
 ### Crossings
 
@@ -172,7 +173,7 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make gateoff` | the stand-in (adc deck, gate current off) at every corner and mode, not only where the kit's cards stopped |
 | `make stop-repro` | the comparator alone at the slow corner, on the kit's cards and with the gate current off |
 | `make blocks` | measures int1, int2, the tap edges and the closed loop at typ in both modes (loop_ac, loop_pulse, a 384-sample cut of the sine deck) and rewrites cupfir/measured_blocks.json, to which the tap script refits each mode's theta and kc |
-| `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about 45 minutes a run |
+| `make sine` | the whole modulator with a -6 dBFS sine at typ in both modes, 4096 samples, with the gate current off; about 2 hours 20 minutes a run on the extracted int1 |
 | `make distortion` | after `make sine`: the model bench's block runs on each sine run's own cards, and the model on the input that the transistors saw at each clock edge, against the sine record (SNDR, second and third harmonics, running averages; model notes) |
 | `make comp-memory` | the comparator's memory of its last decision and its offset, at every corner and mode, on the kit's cards |
 | `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
