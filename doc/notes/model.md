@@ -280,6 +280,10 @@ fault stays in as a listed miss (signoff/pending) and is run in CI like the othe
 
 ### Failures met on the way
 
+- Verilator 5.046 wrote C++ that did not compile for `name != "" ? $fopen(name, "r") : 0`. Fix: the
+  two files are opened in if statements. Its lint then stopped on widths that Icarus took silently
+  ({mode, trim} against an int, and an int into the 3-bit trim); both are cast now. The three
+  warnings that remain are by design and waived by name (cupfir.model).
 - The first agreement run read 3.99 %FS, all of it in the first 17 decisions. Cause: the model was
   released at the transistors' internal release, and then held the loop for its own 16 edges. Fix:
   the model's rst_n rises in the cycle in which the deck raises the IP's rst_n.
