@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped overload-stopped stop-repro blocks sine distortion comp-memory noise crossings overload decimator decimator-flow clean
+.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped overload-stopped release-stopped stop-repro blocks sine distortion comp-memory noise crossings overload decimator decimator-flow clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -103,6 +103,16 @@ overload-stopped:
 	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/overload --wave overload_wave.txt typ_mode_0 typ_mode_1)" \
 		&& echo "overload stand-in for the runs that the kit's cards stopped: $${runs:-none}" \
 		&& { test -z "$$runs" || $(MAKE) --no-print-directory $$(for run in $$runs; do echo build/overload-standin/$$run/figures.txt; done); }
+
+# the release runs that the kit's cards stopped, with the gate current off
+RELEASE_RUNS = $(foreach corner,typ slow fast,$(foreach level,-0.7 0.7,$(foreach mode,0 1,$(corner)_level_$(level)_mode_$(mode))))
+build/release-standin/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/release.sp spice/*.spice cupfir/release.py
+	$(PYTHON) -m cupfir.release --run $* --models $(GATEOFF_MODELS) --out $(@D)
+
+release-stopped:
+	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/release --wave release_wave.txt $(RELEASE_RUNS))" \
+		&& echo "release stand-in for the runs that the kit's cards stopped: $${runs:-none}" \
+		&& { test -z "$$runs" || $(MAKE) --no-print-directory $$(for run in $$runs; do echo build/release-standin/$$run/figures.txt; done); }
 
 gateoff-stopped:
 	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/adc $(GATEOFF_RUNS))" \
@@ -202,7 +212,7 @@ signoff: build
 # other, because on two cores a run that shares its core passes signoff's bench time-out.
 test: unit
 	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory -j $(JOBS) gateoff-stopped overload-stopped
+	$(MAKE) --no-print-directory -j $(JOBS) gateoff-stopped overload-stopped release-stopped
 
 clean:
 	rm -rf build

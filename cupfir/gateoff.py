@@ -149,7 +149,7 @@ def header(corner, mode, models):
     return lines
 
 
-def write_run(corner, mode, models, folder, deck=DECK):
+def write_run(corner, mode, models, folder, deck=DECK, params=None):
     folder.mkdir(parents=True, exist_ok=True)
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {osdi / name}.osdi" for name in OSDI]
@@ -160,7 +160,8 @@ def write_run(corner, mode, models, folder, deck=DECK):
             raise ValueError(f"missing {INT1_EXTRACTED.relative_to(ROOT)}; run make extract")
         text = text.replace(INT1_SCHEMATIC, f".include {INT1_EXTRACTED}")
     title, *body = text.replace("$ROOT", str(ROOT)).splitlines()
-    lines = [title] + header(corner, mode, models) + body
+    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines = [title] + header(corner, mode, models) + extra + body
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
 

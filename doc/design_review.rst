@@ -307,3 +307,9 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        measured int1 gain calls for, the vertex with its standard error, sndr at both codes, and
        the states' peaks at 0.7 of full scale.
 
+   * - Release at 0.7 FS
+     - At a release with 0.7 FS applied, OTA2 left reset saturated and lost its common mode (slow
+       corner, fast mode), so the loop never settled.
+     - high
+     - int2 joins OTA2's gates in reset.
+     - release_settling and release_output_low, every corner and mode.

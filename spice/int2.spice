@@ -59,6 +59,14 @@ xc2 vdd vss zp x2n zn x2p mode rst t2 t1 t0 capbank
 * Its gates and CMFB nodes are pins, joined one level up, so that the loop benches can open them.
 xota vdd vss gp gn x2p x2n vcm ib mode cmo cmi ota2
 
+* GATE JOIN IN RESET
+* The bank joins its plates behind Rz, so the kc and R2 currents of the reset state cross Rz. This
+* switch keeps them off OTA2's gates, which would otherwise hold OTA2's first stage at a rail until
+* the release. Same size as the bank's MXa, with a PMOS for gates near 0.4 V at ss and -40 C.
+xrst_inv rstb rst vdd vss sg13g2_inv_1
+xmjn vgp rst vgn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+xmjp vgp rstb vgn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+
 * ESTIMATED WIRE LOADS
 cwvgp vgp vss 20f
 cwvgn vgn vss 20f

@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from cupfir import release
+from test_bitstream import first_order_bits
+
+PERIOD = 1e-7
+SUPPLY = 1.2
+POINTS = 40
+
+
+def wave(path, level, stream_level=None, cycles=200, reset_cycles=((0, 18),)):
+    """A release wave: rst high over each (first, last) span of cycles, a first-order bitstream of
+    stream_level launched just after each rising edge from the end of the first reset, input at level."""
+    stream_level = level if stream_level is None else stream_level
+    released = reset_cycles[0][1]
+    bits = np.concatenate([-np.ones(released), first_order_bits(stream_level, cycles - released)])
+    time = np.arange(cycles * POINTS) * PERIOD / POINTS
+    cycle = (time // PERIOD).astype(int)
+    phase = (time % PERIOD) / PERIOD
+    clock = np.where(phase < 0.5, SUPPLY, 0.0)
+    clock[np.arange(time.size) % POINTS == 0] = SUPPLY / 2
+    launched = np.where(phase >= 0.05, cycle, cycle - 1)
+    bs = np.where(bits[np.clip(launched, 0, None)] > 0, SUPPLY, 0.0)
+    rst = np.zeros_like(time)
+    for first, last in reset_cycles:
+        rst[(time >= (first + 0.75) * PERIOD) & (time < (last + 0.75) * PERIOD)] = SUPPLY
+    vref = np.full_like(time, 0.8)
+    x1 = np.where(time >= (released + 0.5) * PERIOD, 0.3, 0.0)
+    x2 = np.where(time >= (released + 0.5) * PERIOD, -0.2, 0.0)
+    columns = [time, clock, bs, level * vref, vref, np.full_like(time, SUPPLY), bs, rst, x1, x2,
+               0.4 + x1 / 2, 0.4 - x1 / 2, 0.4 + x2 / 2, 0.05 - x2 / 2]
+    path.write_text(release.COLUMNS + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row)
+                                                      for row in np.array(columns).T) + "\n")
+    return path
+
+
+def figures(path):
+    return {name: float(value) for name, value in release.figures(path)}
+
+
+def test_known_reading_after_the_release(tmp_path):
+    result = figures(wave(tmp_path / "w.txt", 0.7))
+    assert result["level_applied"] == pytest.approx(0.7)
+    assert result["release_error_pct"] < 1.0
+    assert result["resets_after_release"] == 0
+    assert result["release_us"] == pytest.approx(18.75 * PERIOD * 1e6, rel=1e-3)
+    assert result["x1_peak_after_release_v"] == pytest.approx(0.3)
+    assert result["x2_peak_after_release_v"] == pytest.approx(0.2)
+    assert result["output_min_after_release_v"] == pytest.approx(0.15)
+
+
+def test_half_the_level_reads_as_a_large_error(tmp_path):
+    result = figures(wave(tmp_path / "w.txt", -0.7, stream_level=-0.35))
+    assert result["release_error_pct"] == pytest.approx(35.0, abs=1.0)
+
+
+def test_overload_resets_after_the_release_are_counted(tmp_path):
+    result = figures(wave(tmp_path / "w.txt", 0.7, reset_cycles=((0, 18), (40, 56), (70, 86))))
+    assert result["resets_after_release"] == 2
+
+
+def test_longest_run_known_answer_in_either_order():
+    assert release.longest_run(np.array([1, 1, -1, -1, -1, 1])) == 3
+    assert release.longest_run(np.array([-1, -1, -1, 1, 1, 1, 1])) == 4
+    with pytest.raises(ValueError):
+        release.longest_run(np.array([]))
+
+
+def test_a_record_too_short_after_the_release_fails(tmp_path):
+    with pytest.raises(ValueError):
+        release.figures(wave(tmp_path / "w.txt", 0.7, cycles=140))
+
+
+def test_missing_or_garbled_wave_fails(tmp_path):
+    with pytest.raises(ValueError):
+        release.figures(tmp_path / "none.txt")
+    path = tmp_path / "garbled.txt"
+    path.write_text(release.COLUMNS + "\n1 2 3\n")
+    with pytest.raises(ValueError):
+        release.figures(path)

@@ -164,7 +164,7 @@ Two commands do all the set-up and work from a clean clone:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the netlists and tap values, then runs the whole modulator at the typical corner in both modes |
-| `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then `make gateoff-stopped` and `make overload-stopped` |
+| `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then `make gateoff-stopped`, `make overload-stopped` and `make release-stopped` |
 
 Longer runs, outside CI, whose results are recorded in doc/notes:
 

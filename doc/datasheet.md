@@ -79,12 +79,17 @@ falling edge), which gives both OTAs time to settle their common mode after the 
 run for the release to happen. The first decision after the release is a 1, and x2 is within 50 mV of
 zero at the release (rows reset_state and reset_first_decision).
 
+The input may already be applied when the loop is released. With a DC input of 0.7 of full scale of
+either sign applied before rst_n rises, the reading settles within 1 %FS and every OTA output stays at
+0.15 V or more through the release, at every corner and in both modes (rows release_settling and
+release_output_low).
+
 ## Overload
 
 A one-bit second-order loop can be pushed into a limit cycle by an input beyond its stable range, and
 Cupfir brings itself back. The overload detector counts falling clk edges while two consecutive
 decisions are equal. After a run of 17 equal bits it resets the loop for 16 periods, as rst_n does,
-and then releases it. No action is needed from the user, but bs stays low during such a reset, so a
+and then releases it in the same way, with the input applied. No action is needed from the user, but bs stays low during such a reset, so a
 decimated output that spans it is wrong.
 
 - In the ideal loop the longest run of equal bits at 0.8 of full scale is 13 or 14 over the trimmed

@@ -3,9 +3,11 @@
 ## Design
 
 While rst_n is low the delay line is cleared, so every tap is at 0, and each capacitor bank joins
-its two virtual-ground plates (MXa) and its two output plates (MXb). The differential charge of
-both integrators is then zero, while each OTA keeps its own common-mode loop. The comparator clock is
-held low in reset.
+its two virtual-ground plates (MXa) and its two output plates (MXb). int2 also joins OTA2's gates
+(xmjn and xmjp, 20u each), because its bank's plates sit behind Rz, which carries the kc and R2
+currents of the reset state. The differential charge of both integrators is then zero, while each
+OTA keeps its own common-mode loop and its first stage off the rails. The comparator clock is held
+low in reset.
 
 The reset is released by two flip-flops of sg13g2_stdcell (reset_sync in the overload netlist).
 A request is sampled on a rising clock edge and passed on at the following falling edge, so the
@@ -202,3 +204,17 @@ mode during the overload, and those two figures come from the copy with the gate
   under 0.04 V, so mismatch would show the same on silicon. Fix: a PMOS switch beside each NMOS reset
   switch, with an inverter for rst in the bank. A scratch copy of that run with the PMOS added to the
   extracted netlist held x1 under 0.12 V in reset and 0.017 V at the release.
+- With 0.7 of full scale applied before rst_n rose, the loop never settled at the slow corner in
+  fast mode (release testbench, kit's cards, before the gate join: 69.7 %FS of error at +0.7 and
+  4.1 %FS at -0.7, four overload resets in each run, runs of up to 38 equal bits). Cause: the bank
+  joins its plates behind Rz, so the kc and R2 currents of the reset state crossed Rz and left about
+  14 mV on OTA2's gates, with its outputs joined and no differential feedback. Its first stage sat at
+  a rail (o1n 0.26 V, o1p 0.76 V). At the release the saturated stage pulled x2n from 0.40 to 0.05 V
+  within an eighth of a period, and C2 pulled vg2p with it to 0.10 V. The pair's tail, 0.14 V before
+  the release at ss, -40 C and 1.08 V, fell to 0 V, the pair stopped, both outputs sat near ground
+  for about 10 periods, and the wound-up loop tripped the overload detector, whose release repeated
+  the event. At typ the same release took the OTA outputs down to 0.108 V and settled. Fix: int2
+  joins OTA2's gates in reset (xmjn and xmjp). In a scratch copy of the failing run the gates then
+  sat 1 mV apart in reset, the first stage at 0.288 and 0.318 V, and the tail stayed above 0.124 V
+  through the release. A switch across OTA2's first-stage outputs in reset did the same in another
+  scratch copy, but needs a reset pin on the ota2 cell, so the join in int2 was kept.
