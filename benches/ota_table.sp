@@ -64,9 +64,10 @@ cwx1n x1n 0 50f
 * kit's gate-current model stopped the run at the slow corner in fast mode (transient stop notes).
 .nodeset v(x1p)=0.4 v(x1n)=0.4 v(x2p)=0.4 v(x2n)=0.4
 
-.option reltol=1e-3 method=trap klu
-* The largest step is 15 ns in both modes. At 60 ns in slow mode (a 400th of a level) the kit's cards
-* stopped the run at random times whenever the netlist's order changed (transient stop notes).
+.option reltol=1e-3 method=gear klu
+* The largest step is 15 ns in both modes, with gear. At 60 ns in slow mode (a 400th of a level), and
+* with the trapezoidal rule at 15 ns, the kit's cards stopped the run whenever the netlist changed
+* (transient stop notes).
 .tran 1n {tstop} 0 15n
 .control
 set num_threads=1

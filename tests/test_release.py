@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cupfir import release
-from test_bitstream import first_order_bits
+from test_bitstream import waveform
 
 PERIOD = 1e-7
 SUPPLY = 1.2
@@ -11,21 +11,13 @@ POINTS = 40
 
 def wave(path, level, stream_level=None, cycles=200, reset_cycles=((0, 18),)):
     """A release wave: rst high over each (first, last) span of cycles, a first-order bitstream of
-    stream_level launched just after each rising edge from the end of the first reset, input at level."""
+    stream_level launched just after each rising edge, input at level."""
     stream_level = level if stream_level is None else stream_level
     released = reset_cycles[0][1]
-    bits = np.concatenate([-np.ones(released), first_order_bits(stream_level, cycles - released)])
-    time = np.arange(cycles * POINTS) * PERIOD / POINTS
-    cycle = (time // PERIOD).astype(int)
-    phase = (time % PERIOD) / PERIOD
-    clock = np.where(phase < 0.5, SUPPLY, 0.0)
-    clock[np.arange(time.size) % POINTS == 0] = SUPPLY / 2
-    launched = np.where(phase >= 0.05, cycle, cycle - 1)
-    bs = np.where(bits[np.clip(launched, 0, None)] > 0, SUPPLY, 0.0)
+    time, clock, bs, _, vref, _ = waveform([stream_level], cycles, PERIOD, SUPPLY, POINTS)
     rst = np.zeros_like(time)
     for first, last in reset_cycles:
         rst[(time >= (first + 0.75) * PERIOD) & (time < (last + 0.75) * PERIOD)] = SUPPLY
-    vref = np.full_like(time, 0.8)
     x1 = np.where(time >= (released + 0.5) * PERIOD, 0.3, 0.0)
     x2 = np.where(time >= (released + 0.5) * PERIOD, -0.2, 0.0)
     columns = [time, clock, bs, level * vref, vref, np.full_like(time, SUPPLY), bs, rst, x1, x2,

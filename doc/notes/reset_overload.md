@@ -168,6 +168,24 @@ Every run is back within 1 %FS in the first window that holds no over-range samp
 stopped both slow-corner runs, in fast mode during the reset at the release of rst_n and in slow
 mode during the overload, and those two figures come from the copy with the gate current off.
 
+## Release with a DC input
+
+A sensed rail is present when the loop is released, after rst_n or after an overload reset. The
+release testbench (benches/release.sp) applies a DC input of +0.7 or -0.7 of full scale from the
+start, raises rst_n two periods later, runs 200 periods in all at trim code 3, and samples bs with a
+sg13g2_dfrbp_1 as the decimator does. cupfir.release takes the triangular reading of the last 128
+samples, more than 50 periods after the release, and the lowest single-ended output of both OTAs
+from the release to the end. Rows release_settling (at most 1 %FS) and release_output_low (at least
+0.15 V) hold them at every corner, in both modes and at both signs. The overload resets after the
+release and the longest run of equal bits are printed beside them.
+
+| Corner | Mode | Level | Cards | Error | Lowest output | Resets | Longest run |
+|---|---|---|---|---|---|---|---|
+TABLE
+The kit's cards stop three slow-corner runs after the release, so their figures come from the copy
+with the gate current off (make release-stopped). No run saw an overload reset, and the longest run
+of equal bits, 13, is that of the ideal loop at the untrimmed fast corner (Threshold, above).
+
 ## Failures met on the way
 
 - OTA2 latched at its low rail in reset. Cause: the reset switch from each virtual ground to its

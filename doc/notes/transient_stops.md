@@ -235,3 +235,20 @@ corner without the fault, typ and slow with it):
 
 Fix: the relay deck takes a largest step of 15 ns in both modes (fast mode had that already), on
 the kit's own cards.
+
+The gate join of int2 moved the stops again. In the clean-clone CI job of that change the relay deck
+stopped at typ in slow mode (102.43 us), in the model bench and in the agreement of the typ
+slow-mode adc run alike, so that adc run, whose transient had gone through, gave no figures. The
+same stop moved from the slow corner in slow mode to the slow corner in fast mode for the adc deck
+(10.041 us), and to both typ overload runs (62.032 us in slow mode, 1.2493 us in fast mode). On
+the six relay decks of that job's model runs:
+
+| Deck | Runs through | CPU a slow-mode run |
+|---|---|---|
+| trapezoidal rule, largest step 15 ns (as built) | 5 of 6 | 51 to 59 s |
+| trapezoidal rule, 12 ns | 4 of 4 (slow and fast corner; the typ runs were ended unfinished) | 142 s |
+| trapezoidal rule, 10 ns | 6 of 6 | 153 to 157 s |
+| gear, 15 ns | 6 of 6 | 101 to 110 s |
+
+Fix: the relay deck runs gear at a largest step of 15 ns. Its OTA tables differ from those of the
+trapezoidal decks by no more than the 10 ns trapezoidal deck's do, a few tenths of a mV.
