@@ -149,7 +149,7 @@ def header(corner, mode, models):
     return lines
 
 
-def write_run(corner, mode, models, folder, deck=DECK, params=None):
+def write_run(corner, mode, models, folder, deck=DECK, params=None, option=None):
     folder.mkdir(parents=True, exist_ok=True)
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {osdi / name}.osdi" for name in OSDI]
@@ -160,6 +160,11 @@ def write_run(corner, mode, models, folder, deck=DECK, params=None):
             raise ValueError(f"missing {INT1_EXTRACTED.relative_to(ROOT)}; run make extract")
         text = text.replace(INT1_SCHEMATIC, f".include {INT1_EXTRACTED}")
     title, *body = text.replace("$ROOT", str(ROOT)).splitlines()
+    if option is not None:
+        tran = [number for number, line in enumerate(body) if line.lower().startswith(".tran")]
+        if len(tran) != 1:
+            raise ValueError(f"{deck.name} has {len(tran)} .tran lines, expected one")
+        body.insert(tran[0], f".option {option}")
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
     lines = [title] + header(corner, mode, models) + extra + body
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
@@ -186,12 +191,24 @@ def measures(text):
     return figures
 
 
+# Where the copy stops too, the same deck is run again with gear at the same tolerance, which went
+# through in the one such run met (transient stop notes).
+RETRY_OPTION = "method=gear"
+
+
 def run(name, models, folder):
+    """The adc deck on the copy, its figures, and a note for each retry."""
     corner_name, _, mode = name.rpartition("_mode_")
     if mode not in ("0", "1"):
         raise ValueError(f"run name {name} is not CORNER_mode_0 or CORNER_mode_1")
+    notes = []
     write_run(corner_settings(corner_name), int(mode), models, folder)
     status, text = simulate(folder)
+    stop = stop_time(text)
+    if stop is not None:
+        notes.append(f"# the copy stopped at {stop * 1e6:.4f} us with the deck's trapezoidal rule; figures with {RETRY_OPTION}")
+        write_run(corner_settings(corner_name), int(mode), models, folder, option=RETRY_OPTION)
+        status, text = simulate(folder)
     if status != 0:
         raise ValueError(f"ngspice exited with {status}")
     check_log(text)
@@ -203,7 +220,7 @@ def run(name, models, folder):
     # imported here, because the model bench imports this module
     from cupfir import agreement
     figures.update(agreement.figures(folder))
-    return figures
+    return figures, notes
 
 
 def stop_time(text):
@@ -333,11 +350,11 @@ def main(argv=None):
         print(f"{count} sg13_lv model cards with swigate = 0 in {args.out}")
         return 0
 
-    figures = run(args.run, args.models, args.out)
+    figures, notes = run(args.run, args.models, args.out)
     corner_name, _, mode = args.run.rpartition("_mode_")
     verdicts, met = judge(figures, row_limits(), corner_name, int(mode))
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    lines += [f"# {verdict} at {args.run}, extracted int1, sg13_lv gate current off" for verdict in verdicts]
+    lines += notes + [f"# {verdict} at {args.run}, extracted int1, sg13_lv gate current off" for verdict in verdicts]
     (args.out / "figures.txt").write_text("\n".join(lines) + "\n")
     print(f"{args.run}: " + ", ".join(lines[:len(figures)]))
     print("\n".join(lines[len(figures):]))

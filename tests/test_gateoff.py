@@ -112,6 +112,25 @@ def test_header_of_each_corner(monkeypatch, tmp_path):
     assert f".include {tmp_path}/build/netlist/ota.spice" in typical
 
 
+def test_run_deck_takes_parameters_and_the_retry_option_before_its_tran(monkeypatch, tmp_path):
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    for cell in gateoff.CELLS:
+        (tmp_path / "build" / "netlist" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    monkeypatch.setattr(gateoff, "ROOT", tmp_path)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.option reltol=1e-3 method=trap\n.tran 1n 1u\n.end\n")
+    folder = tmp_path / "run"
+    gateoff.write_run(gateoff.corner_settings("typ"), 1, tmp_path, folder, deck=deck, params={"level": -0.7},
+                      option=gateoff.RETRY_OPTION)
+    lines = (folder / "run.sp").read_text().splitlines()
+    assert ".param level=-0.7" in lines
+    assert lines.index(f".option {gateoff.RETRY_OPTION}") == lines.index(".tran 1n 1u") - 1
+    assert lines.index(".option reltol=1e-3 method=trap") < lines.index(f".option {gateoff.RETRY_OPTION}")
+    deck.write_text("title\n.tran 1n 1u\n.tran 1n 2u\n.end\n")
+    with pytest.raises(ValueError, match="tran"):
+        gateoff.write_run(gateoff.corner_settings("typ"), 1, tmp_path, folder, deck=deck, option="method=gear")
+
+
 def test_header_without_netlists_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(gateoff, "ROOT", tmp_path)
     with pytest.raises(ValueError, match="make build"):
@@ -191,16 +210,34 @@ def test_run_reads_the_log_and_the_wave(monkeypatch, tmp_path):
         write_wave(run_folder / "adc_wave.txt", *waveform([0.25, -0.5, 0.7], 200))
         return 0, "power_mw = 0.6\nx1p_max_v = 0.55\nx2p_max_v = 0.45\noutput_min_v = 0.2\nNo. of Data Rows : 100\n"
 
-    monkeypatch.setattr(gateoff, "write_run", lambda corner, mode, models, run_folder: run_folder.mkdir())
+    options = []
+
+    def fake_write_run(corner, mode, models, run_folder, option=None):
+        run_folder.mkdir(exist_ok=True)
+        options.append(option)
+
+    monkeypatch.setattr(gateoff, "write_run", fake_write_run)
     monkeypatch.setattr(gateoff, "simulate", fake_simulate)
     monkeypatch.setattr(agreement, "figures", lambda run_folder: {"agreement_pct": 0.25})
-    figures = gateoff.run("slow_mode_1", tmp_path, folder)
+    figures, notes = gateoff.run("slow_mode_1", tmp_path, folder)
+    assert options == [None] and notes == []
     assert figures["power_mw"] == pytest.approx(0.6)
     assert figures["agreement_pct"] == pytest.approx(0.25)
     assert figures["dc_error_pct"] < 1.5
     assert figures["level3_applied"] == pytest.approx(0.7, abs=1e-4)
     assert "decision_worst_ns" in figures
 
-    monkeypatch.setattr(gateoff, "simulate", lambda run_folder: (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-5\n"))
+    # a stop on the copy is run again once with gear, and a second stop fails
+    stopped = (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-5\n")
+    outcomes = [stopped, None]
+    monkeypatch.setattr(gateoff, "simulate",
+                        lambda run_folder: outcomes.pop(0) or fake_simulate(run_folder))
+    options.clear()
+    figures, notes = gateoff.run("slow_mode_1", tmp_path, tmp_path / "retried")
+    assert options == [None, gateoff.RETRY_OPTION]
+    assert len(notes) == 1 and "10.0000 us" in notes[0]
+    assert figures["dc_error_pct"] < 1.5
+
+    monkeypatch.setattr(gateoff, "simulate", lambda run_folder: stopped)
     with pytest.raises(ValueError, match="ngspice failed"):
         gateoff.run("slow_mode_1", tmp_path, tmp_path / "stopped")

@@ -252,3 +252,19 @@ the six relay decks of that job's model runs:
 
 Fix: the relay deck runs gear at a largest step of 15 ns. Its OTA tables differ from those of the
 trapezoidal decks by no more than the 10 ns trapezoidal deck's do, a few tenths of a mV.
+
+## A stop on the copy with the gate current off
+
+In the same job the stand-in itself stopped once: the adc deck at the slow corner in fast mode, on
+the copy with swigate = 0, at 24.650 us, 1.5 ns after a rising clock edge, while the comparator
+decided on 7.4 mV of x2, far from balance. So the gate current is the usual cause, not the only one.
+
+| Deck, same run folder | Result | CPU |
+|---|---|---|
+| trapezoidal rule, reltol 1e-3, KLU (the deck) | stopped at 24.650 us | |
+| the same without KLU | stopped at the same instant | 1011 s |
+| gear, reltol 1e-3, KLU | ran through: 0.1002 %FS, x2 at the release 11.9 mV, first decision a 1 | 1762 s |
+
+Two more decks (largest step T/50, and xmu = 0.4) were ended unfinished to free the machine. Fix:
+where the copy stops, cupfir.gateoff runs the same deck once more with gear at the same tolerance
+and says so in figures.txt. A second stop fails the stand-in.
