@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 GATEOFF_RUNS = typ_mode_0 typ_mode_1 slow_mode_0 slow_mode_1 fast_mode_0 fast_mode_1
 GATEOFF_MODELS = build/models/gateoff
 
-.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped overload-stopped release-stopped stop-repro blocks sine distortion comp-memory noise crossings overload decimator decimator-flow clean
+.PHONY: all build layout extract layout-png datasheet demo test unit signoff gateoff gateoff-stopped overload-stopped release-stopped release stop-repro blocks sine distortion comp-memory noise crossings overload decimator decimator-flow clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -104,13 +104,13 @@ overload-stopped:
 		&& echo "overload stand-in for the runs that the kit's cards stopped: $${runs:-none}" \
 		&& { test -z "$$runs" || $(MAKE) --no-print-directory $$(for run in $$runs; do echo build/overload-standin/$$run/figures.txt; done); }
 
-# the release runs that the kit's cards stopped, with the gate current off
-RELEASE_RUNS = $(foreach corner,typ slow fast,$(foreach level,-0.7 0.7,$(foreach mode,0 1,$(corner)_level_$(level)_mode_$(mode))))
+# the release runs of signoff's rows that the kit's cards stopped, with the gate current off
+RELEASE_CI_RUNS = slow_level_-0.7_mode_1 slow_level_0.7_mode_1
 build/release-standin/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/release.sp spice/*.spice cupfir/release.py
-	$(PYTHON) -m cupfir.release --run $* --models $(GATEOFF_MODELS) --out $(@D)
+	$(PYTHON) -m cupfir.release --run $* --models $(GATEOFF_MODELS) --out $(@D) --stand-in
 
 release-stopped:
-	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/release --wave release_wave.txt $(RELEASE_RUNS))" \
+	@runs="$$($(PYTHON) -m cupfir.gateoff stopped --signoff build/signoff/cupfir/spec/release --wave release_wave.txt $(RELEASE_CI_RUNS))" \
 		&& echo "release stand-in for the runs that the kit's cards stopped: $${runs:-none}" \
 		&& { test -z "$$runs" || $(MAKE) --no-print-directory $$(for run in $$runs; do echo build/release-standin/$$run/figures.txt; done); }
 
@@ -187,6 +187,15 @@ build/overload/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) buil
 	$(PYTHON) -m cupfir.overload --run $* --models $(GATEOFF_MODELS) --out $(@D)
 
 overload: $(OVERLOAD_RUNS:%=build/overload/%/figures.txt)
+	@cat $^
+
+# release from rst_n with 0.7 of full scale applied, at typ, slow and fast in both modes, outside CI;
+# a run that the kit's cards stop is repeated with the gate current off
+RELEASE_RUNS = $(foreach corner,typ slow fast,$(foreach level,-0.7 0.7,$(foreach mode,0 1,$(corner)_level_$(level)_mode_$(mode))))
+build/release/%/figures.txt: $(GATEOFF_MODELS)/cornerMOSlv.lib $(NETLISTS) build/pex/int1.spice build/taps.spice benches/release.sp spice/*.spice cupfir/release.py
+	$(PYTHON) -m cupfir.release --run $* --models $(GATEOFF_MODELS) --out $(@D)
+
+release: $(RELEASE_RUNS:%=build/release/%/figures.txt)
 	@cat $^
 
 # SINC3 DECIMATOR

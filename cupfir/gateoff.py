@@ -191,24 +191,19 @@ def measures(text):
     return figures
 
 
-# Where the copy stops too, the same deck is run again with gear at the same tolerance, which went
-# through in the one such run met (transient stop notes).
-RETRY_OPTION = "method=gear"
+# The adc deck runs on the copy with gear at the deck's own tolerance: with the deck's trapezoidal
+# rule the copy stopped the slow-corner fast-mode run too (transient stop notes).
+RUN_OPTION = "method=gear"
 
 
 def run(name, models, folder):
-    """The adc deck on the copy, its figures, and a note for each retry."""
+    """The adc deck on the copy, its figures, and a note of the option that it ran with."""
     corner_name, _, mode = name.rpartition("_mode_")
     if mode not in ("0", "1"):
         raise ValueError(f"run name {name} is not CORNER_mode_0 or CORNER_mode_1")
-    notes = []
-    write_run(corner_settings(corner_name), int(mode), models, folder)
+    notes = [f"# the deck with .option {RUN_OPTION} on the copy"]
+    write_run(corner_settings(corner_name), int(mode), models, folder, option=RUN_OPTION)
     status, text = simulate(folder)
-    stop = stop_time(text)
-    if stop is not None:
-        notes.append(f"# the copy stopped at {stop * 1e6:.4f} us with the deck's trapezoidal rule; figures with {RETRY_OPTION}")
-        write_run(corner_settings(corner_name), int(mode), models, folder, option=RETRY_OPTION)
-        status, text = simulate(folder)
     if status != 0:
         raise ValueError(f"ngspice exited with {status}")
     check_log(text)

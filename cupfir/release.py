@@ -60,32 +60,60 @@ def figures(path):
     ]
 
 
-def stand_in(name, models, folder):
-    """The deck on the copy of the cards with the gate current off, for a run that signoff's run on
-    the kit's cards did not finish: its figures and a verdict line for each row."""
+def parse_run(name):
     match = RUN_NAME.match(name)
     if match is None:
         raise ValueError(f"run name {name} is not CORNER_level_L_mode_M")
-    corner_name, level, mode = match.group(1), float(match.group(2)), int(match.group(3))
+    return match.group(1), float(match.group(2)), int(match.group(3))
+
+
+def simulate(name, models, folder):
+    """One run of the deck on the given sg13_lv cards; the stop time when ngspice gave up, or None."""
+    corner_name, level, mode = parse_run(name)
     gateoff.write_run(gateoff.corner_settings(corner_name), mode, models, folder, deck=DECK, params={"level": level})
     _, text = gateoff.simulate(folder)
     stop = gateoff.stop_time(text)
+    if stop is None:
+        gateoff.check_log(text)
+    return stop
+
+
+def run(name, models, folder, stand_in=False):
+    """The deck on the kit's cards, and on the copy with the gate current off where they stop; with
+    stand_in, on the copy alone, for a run that signoff's run on the kit's cards did not finish.
+    Its figures and a verdict line for each row. The stand-in judges the rows where they apply in
+    signoff; make release holds every run to the same limits."""
+    corner_name, _, mode = parse_run(name)
+    rows = gateoff.row_limits(ROWS)
+    notes = []
+    if stand_in:
+        wave_folder, cards = folder, "sg13_lv gate current off"
+        stop = simulate(name, models, wave_folder)
+    else:
+        rows = {row: dict(limits, corners=None, modes=[0, 1]) for row, limits in rows.items()}
+        kit_cards = gateoff.kit_root() / "libs.tech" / "ngspice" / "models"
+        wave_folder, cards = folder / "kit", "kit's cards"
+        stop = simulate(name, kit_cards, wave_folder)
+        if stop is not None:
+            notes.append(f"# the kit's cards stopped at {stop * 1e6:.4f} us; figures with the gate current off")
+            wave_folder, cards = folder / "gateoff", "sg13_lv gate current off"
+            stop = simulate(name, models, wave_folder)
     if stop is not None:
         raise ValueError(f"{name}: the run stopped with the gate current off too, at {stop * 1e6:.4f} us")
-    lines = figures(folder / "release_wave.txt")
-    verdicts, met = gateoff.judge({key: float(value) for key, value in lines}, gateoff.row_limits(ROWS),
-                                  corner_name, mode)
-    text = [f"{key} = {value}" for key, value in lines]
-    text += [f"# {verdict} at {name}, extracted int1, sg13_lv gate current off" for verdict in verdicts]
+    lines = figures(wave_folder / "release_wave.txt")
+    verdicts, met = gateoff.judge({key: float(value) for key, value in lines}, rows, corner_name, mode)
+    text = [f"{key} = {value}" for key, value in lines] + notes
+    text += [f"# {verdict} at {name}, extracted int1, {cards}" for verdict in verdicts]
     return text, met
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reading of the release bench after settling")
     parser.add_argument("wave", nargs="?", help="wrdata file of the release bench")
-    parser.add_argument("--run", help="CORNER_level_L_mode_M: run the deck with the gate current off instead")
+    parser.add_argument("--run", help="CORNER_level_L_mode_M: run the deck there instead of reading a wave")
     parser.add_argument("--models", type=Path, help="sg13_lv cards with the gate current off")
     parser.add_argument("--out", type=Path, help="run folder; figures.txt goes there")
+    parser.add_argument("--stand-in", action="store_true", help="run on the copy with the gate current off only")
     args = parser.parse_args(argv)
     if args.run is None:
         if args.wave is None:
@@ -95,7 +123,7 @@ def main(argv=None):
         return 0
     if args.models is None or args.out is None:
         raise ValueError("--run needs --models and --out")
-    text, met = stand_in(args.run, args.models, args.out.resolve())
+    text, met = run(args.run, args.models, args.out.resolve(), args.stand_in)
     (args.out / "figures.txt").write_text("\n".join(text) + "\n")
     print("\n".join(text))
     return 0 if met else 1

@@ -112,7 +112,7 @@ def test_header_of_each_corner(monkeypatch, tmp_path):
     assert f".include {tmp_path}/build/netlist/ota.spice" in typical
 
 
-def test_run_deck_takes_parameters_and_the_retry_option_before_its_tran(monkeypatch, tmp_path):
+def test_run_deck_takes_parameters_and_the_option_before_its_tran(monkeypatch, tmp_path):
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     for cell in gateoff.CELLS:
         (tmp_path / "build" / "netlist" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
@@ -121,11 +121,11 @@ def test_run_deck_takes_parameters_and_the_retry_option_before_its_tran(monkeypa
     deck.write_text("title\n.option reltol=1e-3 method=trap\n.tran 1n 1u\n.end\n")
     folder = tmp_path / "run"
     gateoff.write_run(gateoff.corner_settings("typ"), 1, tmp_path, folder, deck=deck, params={"level": -0.7},
-                      option=gateoff.RETRY_OPTION)
+                      option=gateoff.RUN_OPTION)
     lines = (folder / "run.sp").read_text().splitlines()
     assert ".param level=-0.7" in lines
-    assert lines.index(f".option {gateoff.RETRY_OPTION}") == lines.index(".tran 1n 1u") - 1
-    assert lines.index(".option reltol=1e-3 method=trap") < lines.index(f".option {gateoff.RETRY_OPTION}")
+    assert lines.index(f".option {gateoff.RUN_OPTION}") == lines.index(".tran 1n 1u") - 1
+    assert lines.index(".option reltol=1e-3 method=trap") < lines.index(f".option {gateoff.RUN_OPTION}")
     deck.write_text("title\n.tran 1n 1u\n.tran 1n 2u\n.end\n")
     with pytest.raises(ValueError, match="tran"):
         gateoff.write_run(gateoff.corner_settings("typ"), 1, tmp_path, folder, deck=deck, option="method=gear")
@@ -220,24 +220,15 @@ def test_run_reads_the_log_and_the_wave(monkeypatch, tmp_path):
     monkeypatch.setattr(gateoff, "simulate", fake_simulate)
     monkeypatch.setattr(agreement, "figures", lambda run_folder: {"agreement_pct": 0.25})
     figures, notes = gateoff.run("slow_mode_1", tmp_path, folder)
-    assert options == [None] and notes == []
+    assert options == [gateoff.RUN_OPTION] and notes == [f"# the deck with .option {gateoff.RUN_OPTION} on the copy"]
     assert figures["power_mw"] == pytest.approx(0.6)
     assert figures["agreement_pct"] == pytest.approx(0.25)
     assert figures["dc_error_pct"] < 1.5
     assert figures["level3_applied"] == pytest.approx(0.7, abs=1e-4)
     assert "decision_worst_ns" in figures
 
-    # a stop on the copy is run again once with gear, and a second stop fails
+    # a stop on the copy fails
     stopped = (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-5\n")
-    outcomes = [stopped, None]
-    monkeypatch.setattr(gateoff, "simulate",
-                        lambda run_folder: outcomes.pop(0) or fake_simulate(run_folder))
-    options.clear()
-    figures, notes = gateoff.run("slow_mode_1", tmp_path, tmp_path / "retried")
-    assert options == [None, gateoff.RETRY_OPTION]
-    assert len(notes) == 1 and "10.0000 us" in notes[0]
-    assert figures["dc_error_pct"] < 1.5
-
     monkeypatch.setattr(gateoff, "simulate", lambda run_folder: stopped)
     with pytest.raises(ValueError, match="ngspice failed"):
         gateoff.run("slow_mode_1", tmp_path, tmp_path / "stopped")

@@ -71,3 +71,46 @@ def test_missing_or_garbled_wave_fails(tmp_path):
     path.write_text(release.COLUMNS + "\n1 2 3\n")
     with pytest.raises(ValueError):
         release.figures(path)
+
+
+def fake_simulate(stops, level, stream_level=None):
+    """simulate() that writes a release wave into the run folder and gives the next stop time."""
+    used = []
+
+    def simulate(name, models, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        used.append(folder.name)
+        wave(folder / "release_wave.txt", level, stream_level)
+        return stops.pop(0)
+    return simulate, used
+
+
+def test_kit_run_that_stops_is_repeated_on_the_copy(monkeypatch, tmp_path):
+    simulate, used = fake_simulate([4e-6, None], 0.7)
+    monkeypatch.setattr(release, "simulate", simulate)
+    text, met = release.run("typ_level_0.7_mode_0", tmp_path, tmp_path / "run")
+    assert used == ["kit", "gateoff"] and met
+    assert any("stopped at 4.0000 us" in line for line in text)
+    # outside CI's rows (slow corner, fast mode) every run is held to the rows' limits
+    assert any(line.startswith("# release_settling met") and "gate current off" in line for line in text)
+
+
+def test_kit_run_that_goes_through_and_misses(monkeypatch, tmp_path):
+    simulate, used = fake_simulate([None], -0.7, stream_level=-0.35)
+    monkeypatch.setattr(release, "simulate", simulate)
+    text, met = release.run("fast_level_-0.7_mode_1", tmp_path, tmp_path / "run")
+    assert used == ["kit"] and not met
+    assert any(line.startswith("# release_settling MISSED") and "kit's cards" in line for line in text)
+
+
+def test_stand_in_judges_only_the_rows_of_its_run_and_fails_on_a_stop(monkeypatch, tmp_path):
+    simulate, used = fake_simulate([None], 0.7)
+    monkeypatch.setattr(release, "simulate", simulate)
+    text, met = release.run("typ_level_0.7_mode_0", tmp_path, tmp_path / "run", stand_in=True)
+    assert met and not [line for line in text if line.startswith("# release_")]
+    simulate, used = fake_simulate([2e-6], 0.7)
+    monkeypatch.setattr(release, "simulate", simulate)
+    with pytest.raises(ValueError, match="gate current off too"):
+        release.run("slow_level_0.7_mode_1", tmp_path, tmp_path / "stopped", stand_in=True)
+    with pytest.raises(ValueError, match="CORNER_level"):
+        release.run("slow_mode_1", tmp_path, tmp_path / "bad")
