@@ -24,35 +24,37 @@ int1 (OTA1, the C1 bank, the FIR taps and Rin) is drawn, and every bench that ho
 Magic's capacitance-only extraction of its layout, with parallel fingers merged and couplings under
 1 fF grounded (layout notes in doc). The other blocks are
 schematics (transistors, kit rppd and cap_cmim, estimated wire loads). The Source column says which.
-Each figure comes from the clean-clone CI job (`.ci/run`) of commit 2340424, the last change to
+Each figure comes from the clean-clone CI job (`.ci/run`) of commit 56dfa3f, the last change to
 any circuit, bench or model before this landing: `signoff run` on signoff/cupfir.toml and
-signoff/int1.toml on the kit's cards, and `make gateoff-stopped` and `make overload-stopped` for the
-same decks on a copy of the sg13_lv cards with the gate current off, at the runs that the kit's
-cards stopped. Worst means the worst of the three
+signoff/int1.toml on the kit's cards, and `make gateoff-stopped`, `make overload-stopped` and `make
+release-stopped` for the same decks on a copy of the sg13_lv cards with the gate current off, at the
+runs that the kit's cards stopped. The release runs outside CI are named in their row. Worst means the worst of the three
 corners of the limits (typ; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C), of the modes named
 and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed seeds.
 
 | Row | Limit | Corner | Mode | Figure | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 %FS | typ | slow / fast | 0.0696 / 0.1658 %FS | extracted int1 | adc |
-| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop both slow-corner runs; the others give at worst 0.1658 %FS (typ fast); the stand-in gives 0.1002 %FS in both slow-corner runs | extracted int1 | adc; gateoff-stopped |
+| function_typ | at most 1 %FS | typ | slow / fast | 0.0696 / 0.0697 %FS | extracted int1 | adc |
+| dc_track | at most 1 %FS | all | both | pending (tool): the kit's cards stop the slow-corner fast-mode run; the others give at worst 0.1002 %FS (slow corner, slow mode); the stand-in gives 0.1002 %FS there | extracted int1 | adc; gateoff-stopped |
 | power_fast | at most 1.6 mW | typ | fast | 0.757 mW | extracted int1 | adc |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | 0.375 mW | extracted int1 | adc |
-| agreement | at most 1 %FS | all | both | 0.385 to 0.529 %FS on the four runs that the kit's cards finish; pending (tool) at the slow corner, where the stand-in gives 0.481 (slow mode) and 0.385 %FS (fast mode) | model against extracted int1 | adc (cupfir.agreement); gateoff-stopped |
-| sndr | at least 68 dB | all | both | 68.86 dB (slow corner, fast mode, code 1) to 69.54 dB at the chosen codes; chosen codes typ 5 / 3, slow 1 / 1, fast 5 / 5 (slow / fast mode) | model, blocks from extracted int1 | model |
+| agreement | at most 1 %FS | all | both | 0.433 to 0.529 %FS on the five runs that the kit's cards finish; pending (tool) at the slow corner in fast mode, where the stand-in gives 0.385 %FS | model against extracted int1 | adc (cupfir.agreement); gateoff-stopped |
+| sndr | at least 68 dB | all | both | 68.40 dB (slow corner, fast mode, code 2) to 69.79 dB at the chosen codes; chosen codes typ 4 / 4, slow 1 / 2, fast 5 / 6 (slow / fast mode) | model, blocks from extracted int1 | model |
 | ota1_pm | at least 55 deg | worst: fast | fast | 59.45 deg (code 7) at all six runs measured | extracted int1 | int1_loop, double injection at the gate pins |
 | ota1_cm_pm | at least 45 deg | worst: fast | slow | 61.94 deg | extracted int1 | int1_loop |
-| ota2_pm | at least 55 deg | worst: fast | fast | 67.88 deg | schematic | int2_loop, double injection at the gate pins |
-| ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.81 deg | schematic | int2_loop |
+| ota2_pm | at least 55 deg | worst: fast | fast | 67.58 deg | schematic | int2_loop, double injection at the gate pins |
+| ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.79 deg | schematic | int2_loop |
 | comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic, estimated wire loads | comp_delay |
 | fir_tap_ratio | at most 2 % | all, 20 samples a corner | | 0.4425 % at typ (cupfir.toml, with the bias cell replaced by ideal sources as in int1.toml) and 0.4705 % at fast (int1.toml, SIGNOFF PASS) | extracted int1 | fir_taps (cupfir.toml and int1.toml) |
 | int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | int1_psrr |
 | offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.727 mV | extracted int1 | offset |
-| reset_state (project) | at most 50 mV | typ and slow | both | 16.6 / 23.6 mV at typ (slow / fast mode) on the kit's cards, where both slow-corner runs stop (pending, tool); 35.8 / 41.8 mV at the slow corner with the gate current off | extracted int1 | adc; gateoff-stopped |
+| reset_state (project) | at most 50 mV | typ and slow | both | 1.40 / 1.88 mV at typ (slow / fast mode) and 14.2 mV at the slow corner in slow mode on the kit's cards, which stop the slow-corner fast-mode run (pending, tool); 11.9 mV there with the gate current off | extracted int1 | adc; gateoff-stopped |
 | reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff-stopped |
-| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.411 V and x2 0.116 V at worst (fast corner, slow mode) on the kit's cards where they ran; x1 0.290 V and x2 0.073 V at most at the slow corner with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff-stopped |
-| ota_output_low (project) | at least 0.15 V | all | both | 0.213 V at worst (fast corner, slow mode) on the kit's cards where they ran; 0.254 V at least at the slow corner with the gate current off (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff-stopped |
-| overload_recovery (project) | at most 1 %FS | typ | both | 0.0085 %FS (slow mode); pending (tool) in fast mode, where the kit's cards stop the run and the stand-in gives 0.1047 %FS | extracted int1 | overload; overload-stopped |
+| x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.432 V and x2 0.136 V at worst (fast corner, fast mode) on the kit's cards where they ran; x1 0.291 V and x2 0.063 V at the slow corner in fast mode with the gate current off (pending, tool, for the stopped run) | extracted int1 | adc; gateoff-stopped |
+| ota_output_low (project) | at least 0.15 V | all | both | 0.192 V at worst (fast corner, fast mode) on the kit's cards where they ran; 0.256 V at the slow corner in fast mode with the gate current off (pending, tool, for the stopped run) | extracted int1 | adc; gateoff-stopped |
+| overload_recovery (project) | at most 1 %FS | typ | both | pending (tool): the kit's cards stop both runs; the stand-in gives 0.0876 / 0.0566 %FS (slow / fast mode) | extracted int1 | overload; overload-stopped |
+| release_settling (project) | at most 1 %FS | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; the stand-in gives 0.0689 (-0.7) and 0.1169 %FS (+0.7). `make release`'s twelve runs (typ, slow and fast, both modes, CI job of commit 0998f1f, same circuit and bench): 0.0208 to 0.1359 %FS | extracted int1 | release; release-stopped |
+| release_output_low (project) | at least 0.15 V | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; the stand-in gives 0.235 V at least. The twelve runs: 0.194 V at worst (fast corner, +0.7, slow mode) | extracted int1 | release; release-stopped |
 | int1_noise (project, stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode; estimates from .noise | extracted int1 | int1_noise |
 | comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | comp_offset |
 | int1 layout | DRC, LVS, extraction | | | DRC clean (kit's KLayout deck), LVS match, 0.669 mm2 drawn, 14.1 pF of wiring | extracted int1 | int1.toml |
@@ -62,7 +64,8 @@ and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed
 
 The rows marked project are the project's own, in signoff/cupfir.toml: the states must keep inside
 the specification's 0.6 V without trim, because the transistor runs use the nominal code at every
-corner, and the loop must leave reset near zero state and come back from overload by itself. Noise
+corner, and the loop must leave reset near zero state, settle after a release with 0.7 of full scale
+already applied, and come back from overload by itself. Noise
 is an estimate from .noise, because ngspice has no periodic noise analysis and transistors are
 silent in its transients. The int1_noise row holds it to the plan's budget for thermal and flicker
 noise, 2.5e-9 V^2, and shows that the rppd resistors make noise (noise notes).
@@ -101,6 +104,8 @@ differential loop crosses over at about 12 MHz against 15.5 MHz at the fast corn
 `make blocks` has not been run on the extracted int1, so theta and kc are not yet fitted to it. `make
 sine` on the extracted int1 read 68.90 dB (slow) and 70.65 dB (fast) on one record each, with the third
 harmonic at -73.05 and -76.64 dBc; `make distortion` compares them with the model (model notes).
+These records are of the build before int2 joined OTA2's gates in reset; the join's switches are off
+outside reset, and the sine runs have not been repeated since.
 
 ### Crossings
 
@@ -115,14 +120,14 @@ schematic build before int1 was drawn, and have not been repeated on the extract
 ### Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project (tests/faults; its first lines
-say that it is a deliberate test bug). In the CI job of commit 2340424:
+say that it is a deliberate test bug). In the CI job of commit 56dfa3f:
 
 | Fault | Must fail | Result |
 |---|---|---|
 | halved_miller: OTA1's Miller capacitors halved in the schematic and the layout script, Magic rerun | ota1_pm on the extracted int1 | caught |
 | decimator_delay: one differentiator delay of the sinc3 decimator off by one | decimator_bench | caught |
 | a segment of one tap unit left out of the layout script (signoff/int1.toml) | LVS | caught |
-| swapped_taps: the data lines of f1 (three units) and f3 (one unit) swapped, in the schematic and the layout script | sndr, through the model bench's block runs | not caught: 69.21 to 71.15 dB under the fault |
+| swapped_taps: the data lines of f1 (three units) and f3 (one unit) swapped, in the schematic and the layout script | sndr, through the model bench's block runs | not caught: 68.97 to 70.47 dB under the fault |
 
 The swapped-taps fault is a listed miss in signoff/pending. The fir_taps block run reads the swapped
 weights and the model runs with them, but the loop's SNDR at -6 dBFS does not depend on the taps'
@@ -131,31 +136,28 @@ came near 68 dB (three attempts in the model notes).
 
 ### CI time
 
-CI is over its budget. The clean-clone job of commit 2340424 (`.ci/run`, 8 cores, empty HOME) ended
-green (exit 0, signoff/cupfir.toml SIGNOFF OPEN, signoff/int1.toml SIGNOFF PASS) in 72 minutes and
-317.1 CPU-minutes, against an aim of 30 minutes on 8 cores and the 240 CPU-minutes that 120 minutes
-on two cores allow at best. Its parts, from the times of the run folders (CPU-minutes, about the
-wall time of each single-threaded run):
+CI is over its budget. The clean-clone job of commit 56dfa3f (`.ci/run`, 8 cores, empty HOME) ended
+green (exit 0, signoff/cupfir.toml SIGNOFF OPEN, signoff/int1.toml SIGNOFF PASS) in 79 minutes and
+389.5 CPU-minutes, against an aim of 30 minutes on 8 cores and the 240 CPU-minutes that 120 minutes
+on two cores allow at best. Its parts, from the times of the run folders (minutes, summed over the
+single-threaded runs):
 
-| Part | Runs | CPU-minutes |
+| Part | Runs | Minutes |
 |---|---|---|
-| adc transients on the kit's cards, each with the agreement's block runs (about 3.5 minutes a run) | 6 | 103.6 |
-| stand-ins with the gate current off: both slow-corner adc runs (with their agreement) and the typ fast-mode overload run | 3 | 50.1 |
-| overload transients | 2 | 23.0 |
-| model bench | 6, and 6 under the swapped-taps fault | 21.8 and 21.6 |
-| int1_loop | 6, and 6 under the halved-Miller fault | 18.5 and 15.4 |
-| mismatch benches: fir_taps, comp_offset, int1_psrr, offset | 260 | 30.6 |
-| comp_delay, int2_loop, int1_noise, decimator flow and bench | | 13.4 |
-| builds (main and fault copies), int1.toml, unit tests | | the rest, about 19 |
+| adc transients on the kit's cards, each with the agreement's block runs (the slowest 28.6) | 6 | 137.2 |
+| stand-ins with the gate current off: the slow-corner fast-mode adc run (25.7), both typ overload runs (13.8 each) and both release runs (8.8 each) | 5 | 70.9 |
+| model bench | 6, and 6 under the swapped-taps fault | 25.0 and 12.0 |
+| int1_loop | 6, and 6 under the halved-Miller fault | 22.3 and 9.9 |
+| mismatch benches: fir_taps, comp_offset, int1_psrr, offset | 260 | 39.6 |
+| overload and release on the kit's cards, each stopped before its end | 4 | 13.1 |
+| comp_delay, int2_loop, int1_noise, decimator flow and bench | | 14.9 |
+| builds (main and fault copies), int1.toml, unit tests | | the rest, about 45 |
 
-A second clean-clone job, of the commit that brought these figures into the README and the
-datasheet (9acaf6c, documents only), gave the same figures and ended green in 83 minutes and 334.7
-CPU-minutes, while two runs of `make sine` shared the machine.
-
-The whole-modulator transients alone (11 runs) take about 177 CPU-minutes. The model now runs in a
-Verilator binary, which took the model bench from about 9 to about 3.6 CPU-minutes a run; the job
-before that change (commit bbac901) failed after 58 minutes and 285.2 CPU-minutes, before its
-stand-ins ran.
+Its wall time: 35 minutes for signoff's benches, 12 for its planted faults, about 6 for the builds,
+the unit tests and signoff/int1.toml, and 26 for the stand-ins, which start when signoff has ended
+and are led by the adc run. The job of commit 0998f1f, which ran all twelve release runs in signoff
+and the adc stand-in twice (the trapezoidal rule stopped, then gear), took 123 minutes and 760
+CPU-minutes; the release rows now hold the slow corner in fast mode, and `make release` runs the rest.
 
 ## Use
 
@@ -179,6 +181,7 @@ Longer runs, outside CI, whose results are recorded in doc/notes:
 | `make noise` | the int1 noise estimate at typ, slow and fast in both modes |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and process ranges (crossings notes in doc) |
 | `make overload` | the overload bench at the slow and fast corners in both modes, repeated with the gate current off where the kit's cards stop |
+| `make release` | the release bench (0.7 of full scale of either sign applied before rst_n rises) at typ, slow and fast in both modes, repeated with the gate current off where the kit's cards stop, each run held to the rows' limits |
 | `make layout` | draws int1 with Magic into build/layout/int1.gds (also part of `make build`) |
 | `make extract` | Magic's extraction of the drawn int1 through signoff, reduced by cupfir.reduce to the netlist that every run simulates (also part of `make build`) |
 | `make layout-png` | the picture of int1 in doc/int1_layout.png |

@@ -81,16 +81,17 @@ zero at the release (rows reset_state and reset_first_decision).
 
 The input may already be applied when the loop is released. With a DC input of 0.7 of full scale of
 either sign applied before rst_n rises, the reading settles within 1 %FS and every OTA output stays at
-0.15 V or more through the release, at every corner and in both modes (rows release_settling and
-release_output_low).
+0.15 V or more through the release, at typ, slow and fast in both modes (`make release`, twelve runs;
+in CI rows release_settling and release_output_low hold the slow corner in fast mode, where OTA2 has
+least headroom).
 
 ## Overload
 
 A one-bit second-order loop can be pushed into a limit cycle by an input beyond its stable range, and
 Cupfir brings itself back. The overload detector counts falling clk edges while two consecutive
 decisions are equal. After a run of 17 equal bits it resets the loop for 16 periods, as rst_n does,
-and then releases it in the same way, with the input applied. No action is needed from the user, but bs stays low during such a reset, so a
-decimated output that spans it is wrong.
+and then releases it in the same way, with the input applied. No action is needed from the user, but
+bs stays low during such a reset, so a decimated output that spans it is wrong.
 
 - In the ideal loop the longest run of equal bits at 0.8 of full scale is 13 or 14 over the trimmed
   gain range (0.97 to 1.03), so the detector does not fire on a stable input of that size.
@@ -149,11 +150,11 @@ and the loop's settling must be discarded.
 ![Model output spectrum at -6 dBFS](model_spectrum.png)
 
 Output spectrum of the real-number model at -6 dBFS in both modes, Hann window, 2^15 samples, with
-the band shaded and SNDR in the legend: 69.16 dB (fast mode) and 69.88 dB (slow mode). The model runs
+the band shaded and SNDR in the legend: 69.02 dB (fast mode) and 70.04 dB (slow mode). The model runs
 with the block parameters that the model bench measured at typ in the clean-clone CI job of commit
-2340424 (int1 extracted, the other blocks schematics), at the nominal trim code 3, with the input
+56dfa3f (int1 extracted, the other blocks schematics), at the nominal trim code 3, with the input
 noise from int1_noise (an estimate from .noise). Plotted by cupfir.datasheet (`make datasheet`
-with that job's two typ parameter files joined into one as DATASHEET_PARAMS) at commit 2340424.
+with that job's two typ parameter files joined into one as DATASHEET_PARAMS) at commit 56dfa3f.
 
 ![Model SNDR against input amplitude](model_sndr.png)
 
@@ -171,9 +172,9 @@ parameters, at the code that the trim procedure picks, on three pooled records (
 Triangular-weighted bitstream reading of the adc bench against the applied DC level (0.25, -0.5 and
 0.7 of full scale), and its error, on transistors with the extracted int1 and the other blocks as
 schematics, read by cupfir.bitstream. The waves are those of the clean-clone CI job of commit
-2340424: `signoff run` on the kit's cards at typ and at the fast corner, and `make gateoff-stopped`
-(gate current off) at the slow corner, where the kit's cards stopped both runs. Plotted by
-cupfir.datasheet at commit afa1130, which differs from 2340424 only in the two model plots.
+56dfa3f: `signoff run` on the kit's cards in five runs, and `make gateoff-stopped` (gate current off)
+at the slow corner in fast mode, where the kit's cards stopped the run. Plotted by cupfir.datasheet
+(`python3 -m cupfir.datasheet --only dc`, in that job's work tree) at commit 56dfa3f.
 
 ### int1 layout
 
@@ -185,9 +186,9 @@ It covers 0.669 mm2. The layout notes describe the floorplan and the matching.
 ## Results
 
 Every row of the specification's limits files is listed, one row a line. The figures are those of
-the clean-clone CI job of commit 2340424 (`.ci/run`: `signoff run` on signoff/cupfir.toml and
-signoff/int1.toml, `make gateoff-stopped` and `make overload-stopped`), as the README's results table
-gives them. Worst means the worst of the three corners (typ; slow: ss, 1.08 V, -40 C; fast: ff,
+the clean-clone CI job of commit 56dfa3f (`.ci/run`: `signoff run` on signoff/cupfir.toml and
+signoff/int1.toml, `make gateoff-stopped`, `make overload-stopped` and `make release-stopped`), as the
+README's results table gives them, and, where the row says so, of `make release`. Worst means the worst of the three corners (typ; slow: ss, 1.08 V, -40 C; fast: ff,
 1.32 V, 125 C), of the modes named and, for the loop benches, of the eight trim codes. Mismatch rows
 draw 20 fixed seeds a corner. "Pending (tool)" marks a row for which the kit's model cards stop the
 transient (transient stop notes); its figure then comes from the stand-in, the same deck on a copy
@@ -195,16 +196,16 @@ of the sg13_lv cards with the gate current off. Noise figures are estimates from
 
 | Row | Limit | Corner | Mode | Figure | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 %FS | typ | both | 0.0696 (slow) and 0.1658 %FS (fast) | extracted int1 | signoff run, adc |
-| dc_track | at most 1 %FS | all | both | pending (tool): at most 0.1658 %FS where the kit's cards ran through (typ and fast corner); 0.1002 %FS in both slow-corner runs with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| function_typ | at most 1 %FS | typ | both | 0.0696 (slow) and 0.0697 %FS (fast) | extracted int1 | signoff run, adc |
+| dc_track | at most 1 %FS | all | both | pending (tool): at most 0.1002 %FS where the kit's cards ran through (all but the slow corner in fast mode); 0.1002 %FS there with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
 | power_fast | at most 1.6 mW | typ | fast | 0.757 mW | extracted int1 | signoff run, adc |
 | power_slow (stretch) | at most 0.5 mW | typ | slow | 0.375 mW | extracted int1 | signoff run, adc |
-| agreement | at most 1 %FS | all | both | pending (tool): 0.385 to 0.529 %FS where the kit's cards ran through; 0.481 (slow mode) and 0.385 %FS (fast mode) at the slow corner with the gate current off | model against extracted int1 | signoff run, adc (cupfir.agreement); make gateoff-stopped |
-| sndr | at least 68 dB at -6 dBFS | all | both | 68.86 dB (slow corner, fast mode) to 69.54 dB at the chosen codes | model, blocks from extracted int1 | signoff run, model |
+| agreement | at most 1 %FS | all | both | pending (tool): 0.433 to 0.529 %FS where the kit's cards ran through; 0.385 %FS at the slow corner in fast mode with the gate current off | model against extracted int1 | signoff run, adc (cupfir.agreement); make gateoff-stopped |
+| sndr | at least 68 dB at -6 dBFS | all | both | 68.40 dB (slow corner, fast mode) to 69.79 dB at the chosen codes | model, blocks from extracted int1 | signoff run, model |
 | ota1_pm | at least 55 deg | worst: fast | fast | 59.45 deg | extracted int1 | signoff run, int1_loop |
 | ota1_cm_pm | at least 45 deg | worst: fast | slow | 61.94 deg | extracted int1 | signoff run, int1_loop |
-| ota2_pm | at least 55 deg | worst: fast | fast | 67.88 deg | schematic | signoff run, int2_loop |
-| ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.81 deg | schematic | signoff run, int2_loop |
+| ota2_pm | at least 55 deg | worst: fast | fast | 67.58 deg | schematic | signoff run, int2_loop |
+| ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.79 deg | schematic | signoff run, int2_loop |
 | comp_delay | at most 4 ns at 1 mV overdrive | worst: slow | | 1.81 ns | schematic, estimated wire loads | signoff run, comp_delay |
 | fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.4425 % | extracted int1 | signoff run, fir_taps (signoff/cupfir.toml) |
 | int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | signoff run, int1_psrr |
@@ -216,19 +217,21 @@ of the sg13_lv cards with the gate current off. Noise figures are estimates from
 | flow_violations | 0 | | | 0 | routed decimator | signoff run, decimator_flow |
 | fir_tap_ratio (int1 alone) | at most 2 % | worst: fast, 20 samples a corner | | 0.4705 % | extracted int1 | signoff run, fir_taps (signoff/int1.toml) |
 
-The chosen trim codes were 5 and 3 at typ (slow and fast mode), 1 and 1 at the slow corner and 5 and 5
+The chosen trim codes were 4 and 4 at typ (slow and fast mode), 1 and 2 at the slow corner and 5 and 6
 at the fast corner; the code that each corner's RC product calls for was 3 and 2, 0 and 0, and 6 and 5.
 
 The project adds rows of its own in signoff/cupfir.toml, and the drawn int1 must pass DRC and LVS.
 
 | Row | Limit | Corner | Mode | Figure | Source | Run |
 |---|---|---|---|---|---|---|
-| reset_state | at most 50 mV | typ and slow | both | pending (tool): 16.6 and 23.6 mV at typ (slow, fast mode); 35.8 and 41.8 mV at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| reset_state | at most 50 mV | typ and slow | both | pending (tool): 1.40 and 1.88 mV at typ (slow, fast mode) and 14.2 mV at the slow corner in slow mode; 11.9 mV at the slow corner in fast mode with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
 | reset_first_decision | a 1 | typ and slow | both | pending (tool): a 1 in every run that went through, on either set of cards | extracted int1 | signoff run, adc; make gateoff-stopped |
-| x1_swing | at most 0.6 V | all | both | pending (tool): 0.411 V at worst (fast corner, slow mode) on the kit's cards; at most 0.290 V at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
-| x2_swing | at most 0.6 V | all | both | pending (tool): 0.116 V at worst (fast corner, slow mode) on the kit's cards; at most 0.073 V at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
-| ota_output_low | at least 0.15 V | all | both | pending (tool): 0.213 V at worst (fast corner, slow mode) on the kit's cards; at least 0.254 V at the slow corner with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
-| overload_recovery | at most 1 %FS | typ | both | 0.0085 %FS (slow); pending (tool) in fast mode, 0.1047 %FS with the gate current off | extracted int1 | signoff run, overload; make overload-stopped |
+| x1_swing | at most 0.6 V | all | both | pending (tool): 0.432 V at worst (fast corner, fast mode) on the kit's cards; 0.291 V at the slow corner in fast mode with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| x2_swing | at most 0.6 V | all | both | pending (tool): 0.136 V at worst (fast corner, fast mode) on the kit's cards; 0.063 V at the slow corner in fast mode with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| ota_output_low | at least 0.15 V | all | both | pending (tool): 0.192 V at worst (fast corner, fast mode) on the kit's cards; 0.256 V at the slow corner in fast mode with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
+| overload_recovery | at most 1 %FS | typ | both | pending (tool): the kit's cards stop both runs; 0.0876 (slow) and 0.0566 %FS (fast) with the gate current off | extracted int1 | signoff run, overload; make overload-stopped |
+| release_settling | at most 1 %FS | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; 0.0689 (-0.7) and 0.1169 %FS (+0.7) with the gate current off. At typ, slow and fast in both modes (`make release`, twelve runs, CI job of commit 0998f1f with the same circuit and bench): 0.0208 to 0.1359 %FS | extracted int1 | signoff run, release; make release-stopped |
+| release_output_low | at least 0.15 V | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; at least 0.235 V with the gate current off. The twelve runs: 0.194 V at worst | extracted int1 | signoff run, release; make release-stopped |
 | int1_noise (stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode, estimates from .noise | extracted int1 | signoff run, int1_noise |
 | comp_offset (stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | signoff run, comp_offset |
 | int1 layout | DRC clean, LVS match | | | DRC clean (the kit's KLayout deck), LVS match, 0.669 mm2, 14.1 pF of extracted wiring | extracted int1 | signoff run, signoff/int1.toml |

@@ -139,34 +139,29 @@ that the first window free of over-range samples already reads correctly.
 
 | Run | Cards | Mode | recovery_error_pct | recovery_cycles | Resets before, after the overload | Worst decision |
 |---|---|---|---|---|---|---|
-| typ, signoff sim | kit | slow | 0.0574 %FS | 128 | 0, 2 | 1.106 ns |
-| typ, signoff sim | kit | fast | stopped at 33.399 us, after the return | | | |
-| typ | gate current off | fast | 0.1056 %FS | 129 | 0, 2 | 1.150 ns |
+| typ, signoff run | kit | slow | stopped at 62.032 us, after the return | | | |
+| typ, signoff run | kit | fast | stopped at 1.2493 us, in reset | | | |
+| typ, make overload-stopped | gate current off | slow | 0.0876 %FS | 129 | 0, 2 | 0.996 ns |
+| typ, make overload-stopped | gate current off | fast | 0.0566 %FS | 129 | 0, 2 | 1.131 ns |
 
-At typ in fast mode (gate current off) the detector first fired 19 periods after the input went over
-range and again 54 periods after it, and each reset lasted 17 periods. In slow mode on the kit's
-cards it fired after 17 and 52 periods. During the overload x1 reached 0.76 V and x2 0.50 V
-differential in both modes, against 0.30 V and 0.06 V before it. The loop read 0.5 of full scale
-again in the first window that held no over-range sample, so no wound-up state is left behind. An
-earlier build that also joined OTA1's outputs to OTA2's in reset read 0.1055 %FS (fast) and
-0.0574 %FS (slow) on the kit's cards. The fast-mode run of the final build stops on the kit's cards,
-so its row stands pending under 'tool:'.
+These are from the clean-clone CI job of commit 0998f1f, the build with int2's gate join. The kit's cards stop both
+typ runs, so the row stands pending under 'tool:' and the copy with the gate current off stands in.
+In both modes the detector fired twice during the overload and the loop read 0.5 of full scale again
+in the first window that held no over-range sample, so no wound-up state is left behind.
 
 `make overload` runs the same testbench at the slow and fast corners, first on the kit's cards and,
 where they stop, again with the gate current off.
 
 | Corner | Mode | Cards | recovery_error_pct | recovery_cycles | Resets before, after the overload |
 |---|---|---|---|---|---|
-| slow | fast | kit, stopped at 1.2497 us in reset | | | |
-| slow | fast | gate current off | 0.0930 %FS | 129 | 0, 2 |
-| fast | fast | kit | 0.1191 %FS | 129 | 0, 2 |
-| slow | slow | kit, stopped at 65.470 us, during the overload | | | |
-| slow | slow | gate current off | 0.0930 %FS | 129 | 0, 2 |
-| fast | slow | kit | 0.1213 %FS | 129 | 0, 2 |
+| slow | fast | kit | 0.0923 %FS | 178 | 0, 3 |
+| fast | fast | kit | 0.0742 %FS | 128 | 0, 2 |
+| slow | slow | kit | 0.0441 %FS | 132 | 0, 2 |
+| fast | slow | kit | 0.0261 %FS | 128 | 0, 2 |
 
-Every run is back within 1 %FS in the first window that holds no over-range sample. The kit's cards
-stopped both slow-corner runs, in fast mode during the reset at the release of rst_n and in slow
-mode during the overload, and those two figures come from the copy with the gate current off.
+These runs are of the build with int2's gate join, and the kit's cards ran all four through. Every
+run is within 1 %FS 256 samples after the return. At the slow corner in fast mode the detector fired a
+third time after the return, and the reading stayed within 1 %FS from 178 samples after it on.
 
 ## Release with a DC input
 
@@ -176,15 +171,34 @@ start, raises rst_n two periods later, runs 200 periods in all at trim code 3, a
 sg13g2_dfrbp_1 as the decimator does. cupfir.release takes the triangular reading of the last 128
 samples, more than 50 periods after the release, and the lowest single-ended output of both OTAs
 from the release to the end. Rows release_settling (at most 1 %FS) and release_output_low (at least
-0.15 V) hold them at every corner, in both modes and at both signs. The overload resets after the
-release and the longest run of equal bits are printed beside them.
+0.15 V) hold them in CI at the slow corner in fast mode, at both signs, where OTA2's pair has least
+headroom and the release collapsed before the gate join (Failures met on the way, below). `make
+release` runs the same bench at typ, slow and fast in both modes and at both signs, on the kit's
+cards and on the copy with the gate current off where they stop, and holds each run to the same
+limits; all twelve in CI would take it past its time. The overload resets after the release and the
+longest run of equal bits are printed beside them.
 
 | Corner | Mode | Level | Cards | Error | Lowest output | Resets | Longest run |
 |---|---|---|---|---|---|---|---|
-TABLE
-The kit's cards stop three slow-corner runs after the release, so their figures come from the copy
-with the gate current off (make release-stopped). No run saw an overload reset, and the longest run
-of equal bits, 13, is that of the ideal loop at the untrimmed fast corner (Threshold, above).
+| typ | fast | +0.7 | kit | 0.1359 %FS | 0.229 V | 0 | 9 |
+| typ | fast | -0.7 | kit | 0.0398 %FS | 0.226 V | 0 | 10 |
+| typ | slow | +0.7 | kit | 0.0398 %FS | 0.242 V | 0 | 9 |
+| typ | slow | -0.7 | kit | 0.0564 %FS | 0.216 V | 0 | 10 |
+| slow | fast | +0.7 | gate current off | 0.1169 %FS | 0.235 V | 0 | 8 |
+| slow | fast | -0.7 | gate current off | 0.0689 %FS | 0.256 V | 0 | 7 |
+| slow | slow | +0.7 | gate current off | 0.1170 %FS | 0.251 V | 0 | 8 |
+| slow | slow | -0.7 | kit | 0.0208 %FS | 0.245 V | 0 | 9 |
+| fast | fast | +0.7 | kit | 0.0601 %FS | 0.202 V | 0 | 12 |
+| fast | fast | -0.7 | kit | 0.0840 %FS | 0.222 V | 0 | 8 |
+| fast | slow | +0.7 | kit | 0.1321 %FS | 0.194 V | 0 | 13 |
+| fast | slow | -0.7 | kit | 0.1083 %FS | 0.211 V | 0 | 12 |
+
+These are the figures of the clean-clone CI job of commit 0998f1f, on the extracted int1, when the
+rows still held all twelve runs in CI (`signoff run`, and `make release-stopped` for the three
+slow-corner runs that the kit's cards stopped after the release); the circuit and the bench are the
+same in this build. `make release` has not been run on its own. No run saw an overload reset. The longest run of equal bits, 13
+at the fast corner in slow mode, equals the ideal loop's at 0.7 of full scale and a gain of 1.25
+(Threshold, above), well under the detector's 17.
 
 ## Failures met on the way
 

@@ -266,5 +266,8 @@ decided on 7.4 mV of x2, far from balance. So the gate current is the usual caus
 | gear, reltol 1e-3, KLU | ran through: 0.1002 %FS, x2 at the release 11.9 mV, first decision a 1 | 1762 s |
 
 Two more decks (largest step T/50, and xmu = 0.4) were ended unfinished to free the machine. Fix:
-where the copy stops, cupfir.gateoff runs the same deck once more with gear at the same tolerance
-and says so in figures.txt. A second stop fails the stand-in.
+cupfir.gateoff runs the adc deck on the copy with gear at the deck's tolerance from the start (an
+.option line before the .tran, named in figures.txt). A first version ran the trapezoidal rule and
+repeated the run with gear where it stopped; on the critical path of CI that cost the stopped run's
+time too. A stop with gear fails the stand-in. The overload and release stand-ins keep the deck's
+trapezoidal rule, with which every run of theirs went through.
