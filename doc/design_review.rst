@@ -312,4 +312,5 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
        corner, fast mode), so the loop never settled.
      - high
      - int2 joins OTA2's gates in reset.
-     - release_settling and release_output_low, every corner and mode.
+     - release_settling and release_output_low at the slow corner in fast mode; make release at
+       every corner and mode.
