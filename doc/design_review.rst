@@ -314,3 +314,10 @@ Rows marked "to come" name a part that is not built yet and stands on the pendin
      - int2 joins OTA2's gates in reset.
      - release_settling and release_output_low at the slow corner in fast mode; make release at
        every corner and mode.
+
+   * - int1_psrr figure
+     - The results tables gave 61.9 dB as if a bound over mismatch; it is the worst of 20 seeds,
+       on a bench that leaves int2 out.
+     - low
+     - The tables say so in the row.
+     - None; a change to the documents.

@@ -46,7 +46,7 @@ and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed
 | ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.79 deg | schematic | int2_loop |
 | comp_delay | at most 4 ns | worst: slow | | 1.81 ns | schematic, estimated wire loads | comp_delay |
 | fir_tap_ratio | at most 2 % | all, 20 samples a corner | | 0.4425 % at typ (cupfir.toml, with the bias cell replaced by ideal sources as in int1.toml) and 0.4705 % at fast (int1.toml, SIGNOFF PASS) | extracted int1 | fir_taps (cupfir.toml and int1.toml) |
-| int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | int1_psrr |
+| int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB at the worst of the 20 seeds drawn, with int2 left out of the bench; not a bound over mismatch | extracted int1 | int1_psrr |
 | offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.727 mV | extracted int1 | offset |
 | reset_state (project) | at most 50 mV | typ and slow | both | 1.40 / 1.88 mV at typ (slow / fast mode) and 14.2 mV at the slow corner in slow mode on the kit's cards, which stop the slow-corner fast-mode run (pending, tool); 11.9 mV there with the gate current off | extracted int1 | adc; gateoff-stopped |
 | reset_first_decision (project) | a 1 | typ and slow | both | a 1 in every run that went through, on either set of cards (pending, tool, for the stopped runs) | extracted int1 | adc; gateoff-stopped |

@@ -208,7 +208,7 @@ of the sg13_lv cards with the gate current off. Noise figures are estimates from
 | ota2_cm_pm | at least 45 deg | worst: fast | slow | 70.79 deg | schematic | signoff run, int2_loop |
 | comp_delay | at most 4 ns at 1 mV overdrive | worst: slow | | 1.81 ns | schematic, estimated wire loads | signoff run, comp_delay |
 | fir_tap_ratio | at most 2 % | worst: typ, 20 samples a corner | | 0.4425 % | extracted int1 | signoff run, fir_taps (signoff/cupfir.toml) |
-| int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB | extracted int1 | signoff run, int1_psrr |
+| int1_psrr | at least 55 dB | worst: slow, 20 samples a corner | fast | 61.9 dB at the worst of the 20 seeds drawn, with int2 left out of the bench; not a bound over mismatch | extracted int1 | signoff run, int1_psrr |
 | offset_sigma (stretch) | at most 3 mV | typ, 20 samples | fast | 0.727 mV | extracted int1 | signoff run, offset |
 | decimator_bench | 0 failures | RTL | | 0 | RTL with the model's bitstream | signoff run, decimator_sim |
 | decimator_reset | 0 unknown outputs | RTL | | 0 | RTL in Icarus | signoff run, decimator_sim |
