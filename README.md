@@ -53,7 +53,7 @@ and, for the loop benches, of the eight trim codes. The mismatch rows draw fixed
 | x1_swing, x2_swing (project) | at most 0.6 V | all | both | x1 0.432 V and x2 0.136 V at worst (fast corner, fast mode) on the kit's cards where they ran; x1 0.291 V and x2 0.063 V at the slow corner in fast mode with the gate current off (pending, tool, for the stopped run) | extracted int1 | adc; gateoff-stopped |
 | ota_output_low (project) | at least 0.15 V | all | both | 0.192 V at worst (fast corner, fast mode) on the kit's cards where they ran; 0.256 V at the slow corner in fast mode with the gate current off (pending, tool, for the stopped run) | extracted int1 | adc; gateoff-stopped |
 | overload_recovery (project) | at most 1 %FS | typ | both | pending (tool): the kit's cards stop both runs; the stand-in gives 0.0876 / 0.0566 %FS (slow / fast mode) | extracted int1 | overload; overload-stopped |
-| release_settling (project) | at most 1 %FS | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; the stand-in gives 0.0689 (-0.7) and 0.1169 %FS (+0.7). `make release`'s twelve runs (typ, slow and fast, both modes, CI job of commit 0998f1f, same circuit and bench): 0.0208 to 0.1359 %FS | extracted int1 | release; release-stopped |
+| release_settling (project) | at most 1 %FS | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; the stand-in gives 0.0689 (-0.7) and 0.1169 %FS (+0.7). `make release`'s twelve runs (typ, slow and fast, both modes, at commit 5da412d): 0.0208 to 0.1359 %FS | extracted int1 | release; release-stopped |
 | release_output_low (project) | at least 0.15 V | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; the stand-in gives 0.235 V at least. The twelve runs: 0.194 V at worst (fast corner, +0.7, slow mode) | extracted int1 | release; release-stopped |
 | int1_noise (project, stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode; estimates from .noise | extracted int1 | int1_noise |
 | comp_offset (project, stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | comp_offset |

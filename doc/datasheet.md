@@ -230,7 +230,7 @@ The project adds rows of its own in signoff/cupfir.toml, and the drawn int1 must
 | x2_swing | at most 0.6 V | all | both | pending (tool): 0.136 V at worst (fast corner, fast mode) on the kit's cards; 0.063 V at the slow corner in fast mode with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
 | ota_output_low | at least 0.15 V | all | both | pending (tool): 0.192 V at worst (fast corner, fast mode) on the kit's cards; 0.256 V at the slow corner in fast mode with the gate current off | extracted int1 | signoff run, adc; make gateoff-stopped |
 | overload_recovery | at most 1 %FS | typ | both | pending (tool): the kit's cards stop both runs; 0.0876 (slow) and 0.0566 %FS (fast) with the gate current off | extracted int1 | signoff run, overload; make overload-stopped |
-| release_settling | at most 1 %FS | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; 0.0689 (-0.7) and 0.1169 %FS (+0.7) with the gate current off. At typ, slow and fast in both modes (`make release`, twelve runs, CI job of commit 0998f1f with the same circuit and bench): 0.0208 to 0.1359 %FS | extracted int1 | signoff run, release; make release-stopped |
+| release_settling | at most 1 %FS | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; 0.0689 (-0.7) and 0.1169 %FS (+0.7) with the gate current off. At typ, slow and fast in both modes (`make release`, twelve runs, at commit 5da412d): 0.0208 to 0.1359 %FS | extracted int1 | signoff run, release; make release-stopped |
 | release_output_low | at least 0.15 V | slow, +-0.7 of full scale | fast | pending (tool): the kit's cards stop both runs; at least 0.235 V with the gate current off. The twelve runs: 0.194 V at worst | extracted int1 | signoff run, release; make release-stopped |
 | int1_noise (stretch) | at most 50 uV rms | all | both | 25.3 to 42.0 uV rms, worst at the fast corner in fast mode, estimates from .noise | extracted int1 | signoff run, int1_noise |
 | comp_offset (stretch) | none | all, 20 samples a corner | | sigma 2.43 (slow) to 6.65 mV (fast), 3.74 mV at typ | schematic | signoff run, comp_offset |

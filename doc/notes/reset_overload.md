@@ -193,10 +193,11 @@ longest run of equal bits are printed beside them.
 | fast | slow | +0.7 | kit | 0.1321 %FS | 0.194 V | 0 | 13 |
 | fast | slow | -0.7 | kit | 0.1083 %FS | 0.211 V | 0 | 12 |
 
-These are the figures of the clean-clone CI job of commit 0998f1f, on the extracted int1, when the
-rows still held all twelve runs in CI (`signoff run`, and `make release-stopped` for the three
-slow-corner runs that the kit's cards stopped after the release); the circuit and the bench are the
-same in this build. `make release` has not been run on its own. No run saw an overload reset. The longest run of equal bits, 13
+These are the figures of `make release` at commit 5da412d, on the extracted int1. The kit's cards
+stopped three slow-corner runs after the release (-0.7 in fast mode at 3.5166 us, +0.7 in slow mode
+and in fast mode), whose figures come from the copy with the gate current off. The clean-clone CI
+job of commit 0998f1f, with the same circuit and bench, ran all twelve in signoff and gave the same
+figures. No run saw an overload reset. The longest run of equal bits, 13
 at the fast corner in slow mode, equals the ideal loop's at 0.7 of full scale and a gain of 1.25
 (Threshold, above), well under the detector's 17.
 
