@@ -136,10 +136,12 @@ came near 68 dB (three attempts in the model notes).
 
 ### CI time
 
-CI is over its budget. The clean-clone job of commit 56dfa3f (`.ci/run`, 8 cores, empty HOME) ended
-green (exit 0, signoff/cupfir.toml SIGNOFF OPEN, signoff/int1.toml SIGNOFF PASS) in 79 minutes and
-389.5 CPU-minutes, against an aim of 30 minutes on 8 cores and the 240 CPU-minutes that 120 minutes
-on two cores allow at best. Its parts, from the times of the run folders (minutes, summed over the
+CI is over its budget of 35 minutes and 200 CPU-minutes (user plus system) on 8 cores, which would
+let it end within 120 minutes on two cores; this is not met. The clean-clone job of commit 56dfa3f
+(`.ci/run`, 8 cores, empty HOME) ended green (exit 0, signoff/cupfir.toml SIGNOFF OPEN,
+signoff/int1.toml SIGNOFF PASS) in 79 minutes and 389.5 CPU-minutes. The job of commit 5da412d,
+with the same code, ended green in 87 minutes and 406.1 CPU-minutes while `make release` ran at low
+priority beside it. Its parts, from the times of the run folders (minutes, summed over the
 single-threaded runs):
 
 | Part | Runs | Minutes |
